@@ -173,7 +173,7 @@ def sources(cycles, pins, hold_after=None):
                    "%s {vdd}" % time_expr(fall - EDGE_NS / 2, late),
                    "%s 0" % time_expr(fall + EDGE_NS / 2, late)]
     lines.append(pwl_source("clk", points))
-    lines.append("Xbuf_clk src_clk VSS VSS VDD VDD clk sky130_fd_sc_hd__clkbuf_16")
+    lines.append("Xbuf_clk src_clk 0 0 VBUF VBUF clk sky130_fd_sc_hd__clkbuf_16")
     lines.append("")
 
     # data pins change exactly at the CLK fall before their cycle
@@ -191,7 +191,7 @@ def sources(cycles, pins, hold_after=None):
                        "%s %s" % (time_expr(launch + EDGE_NS / 2, late), volts(new))]
             level = new
         lines.append(pwl_source(pin, points))
-        lines.append("Xbuf_%s src_%s VSS VSS VDD VDD %s sky130_fd_sc_hd__buf_2"
+        lines.append("Xbuf_%s src_%s 0 0 VBUF VBUF %s sky130_fd_sc_hd__buf_2"
                      % (pin, pin, pin))
     return "\n".join(lines) + "\n"
 

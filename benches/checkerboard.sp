@@ -1,0 +1,90 @@
+* checkerboard : whole macro, checkerboard and inverse, all rows
+
+* ============================================================================
+* checkerboard.sp : whole macro writes and reads a checkerboard
+* ============================================================================
+
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/decoder.sp
+.include $ROOT/spice/replica_decoder.sp
+.include $ROOT/spice/array.sp
+.include $ROOT/spice/replica.sp
+.include $ROOT/spice/sessionbuffer.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+Vdd  VDD  0 {vdd}
+Vbuf VBUF 0 {vdd}
+
+* the chip's reference, seen through its 1 kohm source impedance
+Vref vref_source 0 {vdd-0.2}
+Rref vref_source vref 1k
+
+* ----------------------------------------------------------------------------
+* Inputs launched at CLK fall through kit buffers
+* ----------------------------------------------------------------------------
+.include $ROOT/benches/stimulus/checkerboard.sp
+
+* ----------------------------------------------------------------------------
+* Macro
+* ----------------------------------------------------------------------------
+Xsb VDD 0 clk addr0 addr1 addr2 addr3 we re
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ vref rep_addr0 rep_addr1 rep_addr2 rep_we rep_re rep_d rep_q sessionbuffer
+
+* ----------------------------------------------------------------------------
+* Output loads
+* ----------------------------------------------------------------------------
+Xload_dout0  dout0  0 0 VBUF VBUF doutb0  sky130_fd_sc_hd__inv_1
+Xload_dout1  dout1  0 0 VBUF VBUF doutb1  sky130_fd_sc_hd__inv_1
+Xload_dout2  dout2  0 0 VBUF VBUF doutb2  sky130_fd_sc_hd__inv_1
+Xload_dout3  dout3  0 0 VBUF VBUF doutb3  sky130_fd_sc_hd__inv_1
+Xload_dout4  dout4  0 0 VBUF VBUF doutb4  sky130_fd_sc_hd__inv_1
+Xload_dout5  dout5  0 0 VBUF VBUF doutb5  sky130_fd_sc_hd__inv_1
+Xload_dout6  dout6  0 0 VBUF VBUF doutb6  sky130_fd_sc_hd__inv_1
+Xload_dout7  dout7  0 0 VBUF VBUF doutb7  sky130_fd_sc_hd__inv_1
+Xload_dout8  dout8  0 0 VBUF VBUF doutb8  sky130_fd_sc_hd__inv_1
+Xload_dout9  dout9  0 0 VBUF VBUF doutb9  sky130_fd_sc_hd__inv_1
+Xload_dout10 dout10 0 0 VBUF VBUF doutb10 sky130_fd_sc_hd__inv_1
+Xload_dout11 dout11 0 0 VBUF VBUF doutb11 sky130_fd_sc_hd__inv_1
+Xload_dout12 dout12 0 0 VBUF VBUF doutb12 sky130_fd_sc_hd__inv_1
+Xload_dout13 dout13 0 0 VBUF VBUF doutb13 sky130_fd_sc_hd__inv_1
+Xload_dout14 dout14 0 0 VBUF VBUF doutb14 sky130_fd_sc_hd__inv_1
+Xload_dout15 dout15 0 0 VBUF VBUF doutb15 sky130_fd_sc_hd__inv_1
+Xload_rep_q  rep_q  0 0 VBUF VBUF rep_qb  sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* Run, 66 cycles
+* ----------------------------------------------------------------------------
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
++ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q) v(xsb.xarray.xcolumn0.wbl0)
++ v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0.sn) v(xsb.xarray.xcolumn0.xcell0.x)
++ v(xsb.xarray.xcolumn0.rbl0) v(xsb.rwl0) v(xsb.xarray.xcolumn0.wbl15) v(xsb.wwl15)
++ v(xsb.xarray.xcolumn0.xcell15.sn) v(xsb.xarray.xcolumn0.xcell15.x) v(xsb.xarray.xcolumn0.rbl15)
++ v(xsb.rwl15) v(xsb.xarray.xcolumn15.wbl15) v(xsb.xarray.xcolumn15.xcell15.sn)
++ v(xsb.xarray.xcolumn15.xcell15.x) v(xsb.xarray.xcolumn15.rbl15) v(xsb.xarray.xcolumn7.wbl8)
++ v(xsb.wwl8) v(xsb.xarray.xcolumn7.xcell8.sn) v(xsb.xarray.xcolumn7.xcell8.x)
++ v(xsb.xarray.xcolumn7.rbl8) v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl0) v(xsb.rep_wwl0)
++ v(xsb.xreplica.xcolumn.xcell0.sn) v(xsb.xreplica.xcolumn.xcell0.x) v(xsb.xreplica.xcolumn.rbl0)
++ v(xsb.rep_rwl0)
+tran 100p 680n
+wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q)
++ v(xsb.xarray.xcolumn0.wbl0) v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0.sn)
++ v(xsb.xarray.xcolumn0.xcell0.x) v(xsb.xarray.xcolumn0.rbl0) v(xsb.rwl0)
++ v(xsb.xarray.xcolumn0.wbl15) v(xsb.wwl15) v(xsb.xarray.xcolumn0.xcell15.sn)
++ v(xsb.xarray.xcolumn0.xcell15.x) v(xsb.xarray.xcolumn0.rbl15) v(xsb.rwl15)
++ v(xsb.xarray.xcolumn15.wbl15) v(xsb.xarray.xcolumn15.xcell15.sn) v(xsb.xarray.xcolumn15.xcell15.x)
++ v(xsb.xarray.xcolumn15.rbl15) v(xsb.xarray.xcolumn7.wbl8) v(xsb.wwl8)
++ v(xsb.xarray.xcolumn7.xcell8.sn) v(xsb.xarray.xcolumn7.xcell8.x) v(xsb.xarray.xcolumn7.rbl8)
++ v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl0) v(xsb.rep_wwl0) v(xsb.xreplica.xcolumn.xcell0.sn)
++ v(xsb.xreplica.xcolumn.xcell0.x) v(xsb.xreplica.xcolumn.rbl0) v(xsb.rep_rwl0)
+.endc
+
+.end

@@ -1,0 +1,160 @@
+* retention : worst retention of a stored one, hold searched to 1%
+
+* ============================================================================
+* retention.sp : hold search on one column, read through the sense path
+* ============================================================================
+
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/decoder.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* The storage node leaks femtoamperes at cold corners, so the default gmin
+* (1e-12 S) and abstol (1 pA) would set retention instead of the devices.
+.options gmin=1e-17 abstol=1e-16 chgtol=1e-20
+
+* hold with CLK low, precharge on and WWL, RWL, WBL at 0 V
+.param hold=0.25u
+
+* ----------------------------------------------------------------------------
+* Supplies and reference
+* ----------------------------------------------------------------------------
+Vdd  VDD  0 {vdd}
+Vbuf VBUF 0 {vdd}
+
+* the chip's reference, seen through its 1 kohm source impedance
+Vref vref_source 0 {vdd-0.2}
+Rref vref_source vref 1k
+Xdecouple_vref vref 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+
+* ----------------------------------------------------------------------------
+* One column with its decoder, strobes and data flop
+* ----------------------------------------------------------------------------
+Xdecoder VDD 0 clk addr0 addr1 addr2 addr3 we re
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ clkd wen pre_b sae decoder
+Xflop_din VDD 0 clkd din0 data datab input_flop
+Xcolumn VDD 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pre_b wen sae vref data dout0 column
+Xload_dout dout0 0 0 VBUF VBUF doutb sky130_fd_sc_hd__inv_1
+
+* ----------------------------------------------------------------------------
+* The other fifteen columns, as budgeted loads
+* ----------------------------------------------------------------------------
+* Each wordline carries 0.45 pF (WWL) or 0.2 pF (RWL) in the array, so the
+* rest of the row is lumped here. The strobes see fifteen more columns.
+Cload_wwl0  wwl0  0 0.44p
+Cload_wwl1  wwl1  0 0.44p
+Cload_wwl2  wwl2  0 0.44p
+Cload_wwl3  wwl3  0 0.44p
+Cload_wwl4  wwl4  0 0.44p
+Cload_wwl5  wwl5  0 0.44p
+Cload_wwl6  wwl6  0 0.44p
+Cload_wwl7  wwl7  0 0.44p
+Cload_wwl8  wwl8  0 0.44p
+Cload_wwl9  wwl9  0 0.44p
+Cload_wwl10 wwl10 0 0.44p
+Cload_wwl11 wwl11 0 0.44p
+Cload_wwl12 wwl12 0 0.44p
+Cload_wwl13 wwl13 0 0.44p
+Cload_wwl14 wwl14 0 0.44p
+Cload_wwl15 wwl15 0 0.44p
+Cload_rwl0  rwl0  0 0.19p
+Cload_rwl1  rwl1  0 0.19p
+Cload_rwl2  rwl2  0 0.19p
+Cload_rwl3  rwl3  0 0.19p
+Cload_rwl4  rwl4  0 0.19p
+Cload_rwl5  rwl5  0 0.19p
+Cload_rwl6  rwl6  0 0.19p
+Cload_rwl7  rwl7  0 0.19p
+Cload_rwl8  rwl8  0 0.19p
+Cload_rwl9  rwl9  0 0.19p
+Cload_rwl10 rwl10 0 0.19p
+Cload_rwl11 rwl11 0 0.19p
+Cload_rwl12 rwl12 0 0.19p
+Cload_rwl13 rwl13 0 0.19p
+Cload_rwl14 rwl14 0 0.19p
+Cload_rwl15 rwl15 0 0.19p
+Cload_pre_b pre_b 0 45f
+Cload_sae   sae   0 45f
+Cload_wen   wen   0 45f
+Cload_clkd  clkd  0 40f
+
+* ----------------------------------------------------------------------------
+* Inputs launched at CLK fall through kit buffers
+* ----------------------------------------------------------------------------
+* Ones go into rows 0 to 15 in cycles 0 to 15, an idle cycle drops WBL, the
+* clock stops for the hold, and rows 0 to 15 are read in cycles 17 to 32.
+* Every cell waits exactly hold + 165 ns from its WWL fall to its RWL rise.
+.include $ROOT/benches/stimulus/retention.sp
+
+* ----------------------------------------------------------------------------
+* Search: double until a read fails, then bisect to 1%
+* ----------------------------------------------------------------------------
+.control
+save v(vdd) v(dout0)
+set holdv = 0.25e-6
+set lo = 0
+set hi = 0
+set trial = 0
+while $trial < 30
+  alterparam hold = $holdv
+  reset
+
+  * the step may grow with the hold because the column is quiet then
+  let stop = 350e-9 + $holdv
+  let tmax = $holdv/200
+  if tmax < 0.1e-9
+    let tmax = 0.1e-9
+  end
+  tran 20p $&stop 0 $&tmax
+
+  * sample DOUT late in each read cycle
+  let half = v(vdd)[0]/2
+  let failures = 0
+  let row = 0
+  while row < 16
+    let at = (15 + (17 + row)*10 + 9)*1e-9 + $holdv
+    meas tran level find v(dout0) at=$&at
+    if level < half
+      let failures = failures + 1
+    end
+    let row = row + 1
+  end
+
+  * next hold
+  if failures = 0
+    set lo = $holdv
+    if $hi = 0
+      let next = 2*$holdv
+    else
+      let next = ($lo + $hi)/2
+    end
+  else
+    set hi = $holdv
+    let next = ($lo + $hi)/2
+  end
+  let failed = failures
+  echo trial $trial hold $holdv failed_reads $&failed
+  set holdv = "$&next"
+
+  let settled = 0
+  if $hi > 0
+    if $hi - $lo < 0.01*$lo
+      let settled = 1
+    end
+  end
+  if settled > 0
+    break
+  end
+  let count = $trial + 1
+  set trial = "$&count"
+  destroy all
+end
+
+let retention = ($lo + 165e-9)*1e6
+echo "worst_retention_us = $&retention"
+.endc
+
+.end
