@@ -46,6 +46,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 check: clean all test
+	@echo "== signoff/pending, items not met or not built"
+	@cat signoff/pending
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {input_flop.sch : positive-edge static master-slave flip-flop} -300 -420 0 0 0.3 0.3 {}
-T {M1, M2: isolates D from the master node} 0 260 0 0 0.2 0.2 {}
-T {M3, M4: clock inverter, five gates of load} 300 260 0 0 0.2 0.2 {}
-T {M5, M6: second clock inverter, same load} 600 260 0 0 0.2 0.2 {}
-T {M7, M8: master pass gate, open while CLK low} 900 260 0 0 0.2 0.2 {}
-T {M9, M10: drives the slave pass gate} 1200 260 0 0 0.2 0.2 {}
-T {M11, M12: weak master feedback} 1500 260 0 0 0.2 0.2 {}
-T {M13, M14: feedback pass gate, open while CLK high} 0 960 0 0 0.2 0.2 {}
-T {M15, M16: slave pass gate, wide for clock to Q} 300 960 0 0 0.2 0.2 {}
-T {M17, M18: drives the Q inverter} 600 960 0 0 0.2 0.2 {}
-T {M19, M20: weak slave feedback} 900 960 0 0 0.2 0.2 {}
-T {M21, M22: feedback pass gate, open while CLK low} 1200 960 0 0 0.2 0.2 {}
-T {M23, M24: Q driver, 20 fF load} 1500 960 0 0 0.2 0.2 {}
-T {M25, M26: QB driver, 20 fF load} 0 1660 0 0 0.2 0.2 {}
+T {M1, M2: small, D sees about 1.5 fF} 0 260 0 0 0.2 0.2 {}
+T {M3, M4: drives six pass-gate gates} 300 260 0 0 0.2 0.2 {}
+T {M5, M6: matches M3, M4 to align the phases} 600 260 0 0 0.2 0.2 {}
+T {M7, M8: minimum, 5 ns of setup to spare} 900 260 0 0 0.2 0.2 {}
+T {M9, M10: charges the slave through M15, M16} 1200 260 0 0 0.2 0.2 {}
+T {M11, M12: charges the slave through M17, M18} 1500 260 0 0 0.2 0.2 {}
+T {M13, M14: minimum, holds the master with CLK high} 0 960 0 0 0.2 0.2 {}
+T {M15, M16: sets clock to Q, both sides at once} 300 960 0 0 0.2 0.2 {}
+T {M17, M18: same as M15, M16} 600 960 0 0 0.2 0.2 {}
+T {M19, M20: weak keeper, unclocked, so the pass gates must overdrive it by about five} 900 960 0 0 0.2 0.2 {}
+T {M21, M22: weak keeper, holds the slave while CLK is low} 1200 960 0 0 0.2 0.2 {}
+T {M23, M24: 20 fF on Q in 0.14 ns at ss_cold} 1500 960 0 0 0.2 0.2 {}
+T {M25, M26: 20 fF on QB in 0.14 ns at ss_cold} 0 1660 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -310 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -280 0 0 {name=p3 lab=CLK}
@@ -32,19 +32,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 170 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 60 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 340 60 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 340 170 0 0 {name=M4 L=0.15 W=0.64 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 340 170 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 170 0 0 {name=M6 L=0.15 W=0.64 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 170 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -56,19 +56,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 940 170 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 60 0 0 {name=M9 L=0.15 W=1.26 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1240 60 0 0 {name=M9 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 170 0 0 {name=M10 L=0.15 W=0.64 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1240 170 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 60 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1540 60 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 170 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1540 170 0 0 {name=M12 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -80,11 +80,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 40 870 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 340 760 0 0 {name=M15 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 340 760 0 0 {name=M15 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 340 870 0 0 {name=M16 L=0.15 W=0.84 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 340 870 0 0 {name=M16 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -92,7 +92,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 640 760 0 0 {name=M17 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 640 870 0 0 {name=M18 L=0.15 W=0.64 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 640 870 0 0 {name=M18 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -112,19 +112,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 1240 870 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 760 0 0 {name=M23 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1540 760 0 0 {name=M23 L=0.15 W=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 870 0 0 {name=M24 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1540 870 0 0 {name=M24 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 40 1460 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 40 1460 0 0 {name=M25 L=0.15 W=3.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 40 1570 0 0 {name=M26 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 40 1570 0 0 {name=M26 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -192,29 +192,29 @@ C {lab_pin.sym} 360 840 0 1 {name=l61 lab=SLAVE}
 C {lab_pin.sym} 320 870 0 0 {name=l62 lab=CLKP}
 C {lab_pin.sym} 360 900 0 1 {name=l63 lab=MASTER_B}
 C {lab_pin.sym} 360 870 0 1 {name=l64 lab=VSS}
-C {lab_pin.sym} 660 730 0 1 {name=l65 lab=VDD}
-C {lab_pin.sym} 620 760 0 0 {name=l66 lab=SLAVE}
+C {lab_pin.sym} 660 730 0 1 {name=l65 lab=MASTER_FB}
+C {lab_pin.sym} 620 760 0 0 {name=l66 lab=CLKB}
 C {lab_pin.sym} 660 790 0 1 {name=l67 lab=SLAVE_B}
 C {lab_pin.sym} 660 760 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 660 840 0 1 {name=l69 lab=SLAVE_B}
-C {lab_pin.sym} 620 870 0 0 {name=l70 lab=SLAVE}
-C {lab_pin.sym} 660 900 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 620 870 0 0 {name=l70 lab=CLKP}
+C {lab_pin.sym} 660 900 0 1 {name=l71 lab=MASTER_FB}
 C {lab_pin.sym} 660 870 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 960 730 0 1 {name=l73 lab=VDD}
-C {lab_pin.sym} 920 760 0 0 {name=l74 lab=SLAVE_B}
-C {lab_pin.sym} 960 790 0 1 {name=l75 lab=SLAVE_FB}
+C {lab_pin.sym} 920 760 0 0 {name=l74 lab=SLAVE}
+C {lab_pin.sym} 960 790 0 1 {name=l75 lab=SLAVE_B}
 C {lab_pin.sym} 960 760 0 1 {name=l76 lab=VDD}
-C {lab_pin.sym} 960 840 0 1 {name=l77 lab=SLAVE_FB}
-C {lab_pin.sym} 920 870 0 0 {name=l78 lab=SLAVE_B}
+C {lab_pin.sym} 960 840 0 1 {name=l77 lab=SLAVE_B}
+C {lab_pin.sym} 920 870 0 0 {name=l78 lab=SLAVE}
 C {lab_pin.sym} 960 900 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 960 870 0 1 {name=l80 lab=VSS}
-C {lab_pin.sym} 1260 730 0 1 {name=l81 lab=SLAVE_FB}
-C {lab_pin.sym} 1220 760 0 0 {name=l82 lab=CLKP}
+C {lab_pin.sym} 1260 730 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 1220 760 0 0 {name=l82 lab=SLAVE_B}
 C {lab_pin.sym} 1260 790 0 1 {name=l83 lab=SLAVE}
 C {lab_pin.sym} 1260 760 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 1260 840 0 1 {name=l85 lab=SLAVE}
-C {lab_pin.sym} 1220 870 0 0 {name=l86 lab=CLKB}
-C {lab_pin.sym} 1260 900 0 1 {name=l87 lab=SLAVE_FB}
+C {lab_pin.sym} 1220 870 0 0 {name=l86 lab=SLAVE_B}
+C {lab_pin.sym} 1260 900 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1260 870 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1560 730 0 1 {name=l89 lab=VDD}
 C {lab_pin.sym} 1520 760 0 0 {name=l90 lab=SLAVE_B}

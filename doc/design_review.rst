@@ -1,0 +1,142 @@
+.. ===========================================================================
+.. design_review.rst : review findings and the runs that cover them
+.. ===========================================================================
+
+Design review
+=============
+
+1 Findings on the plan
+----------------------
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. They worked concrete cases by hand against the
+kit's model cards. The table below gives each finding that held, the change
+made for it and the run that covers it. Where a covering run belongs to a part
+that is not built yet, the table says so and the item stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Inputs held only until CLK fall let a new DIN reach WBL while the last
+       row's WWL is still on, so a stored one is discharged and a changing
+       address pulses a second row.
+     - blocker
+     - Every input is captured by a flip-flop on CLK rise. WWLEN and RWLEN
+       rise only after the predecoded address settles, and WBL keeps the
+       captured DIN until the next rise.
+     - checkerboard, inputs launched exactly at CLK fall through
+       sky130_fd_sc_hd buffers. Run at tt here, the other corners by
+       ``signoff run``.
+   * - 2
+     - With k = 1/2 and the trial's fixed cycles left out, the refresh ratio
+       lands on its 0.5 floor, and a tight spread was wrongly said to narrow
+       the window for k.
+     - major
+     - The replica's hold time counts the trial's writes and reads, k = 5/8,
+       and T1 has a 1 um by 1 um gate so that sigma of ln(retention) stays
+       near 0.1.
+     - refresh_ratio, not built yet (model and calibrator).
+   * - 3
+     - The default gmin, abstol and chgtol are larger than the storage node's
+       leakage at cold corners, so the simulator sets retention.
+     - blocker
+     - The retention bench sets gmin to 1e-17 S, abstol to 1e-16 A and chgtol
+       to 1e-20 C.
+     - retention at ff_hot. The run with gmin 100 times lower is recorded in
+       the datasheet's retention section. model_agreement is not built yet.
+   * - 4
+     - Holds simulated as running idle cycles cost 1 to 30 CPU minutes a
+       sample and can pass the 30-minute limit.
+     - major
+     - CLK is held low through the hold with precharge on and WWL, RWL and
+       WBL at 0 V, the hold is searched in one run with alterparam and reset,
+       and the largest time step grows with the hold.
+     - retention, with its CPU time recorded against the budget.
+   * - 5
+     - An event-driven calibration model at -40 C needs 1e8 to 1e11 cycles.
+     - blocker
+     - The calibrator runs under Verilator, with the clock period scaled by a
+       power of two past 1e9 cycles.
+     - refresh_ratio at the cold corners, not built yet.
+   * - 6
+     - A large D1 share boosts a stored one well above the supply at fs_hot,
+       overstressing T2's oxide and T1's gate to drain.
+     - major
+     - D1 is 0.42 um wide and 0.8 um long, which keeps alpha near 0.38. No
+       thin-oxide device may see more than 1.98 V.
+     - peak_device_v of checkerboard and column_access, held to 1.98 V at
+       every corner by the rows device_voltage_macro and
+       device_voltage_column.
+   * - 7
+     - A code set once after reset is wrong for a die that warms.
+     - major
+     - The calibrator keeps tracking after CAL_DONE.
+     - logic_bench, not built yet.
+   * - 8
+     - WWL carries about 0.45 pF, so a driver sized like the RWL driver gives
+       a 2.7 ns edge and a 3.9 ns write.
+     - major
+     - The WWL driver is sized for a 0.3 ns edge into 0.45 pF at ss_cold, and
+       the write time counts the WWL edge.
+     - write_time of column_access, whose wordlines carry the budgeted
+       0.45 pF and 0.2 pF.
+   * - 9
+     - Planted faults were left out of the CI time budget.
+     - minor
+     - Faults are aimed at short benches and budgeted.
+     - CI wall time in each landing's record. The faults are not built yet.
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan raised three more cases. Each is entered below
+with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - Response
+     - Covered by
+   * - 1
+     - Retention, read access and write time are binding on the extracted
+       column, yet the plan signs them off on the schematic. A layout that
+       raises RBL from 40 fF to 60 fF could cut retention by an eighth with
+       every row still passing.
+     - Holds for the plan. When the column is drawn it gets its layout key
+       with C-only parasitics in the models configuration, so column_access
+       and retention run on the extracted column with the locked corners and
+       samples, and their CPU time is budgeted again then.
+     - Not built yet, listed in signoff/pending with the drawn column.
+   * - 2
+     - Array and replica shared one set of strobes. An array idle cycle
+       during a replica read would fire the array's sense amplifiers, and an
+       array write would drive the replica's WBL high during its hold, so the
+       replica would pass at too long an interval.
+     - Holds for the plan and is fixed. The replica decoder carries its own
+       input flops and its own timing instance, so WEN, PRE_B, SAE and the
+       wordline enables of each port come only from that port's captured
+       enables.
+     - checkerboard, whose schedule overlaps replica writes and reads with
+       array traffic and has array idle and both-high cycles while the
+       replica reads. The rows replica_reads and dout_hold hold its replica
+       read errors and any DOUT change outside a read to zero.
+   * - 3
+     - A tracking trial lasts the interval divided by k, so a die that warms
+       quickly loses ones before the running trial fails.
+     - Holds for the plan. The calibrator must stagger its replica writes so
+       that some cell is always near the end of its hold, poll every cell,
+       and output the minimum code from the first failure until a new search
+       ends.
+     - Not built yet. The rule and a warming case of logic_bench stand in
+       signoff/pending with the calibrator.

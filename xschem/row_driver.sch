@@ -1,0 +1,233 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {row_driver.sch : write and read wordline drivers of one row} -300 -420 0 0 0.3 0.3 {}
+T {M1 to M4: small, PA and PB see about 2 fF} 0 480 0 0 0.2 0.2 {}
+T {M5, M6: drives both enable gates} 300 260 0 0 0.2 0.2 {}
+T {M7 to M10: WWLEN sees about 3 fF, enable at the output end} 600 480 0 0 0.2 0.2 {}
+T {M11, M12: taper, fanout about 3} 900 260 0 0 0.2 0.2 {}
+T {M13, M14: taper, fanout about 3} 1200 260 0 0 0.2 0.2 {}
+T {M15: 0.19 ns rise into 0.45 pF at ss_cold. M16: slow fall, so T1's channel charge drains to WBL} 1500 260 0 0 0.2 0.2 {}
+T {M17 to M20: RWLEN sees about 3 fF, enable at the output end} 0 1180 0 0 0.2 0.2 {}
+T {M21, M22: taper, fanout about 3} 300 960 0 0 0.2 0.2 {}
+T {M23, M24: taper, fanout about 3} 600 960 0 0 0.2 0.2 {}
+T {M25, M26: 0.32 ns edge into 0.2 pF at ss_cold} 900 960 0 0 0.2 0.2 {}
+C {iopin.sym} -300 -340 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -300 -310 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -300 -280 0 0 {name=p3 lab=PA}
+C {iopin.sym} -300 -250 0 0 {name=p4 lab=PB}
+C {iopin.sym} -300 -220 0 0 {name=p5 lab=WWLEN}
+C {iopin.sym} -300 -190 0 0 {name=p6 lab=RWLEN}
+C {iopin.sym} -300 -160 0 0 {name=p7 lab=WWL}
+C {iopin.sym} -300 -130 0 0 {name=p8 lab=RWL}
+C {sky130_fd_pr/pfet_01v8.sym} 40 60 0 0 {name=M1 L=0.15 W=0.64 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 170 0 0 {name=M2 L=0.15 W=0.64 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 280 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 390 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 60 0 0 {name=M5 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 170 0 0 {name=M6 L=0.15 W=0.64 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 170 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 280 0 0 {name=M9 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 390 0 0 {name=M10 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 60 0 0 {name=M11 L=0.15 W=3.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 170 0 0 {name=M12 L=0.15 W=1.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 60 0 0 {name=M13 L=0.15 W=12 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 170 0 0 {name=M14 L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 60 0 0 {name=M15 L=0.15 W=48 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 170 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 760 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 40 870 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 980 0 0 {name=M19 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 40 1090 0 0 {name=M20 L=0.15 W=1.26 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 760 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 870 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 760 0 0 {name=M23 L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 870 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 760 0 0 {name=M25 L=0.15 W=12 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 870 0 0 {name=M26 L=0.15 W=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 60 30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 60 0 0 {name=l2 lab=PA}
+C {lab_pin.sym} 60 90 0 1 {name=l3 lab=SELECT_B}
+C {lab_pin.sym} 60 60 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} 60 140 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 20 170 0 0 {name=l6 lab=PB}
+C {lab_pin.sym} 60 200 0 1 {name=l7 lab=SELECT_B}
+C {lab_pin.sym} 60 170 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 60 250 0 1 {name=l9 lab=SELECT_B}
+C {lab_pin.sym} 20 280 0 0 {name=l10 lab=PA}
+C {lab_pin.sym} 60 310 0 1 {name=l11 lab=SELECT_STACK}
+C {lab_pin.sym} 60 280 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 60 360 0 1 {name=l13 lab=SELECT_STACK}
+C {lab_pin.sym} 20 390 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 60 420 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 60 390 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 360 30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 320 60 0 0 {name=l18 lab=SELECT_B}
+C {lab_pin.sym} 360 90 0 1 {name=l19 lab=SELECT}
+C {lab_pin.sym} 360 60 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 360 140 0 1 {name=l21 lab=SELECT}
+C {lab_pin.sym} 320 170 0 0 {name=l22 lab=SELECT_B}
+C {lab_pin.sym} 360 200 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 360 170 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 660 30 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 620 60 0 0 {name=l26 lab=WWLEN}
+C {lab_pin.sym} 660 90 0 1 {name=l27 lab=WRITE_B}
+C {lab_pin.sym} 660 60 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 660 140 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 620 170 0 0 {name=l30 lab=SELECT}
+C {lab_pin.sym} 660 200 0 1 {name=l31 lab=WRITE_B}
+C {lab_pin.sym} 660 170 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 660 250 0 1 {name=l33 lab=WRITE_B}
+C {lab_pin.sym} 620 280 0 0 {name=l34 lab=WWLEN}
+C {lab_pin.sym} 660 310 0 1 {name=l35 lab=WRITE_STACK}
+C {lab_pin.sym} 660 280 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 660 360 0 1 {name=l37 lab=WRITE_STACK}
+C {lab_pin.sym} 620 390 0 0 {name=l38 lab=SELECT}
+C {lab_pin.sym} 660 420 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 660 390 0 1 {name=l40 lab=VSS}
+C {lab_pin.sym} 960 30 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 920 60 0 0 {name=l42 lab=WRITE_B}
+C {lab_pin.sym} 960 90 0 1 {name=l43 lab=WRITE_1}
+C {lab_pin.sym} 960 60 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 960 140 0 1 {name=l45 lab=WRITE_1}
+C {lab_pin.sym} 920 170 0 0 {name=l46 lab=WRITE_B}
+C {lab_pin.sym} 960 200 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 960 170 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 1260 30 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1220 60 0 0 {name=l50 lab=WRITE_1}
+C {lab_pin.sym} 1260 90 0 1 {name=l51 lab=WRITE_2}
+C {lab_pin.sym} 1260 60 0 1 {name=l52 lab=VDD}
+C {lab_pin.sym} 1260 140 0 1 {name=l53 lab=WRITE_2}
+C {lab_pin.sym} 1220 170 0 0 {name=l54 lab=WRITE_1}
+C {lab_pin.sym} 1260 200 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1260 170 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1560 30 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1520 60 0 0 {name=l58 lab=WRITE_2}
+C {lab_pin.sym} 1560 90 0 1 {name=l59 lab=WWL}
+C {lab_pin.sym} 1560 60 0 1 {name=l60 lab=VDD}
+C {lab_pin.sym} 1560 140 0 1 {name=l61 lab=WWL}
+C {lab_pin.sym} 1520 170 0 0 {name=l62 lab=WRITE_2}
+C {lab_pin.sym} 1560 200 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1560 170 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 60 730 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 20 760 0 0 {name=l66 lab=RWLEN}
+C {lab_pin.sym} 60 790 0 1 {name=l67 lab=READ_B}
+C {lab_pin.sym} 60 760 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 60 840 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 20 870 0 0 {name=l70 lab=SELECT}
+C {lab_pin.sym} 60 900 0 1 {name=l71 lab=READ_B}
+C {lab_pin.sym} 60 870 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 60 950 0 1 {name=l73 lab=READ_B}
+C {lab_pin.sym} 20 980 0 0 {name=l74 lab=RWLEN}
+C {lab_pin.sym} 60 1010 0 1 {name=l75 lab=READ_STACK}
+C {lab_pin.sym} 60 980 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 60 1060 0 1 {name=l77 lab=READ_STACK}
+C {lab_pin.sym} 20 1090 0 0 {name=l78 lab=SELECT}
+C {lab_pin.sym} 60 1120 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 60 1090 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 360 730 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 320 760 0 0 {name=l82 lab=READ_B}
+C {lab_pin.sym} 360 790 0 1 {name=l83 lab=READ_1}
+C {lab_pin.sym} 360 760 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 360 840 0 1 {name=l85 lab=READ_1}
+C {lab_pin.sym} 320 870 0 0 {name=l86 lab=READ_B}
+C {lab_pin.sym} 360 900 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 360 870 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 660 730 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 620 760 0 0 {name=l90 lab=READ_1}
+C {lab_pin.sym} 660 790 0 1 {name=l91 lab=READ_2}
+C {lab_pin.sym} 660 760 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 660 840 0 1 {name=l93 lab=READ_2}
+C {lab_pin.sym} 620 870 0 0 {name=l94 lab=READ_1}
+C {lab_pin.sym} 660 900 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 660 870 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 960 730 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 920 760 0 0 {name=l98 lab=READ_2}
+C {lab_pin.sym} 960 790 0 1 {name=l99 lab=RWL}
+C {lab_pin.sym} 960 760 0 1 {name=l100 lab=VDD}
+C {lab_pin.sym} 960 840 0 1 {name=l101 lab=RWL}
+C {lab_pin.sym} 920 870 0 0 {name=l102 lab=READ_2}
+C {lab_pin.sym} 960 900 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 960 870 0 1 {name=l104 lab=VSS}
