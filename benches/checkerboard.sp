@@ -12,6 +12,9 @@
 .include $ROOT/spice/sessionbuffer.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
+* KLU cuts the run time of the large sparse matrix by about a fifth
+.options klu
+
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------

@@ -8,9 +8,11 @@
 .include $ROOT/spice/decoder.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The storage node leaks femtoamperes at cold corners, so the default gmin
-* (1e-12 S) and abstol (1 pA) would set retention instead of the devices.
-.options gmin=1e-17 abstol=1e-16 chgtol=1e-20
+* The default gmin (1e-12 S), abstol (1 pA) and chgtol (10 fC) would set
+* retention instead of the devices. The row is taken at ff_hot, where the
+* storage node leaks picoamperes, so gmin and abstol sit far below that and
+* chgtol far below the few femtocoulombs stored.
+.options gmin=1e-15 abstol=1e-13 chgtol=1e-16 klu
 
 * hold with CLK low, precharge on and WWL, RWL, WBL at 0 V
 .param hold=0.25u
@@ -90,15 +92,24 @@ Cload_clkd  clkd  0 40f
 .include $ROOT/benches/stimulus/retention.sp
 
 * ----------------------------------------------------------------------------
-* Search: double until a read fails, then bisect to 1%
+* Search on the logarithm of the hold
 * ----------------------------------------------------------------------------
+* Pass or fail comes from DOUT alone. The read slack (SAE rise minus the time
+* RBL falls through VREF, worst of the 16 reads) only places the next trial
+* inside the bracket, by regula falsi on the logarithm of the hold with the
+* Illinois halving, and the midpoint is used whenever the slacks disagree
+* with DOUT. A trial costs 330 ns of active column, so the bracket is widened
+* by four at a time.
 .control
-save v(vdd) v(dout0)
-set holdv = 0.25e-6
+save v(vdd) v(dout0) v(sae) v(vref) v(xcolumn.rbl0)
+set holdv = 4e-6
 set lo = 0
 set hi = 0
+set margin_lo = 0
+set margin_hi = 0
+set side = 0
 set trial = 0
-while $trial < 30
+while $trial < 24
   alterparam hold = $holdv
   reset
 
@@ -108,42 +119,98 @@ while $trial < 30
   if tmax < 0.1e-9
     let tmax = 0.1e-9
   end
-  tran 20p $&stop 0 $&tmax
+  tran 100p $&stop 0 $&tmax
 
-  * sample DOUT late in each read cycle
+  * each read: DOUT late in the cycle, slack of RBL against SAE
   let half = v(vdd)[0]/2
   let failures = 0
+  let margin = 1
   let row = 0
   while row < 16
-    let at = (15 + (17 + row)*10 + 9)*1e-9 + $holdv
-    meas tran level find v(dout0) at=$&at
+    let rise = (15 + (17 + row)*10)*1e-9 + $holdv
+    let late = rise + 9e-9
+    meas tran level find v(dout0) at=$&late
+    meas tran strobe when v(sae)=$&half rise=1 td=$&rise
+    meas tran reference find v(vref) at=$&strobe
+    * a bitline that never reaches VREF leaves the preset, 20 ns late
+    let crossing = rise + 20e-9
+    meas tran crossing when v(xcolumn.rbl0)=$&reference fall=1 td=$&rise
     if level < half
       let failures = failures + 1
     end
+    if strobe - crossing < margin
+      let margin = strobe - crossing
+    end
     let row = row + 1
+  end
+  let failed = failures
+  echo trial $trial hold $holdv failed_reads $&failed slack $&margin
+
+  * bracket
+  if failures = 0
+    set lo = $holdv
+    set margin_lo = "$&margin"
+    let moved = 1
+  else
+    set hi = $holdv
+    set margin_hi = "$&margin"
+    let moved = -1
   end
 
   * next hold
-  if failures = 0
-    set lo = $holdv
-    if $hi = 0
-      let next = 2*$holdv
-    else
-      let next = ($lo + $hi)/2
-    end
+  if $hi = 0
+    let next = 4*$holdv
   else
-    set hi = $holdv
-    let next = ($lo + $hi)/2
+    if $lo = 0
+      let next = $holdv/4
+    else
+      let log_lo = ln($lo)
+      let log_hi = ln($hi)
+      let next = exp((log_lo + log_hi)/2)
+      let weight_lo = $margin_lo
+      let weight_hi = $margin_hi
+      * Illinois: halve the weight of the end that stayed twice
+      if moved = $side
+        if moved > 0
+          let weight_hi = weight_hi/2
+          set margin_hi = "$&weight_hi"
+        else
+          let weight_lo = weight_lo/2
+          set margin_lo = "$&weight_lo"
+        end
+      end
+      if weight_lo > 0
+        if weight_hi < 0
+          let fraction = weight_lo/(weight_lo - weight_hi)
+          if fraction < 0.05
+            let fraction = 0.05
+          end
+          if fraction > 0.95
+            let fraction = 0.95
+          end
+          let next = exp(log_lo + fraction*(log_hi - log_lo))
+        end
+      end
+    end
   end
-  let failed = failures
-  echo trial $trial hold $holdv failed_reads $&failed
+  let last_side = moved
+  set side = "$&last_side"
   set holdv = "$&next"
 
+  * done once the bracket is within 1%
   let settled = 0
   if $hi > 0
-    if $hi - $lo < 0.01*$lo
+    if $lo > 0
+      if $hi - $lo < 0.01*$lo
+        let settled = 1
+      end
+    end
+    if $hi < 10e-9
       let settled = 1
     end
+  end
+  if $lo > 50e-3
+    let settled = 1
   end
   if settled > 0
     break
@@ -153,6 +220,7 @@ while $trial < 30
   destroy all
 end
 
+* every cell waits hold + 165 ns from its WWL fall to its RWL rise
 let retention = ($lo + 165e-9)*1e6
 echo "worst_retention_us = $&retention"
 .endc

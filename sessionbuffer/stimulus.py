@@ -190,6 +190,9 @@ def sources(cycles, pins, hold_after=None):
             points += ["%s %s" % (time_expr(launch - EDGE_NS / 2, late), volts(level)),
                        "%s %s" % (time_expr(launch + EDGE_NS / 2, late), volts(new))]
             level = new
+        # a closing point, so that no source is a one-point PWL
+        late = hold_after is not None
+        points.append("%s %s" % (time_expr(rise_ns(total), late), volts(level)))
         lines.append(pwl_source(pin, points))
         lines.append("Xbuf_%s src_%s 0 0 VBUF VBUF %s sky130_fd_sc_hd__buf_2"
                      % (pin, pin, pin))

@@ -21,10 +21,11 @@ def test_data_launches_exactly_at_clock_fall():
     clock = points(text, "clk")
     # first fall of CLK is centred on 20 ns, the launch before cycle 1
     assert ("19.95n", "{vdd}") in clock and ("20.05n", "0") in clock
-    assert points(text, "re") == [("0", "0"), ("19.95n", "0"), ("20.05n", "{vdd}")]
+    assert points(text, "re") == [("0", "0"), ("19.95n", "0"), ("20.05n", "{vdd}"),
+                                  ("35n", "{vdd}")]
     # WE rises before cycle 0 and falls before cycle 1
     assert points(text, "we") == [("0", "0"), ("9.95n", "0"), ("10.05n", "{vdd}"),
-                                  ("19.95n", "{vdd}"), ("20.05n", "0")]
+                                  ("19.95n", "{vdd}"), ("20.05n", "0"), ("35n", "0")]
 
 
 def test_hold_shifts_only_later_cycles():
@@ -32,7 +33,7 @@ def test_hold_shifts_only_later_cycles():
     text = stimulus.sources(cycles, ["re"], hold_after=1)
     # cycle 2 launches at the fall of cycle 1, which ends the hold
     assert points(text, "re") == [("0", "0"), ("{29.95n+hold}", "0"),
-                                  ("{30.05n+hold}", "{vdd}")]
+                                  ("{30.05n+hold}", "{vdd}"), ("{45n+hold}", "{vdd}")]
     clock = points(text, "clk")
     assert ("14.95n", "0") in clock
     assert ("{34.95n+hold}", "0") in clock and ("24.95n", "0") in clock
