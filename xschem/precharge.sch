@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {precharge.sch : read bitline pull-up while PRE_B is low} -300 -320 0 0 0.3 0.3 {}
-T {M1} -120 60 0 0 0.2 0.2 {}
+T {M1: W 0.7, RBL within 20 mV in 2.9 ns at ss_cold} -120 60 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -210 0 0 {name=p2 lab=PRE_B}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=RBL}

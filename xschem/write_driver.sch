@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {write_driver.sch : write bitline driver, DIN gated by WEN} -300 -320 0 0 0.3 0.3 {}
-T {M1} -120 60 0 0 0.2 0.2 {}
-T {M2} 160 60 0 0 0.2 0.2 {}
-T {M3} -120 280 0 0 0.2 0.2 {}
-T {M4} -120 480 0 0 0.2 0.2 {}
-T {M5} 440 60 0 0 0.2 0.2 {}
-T {M6} 440 280 0 0 0.2 0.2 {}
+T {M1: NAND pull-up, drives the M5 and M6 gates} -120 60 0 0 0.2 0.2 {}
+T {M2: matches M1} 160 60 0 0 0.2 0.2 {}
+T {M3: stacked, 1.5 for the M5 gate} -120 280 0 0 0.2 0.2 {}
+T {M4: matches M3} -120 480 0 0 0.2 0.2 {}
+T {M5: W 6, WBL rise 0.2 ns at ss_cold into 56 fF} 440 60 0 0 0.2 0.2 {}
+T {M6: W 3, WBL fall 0.12 ns at ss_cold} 440 280 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -210 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=DIN}
