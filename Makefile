@@ -10,7 +10,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean
+.PHONY: all netlists stimulus demo test check clean record-gmin
 
 all: netlists stimulus
 
@@ -54,6 +54,23 @@ check: clean all test
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.txt; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'; \
 	done
+
+# ----------------------------------------------------------------------------
+# Recorded runs, outside CI
+# ----------------------------------------------------------------------------
+
+# The retention search at ff_hot again with gmin 100 times lower, from the
+# deck that signoff wrote, to show that gmin does not set retention.
+RETENTION_RUN := build/signoff/sessionbuffer.sim.retention/spec/retention/ff_hot
+record-gmin: netlists
+	signoff sim $(CONFIG) retention --corner ff_hot --samples 0
+	rm -rf build/record/gmin && mkdir -p build/record/gmin
+	cp $(RETENTION_RUN)/cells.spice build/record/gmin/
+	sed 's/gmin=1e-15/gmin=1e-17/' $(RETENTION_RUN)/run.sp > build/record/gmin/run.sp
+	grep -q 'gmin=1e-17' build/record/gmin/run.sp
+	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/record/gmin/.spiceinit
+	cd build/record/gmin && ngspice -b run.sp > run.log 2>&1
+	grep -E '^worst_retention_us' $(RETENTION_RUN)/run.log build/record/gmin/run.log
 
 clean:
 	rm -rf build

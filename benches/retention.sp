@@ -9,9 +9,10 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * The default gmin (1e-12 S), abstol (1 pA) and chgtol (10 fC) would set
-* retention instead of the devices. The row is taken at ff_hot, where the
-* storage node leaks picoamperes, so gmin and abstol sit far below that and
-* chgtol far below the few femtocoulombs stored.
+* retention instead of the devices. The row is taken at ff_hot, where a hold
+* of 256 us still reads, so the storage node leaks a few picoamperes (4 fC
+* over the hold). gmin and abstol sit 40 to 1000 times below that, and
+* chgtol 40 times below the charge stored.
 .options gmin=1e-15 abstol=1e-13 chgtol=1e-16 klu
 
 * hold with CLK low, precharge on and WWL, RWL, WBL at 0 V
@@ -98,11 +99,11 @@ Cload_clkd  clkd  0 40f
 * RBL falls through VREF, worst of the 16 reads) only places the next trial
 * inside the bracket, by regula falsi on the logarithm of the hold with the
 * Illinois halving, and the midpoint is used whenever the slacks disagree
-* with DOUT. A trial costs 330 ns of active column, so the bracket is widened
-* by four at a time.
+* with DOUT. A trial costs 330 ns of active column, so the search starts
+* near the nominal retention and widens the bracket by 1.5 at a time.
 .control
 save v(vdd) v(dout0) v(sae) v(vref) v(xcolumn.rbl0)
-set holdv = 4e-6
+set holdv = 300e-6
 set lo = 0
 set hi = 0
 set margin_lo = 0
@@ -159,10 +160,10 @@ while $trial < 24
 
   * next hold
   if $hi = 0
-    let next = 4*$holdv
+    let next = 1.5*$holdv
   else
     if $lo = 0
-      let next = $holdv/4
+      let next = $holdv/1.5
     else
       let log_lo = ln($lo)
       let log_hi = ln($hi)
@@ -182,11 +183,11 @@ while $trial < 24
       if weight_lo > 0
         if weight_hi < 0
           let fraction = weight_lo/(weight_lo - weight_hi)
-          if fraction < 0.05
-            let fraction = 0.05
+          if fraction < 0.1
+            let fraction = 0.1
           end
-          if fraction > 0.95
-            let fraction = 0.95
+          if fraction > 0.9
+            let fraction = 0.9
           end
           let next = exp(log_lo + fraction*(log_hi - log_lo))
         end
@@ -209,7 +210,7 @@ while $trial < 24
       let settled = 1
     end
   end
-  if $lo > 50e-3
+  if $lo > 1
     let settled = 1
   end
   if settled > 0

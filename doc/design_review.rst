@@ -48,10 +48,12 @@ signoff/pending.
      - The default gmin, abstol and chgtol are larger than the storage node's
        leakage at cold corners, so the simulator sets retention.
      - blocker
-     - The retention bench sets gmin to 1e-17 S, abstol to 1e-16 A and chgtol
-       to 1e-20 C.
-     - retention at ff_hot. The run with gmin 100 times lower is recorded in
-       the datasheet's retention section. model_agreement is not built yet.
+     - The retention bench sets gmin to 1e-15 S, abstol to 1e-13 A and chgtol
+       to 1e-16 C. The row is taken at ff_hot, where the storage node leaks
+       a few picoamperes.
+     - retention at ff_hot. ``make record-gmin`` repeats the search with gmin
+       at 1e-17 S, and its result is recorded in the README. model_agreement,
+       which needs the cold corners, is not built yet.
    * - 4
      - Holds simulated as running idle cycles cost 1 to 30 CPU minutes a
        sample and can pass the 30-minute limit.

@@ -69,3 +69,16 @@ def test_check_reports_stale_files(tmp_path):
     assert stimulus.main(["--check", str(tmp_path)]) == 0
     (tmp_path / "retention.sp").write_text("* edited\n")
     assert stimulus.main(["--check", str(tmp_path)]) == 1
+
+
+def test_pace_stops_for_the_hold():
+    cycles = [stimulus.Cycle("W", 0, 1), stimulus.Cycle("I"), stimulus.Cycle("R", 0)]
+    text = stimulus.sources(cycles, ["re"], hold_after=1)
+    pace = [time for time, _ in points(text, "pace")]
+    fixed = [float(time[:-1]) for time in pace if not time.startswith("{")]
+    shifted = [float(time[1:].split("n")[0]) for time in pace if time.startswith("{")]
+    # fixed points end before the CLK fall of cycle 1, shifted ones start at its end
+    assert fixed[0] == 0 and abs(fixed[-1] - 29.9) < 1e-9
+    assert abs(shifted[0] - 30.0) < 1e-9 and abs(shifted[-1] - 45.0) < 1e-9
+    assert all(abs(b - a - 0.1) < 1e-9 for a, b in zip(fixed, fixed[1:]))
+    assert "Vsrc_pace" not in stimulus.sources(cycles, ["re"])
