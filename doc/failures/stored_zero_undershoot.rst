@@ -19,6 +19,13 @@ with WBL held at 0 V, gave a minimum storage node of -0.50 V with a 0.15 ns
 WWL fall, -0.30 V with 1 ns and -0.23 V with 3 ns.
 
 Fix so far. The WWL pull-down of the row driver was cut from 20 um to 2 um so
-that the channel charge drains to WBL on a slower fall. This reduces the
-undershoot but cannot remove the part coupled below T1's threshold, so the
-device_voltage rows stay in signoff/pending with their best figure.
+that the channel charge drains to WBL on a slower fall, which brought the
+column's peak at tt from 2.15 V to 2.09 V. It cannot remove the part coupled
+below T1's threshold. In the whole macro, where a wordline carries less than
+the 0.45 pF budgeted, the stored zero still reaches -0.39 V, and the
+checkerboard's peak is 2.20 V at tt and 2.35 V at fs_hot. The device voltage
+rows stay on the pending list with these figures.
+
+Next steps are a storage node with more capacitance at 0 V, or a write
+bitline whose high level sits one threshold below VDD, each to be weighed
+against retention and write time. Neither has been simulated yet.

@@ -16,5 +16,5 @@ the WWL fall.
 
 Fix. The end of the write pulse is taken where WWL has fallen to 95% of the
 supply, before T1's gate coupling acts, and the start level where WWL leaves
-5% on its rise. The kick itself is a separate failure, see
-``stored_zero_undershoot.rst``.
+5% on its rise. The kick itself is a separate failure, described in the note
+Stored zero pushed below ground.

@@ -46,7 +46,42 @@ run printed. All figures come from the schematic (leaf netlists from xschem,
 estimated wire loads, no layout). A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
-RESULTS_TABLE
+The runs were made on 2026-12-22 with `signoff sim signoff/sessionbuffer.toml
+BENCH`, at every corner of each row and with its mismatch samples, and are the
+same decks that `make check` runs. Corners are tt (1.80 V, 27 C), ss_cold
+(1.62 V, -40 C), ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot
+(1.98 V, 100 C).
+
+| Row | Limit | Figure | Where | Run | State |
+|---|---|---|---|---|---|
+| checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
+| checkerboard | 0 bit errors of 512 | 0 at each of the five corners | all | checkerboard | met |
+| retention | at least 1.5 us | RETENTION_FIGURE | ff_hot, 16 samples | retention | RETENTION_STATE |
+| retention_stretch | at least 10 us | RETENTION_FIGURE | ff_hot, 16 samples | retention | RETENTION_STATE |
+| read_access | at most 4 ns | 1.50 ns worst sample, 1.45 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.50 ns | ss_cold, 8 samples | column_access | met |
+| write_time | at most 3 ns | 0.46 ns worst sample, 0.45 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_energy | at most 10 pJ | 8.73 pJ | tt | read_energy | met |
+| refresh_ratio | 0.5 to 0.9 | none | all, 2 samples | calibration | not built |
+| model_agreement | at most 15% | none | all, 3 samples | model_agreement | not built |
+| logic_bench, logic_reset, logic_routing and the four slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | logic benches | not built |
+
+The project adds rows of its own, given in the next table.
+
+| Row | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| device_voltage_macro | at most 1.98 V | 2.20 V tt, 2.06 V ss_cold, 1.95 V ff_hot, 2.03 V sf_cold, 2.35 V fs_hot | checkerboard | missed, pending |
+| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.90 V ss_cold, 1.88 V ff_hot, 1.96 V sf_cold, 2.25 V fs_hot | column_access | missed, pending |
+| replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
+| dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
+| both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
+
+The device voltage rows are missed because a stored zero is pushed to about
+-0.4 V when its WWL falls, which puts VDD plus that undershoot across T1 and
+across T3 (design failure note, Stored zero pushed below ground).
+
+The checkerboard took 90.6 CPU minutes for its five corners, about 18 a corner
+against the 20 budgeted.
 
 ## 3 Ports
 
