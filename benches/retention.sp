@@ -100,10 +100,11 @@ Cload_clkd  clkd  0 40f
 * inside the bracket, by regula falsi on the logarithm of the hold with the
 * Illinois halving, and the midpoint is used whenever the slacks disagree
 * with DOUT. A trial costs 330 ns of active column, so the search starts
-* near the nominal retention and widens the bracket by 1.5 at a time.
+* near the nominal retention (about 0.45 ms) and widens the bracket by 1.25
+* at a time.
 .control
 save v(vdd) v(dout0) v(sae) v(vref) v(xcolumn.rbl0)
-set holdv = 300e-6
+set holdv = 400e-6
 set lo = 0
 set hi = 0
 set margin_lo = 0
@@ -160,10 +161,10 @@ while $trial < 24
 
   * next hold
   if $hi = 0
-    let next = 1.5*$holdv
+    let next = 1.25*$holdv
   else
     if $lo = 0
-      let next = $holdv/1.5
+      let next = $holdv/1.25
     else
       let log_lo = ln($lo)
       let log_hi = ln($hi)

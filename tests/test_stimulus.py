@@ -78,7 +78,7 @@ def test_pace_stops_for_the_hold():
     fixed = [float(time[:-1]) for time in pace if not time.startswith("{")]
     shifted = [float(time[1:].split("n")[0]) for time in pace if time.startswith("{")]
     # fixed points end before the CLK fall of cycle 1, shifted ones start at its end
-    assert fixed[0] == 0 and abs(fixed[-1] - 29.75) < 1e-9
+    assert fixed[0] == 0 and abs(fixed[-1] - 29.5) < 1e-9
     assert abs(shifted[0] - 30.0) < 1e-9 and abs(shifted[-1] - 45.0) < 1e-9
-    assert all(abs(b - a - 0.25) < 1e-9 for a, b in zip(fixed, fixed[1:]))
+    assert all(abs(b - a - 0.5) < 1e-9 for a, b in zip(fixed, fixed[1:]))
     assert "Vsrc_pace" not in stimulus.sources(cycles, ["re"])
