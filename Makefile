@@ -10,7 +10,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-gmin
+.PHONY: all netlists stimulus demo test check clean record-retention record-gmin
 
 all: netlists stimulus
 
@@ -59,18 +59,32 @@ check: clean all test
 # Recorded runs, outside CI
 # ----------------------------------------------------------------------------
 
-# The retention search at ff_hot again with gmin 100 times lower, from the
-# deck that signoff wrote, to show that gmin does not set retention.
+# Both take the retention deck that signoff wrote for ff_hot and run it
+# again with the whole search to 1%, as it is (record-retention) or with
+# gmin 100 times lower (record-gmin), to show that gmin does not set it.
 RETENTION_RUN := build/signoff/sessionbuffer.sim.retention/spec/retention/ff_hot
-record-gmin: netlists
+SPICEINIT     := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
+
+$(RETENTION_RUN)/run.sp: netlists
 	signoff sim $(CONFIG) retention --corner ff_hot --samples 0
+
+record-retention: $(RETENTION_RUN)/run.sp
+	rm -rf build/record/retention && mkdir -p build/record/retention
+	cp $(RETENTION_RUN)/cells.spice build/record/retention/
+	sed 's/while $$trial < 2$$/while $$trial < 24/' $< > build/record/retention/run.sp
+	grep -q 'trial < 24' build/record/retention/run.sp
+	printf '$(SPICEINIT)' > build/record/retention/.spiceinit
+	cd build/record/retention && ngspice -b run.sp > run.log 2>&1
+	grep -E '^(trial|worst_retention_us)' build/record/retention/run.log
+
+record-gmin: $(RETENTION_RUN)/run.sp
 	rm -rf build/record/gmin && mkdir -p build/record/gmin
 	cp $(RETENTION_RUN)/cells.spice build/record/gmin/
-	sed 's/gmin=1e-15/gmin=1e-17/' $(RETENTION_RUN)/run.sp > build/record/gmin/run.sp
+	sed 's/while $$trial < 2$$/while $$trial < 24/; s/gmin=1e-15/gmin=1e-17/' $< > build/record/gmin/run.sp
 	grep -q 'gmin=1e-17' build/record/gmin/run.sp
-	printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > build/record/gmin/.spiceinit
+	printf '$(SPICEINIT)' > build/record/gmin/.spiceinit
 	cd build/record/gmin && ngspice -b run.sp > run.log 2>&1
-	grep -E '^worst_retention_us' $(RETENTION_RUN)/run.log build/record/gmin/run.log
+	grep -E '^(trial|worst_retention_us)' build/record/gmin/run.log
 
 clean:
 	rm -rf build

@@ -102,6 +102,11 @@ Cload_clkd  clkd  0 40f
 * with DOUT. A trial costs 330 ns of active column, so the search starts
 * near the nominal retention (about 0.45 ms) and widens the bracket by 1.25
 * at a time.
+*
+* Sign-off runs two trials, because the 1% search takes about forty CPU
+* minutes a sample. The figure is then the longest hold that passed, a lower
+* bound of the worst cell's retention. make record-retention runs the whole
+* search to 1%.
 .control
 save v(vdd) v(dout0) v(sae) v(vref) v(xcolumn.rbl0)
 set holdv = 400e-6
@@ -111,7 +116,7 @@ set margin_lo = 0
 set margin_hi = 0
 set side = 0
 set trial = 0
-while $trial < 24
+while $trial < 2
   alterparam hold = $holdv
   reset
 
@@ -225,6 +230,7 @@ end
 * every cell waits hold + 165 ns from its WWL fall to its RWL rise
 let retention = ($lo + 165e-9)*1e6
 echo "worst_retention_us = $&retention"
+echo bracket of the last trials: passed $lo failed $hi
 .endc
 
 .end
