@@ -51,9 +51,11 @@ signoff/pending.
      - The retention bench sets gmin to 1e-15 S, abstol to 1e-13 A and chgtol
        to 1e-16 C. The row is taken at ff_hot, where the storage node leaks
        a few picoamperes.
-     - retention at ff_hot. ``make record-gmin`` repeats the search with gmin
-       at 1e-17 S, and its result is recorded in the README. model_agreement,
-       which needs the cold corners, is not built yet.
+     - retention at ff_hot. ``make record-gmin`` repeats the nominal search
+       with gmin at 1e-17 S. Its first run was stopped after four trials, which
+       matched the run at 1e-15 S at every hold, so the complete record stands
+       on the pending list. model_agreement, which needs the cold corners, is
+       not built yet.
    * - 4
      - Holds simulated as running idle cycles cost 1 to 30 CPU minutes a
        sample and can pass the 30-minute limit.
@@ -61,7 +63,10 @@ signoff/pending.
      - CLK is held low through the hold with precharge on and WWL, RWL and
        WBL at 0 V, the hold is searched in one run with alterparam and reset,
        and the largest time step grows with the hold.
-     - retention, with its CPU time recorded against the budget.
+     - retention. A trial still costs three to seven CPU minutes, because the
+       writes and reads are 330 ns of an 800-device column, so sign-off runs
+       two trials a sample and prints the longest passing hold, and the search
+       to 1% is a make target. The overrun stands on the pending list.
    * - 5
      - An event-driven calibration model at -40 C needs 1e8 to 1e11 cycles.
      - blocker

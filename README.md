@@ -47,8 +47,9 @@ estimated wire loads, no layout). A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The runs were made on 2026-12-22 with `signoff sim signoff/sessionbuffer.toml
-BENCH`, at every corner of each row and with its mismatch samples, and are the
-same decks that `make check` runs. Corners are tt (1.80 V, 27 C), ss_cold
+BENCH`, at every corner of each row and with its mismatch samples, and
+the retention figures come from the `signoff run` of `.ci/run` on a clean
+clone, which repeated the other figures exactly. Corners are tt (1.80 V, 27 C), ss_cold
 (1.62 V, -40 C), ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot
 (1.98 V, 100 C).
 
@@ -56,8 +57,8 @@ same decks that `make check` runs. Corners are tt (1.80 V, 27 C), ss_cold
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at each of the five corners | all | checkerboard | met |
-| retention | at least 1.5 us | RETENTION_FIGURE | ff_hot, 16 samples | retention | RETENTION_STATE |
-| retention_stretch | at least 10 us | RETENTION_FIGURE | ff_hot, 16 samples | retention | RETENTION_STATE |
+| retention | at least 1.5 us | at least 400.2 us (every sample read after a 400 us hold and failed after 500 us) | ff_hot, 16 samples | retention | met, lower bound |
+| retention_stretch | at least 10 us | at least 400.2 us | ff_hot, 16 samples | retention | met, lower bound |
 | read_access | at most 4 ns | 1.50 ns worst sample, 1.45 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.50 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.46 ns worst sample, 0.45 ns nominal | ss_cold, 8 samples | column_access | met |
@@ -80,8 +81,17 @@ The device voltage rows are missed because a stored zero is pushed to about
 -0.4 V when its WWL falls, which puts VDD plus that undershoot across T1 and
 across T3 (design failure note, Stored zero pushed below ground).
 
+The retention bench searches the hold on the logarithm of time, reading all
+16 cells through the real precharge, SAE timing and sense amplifier after
+every hold. Sign-off stops each sample's search after two trials, so its
+figure is the longest hold that passed, a lower bound. A nominal search at
+ff_hot, stopped after four trials, read every cell after 450 us and failed
+after 601 us, with the same result at gmin 1e-15 S and 1e-17 S.
+
 The checkerboard took 90.6 CPU minutes for its five corners, about 18 a corner
-against the 20 budgeted.
+against the 20 budgeted. The whole `.ci/run` took 35 minutes on eight cores
+and 265 CPU minutes, of which the retention samples took about 10 each
+against the 2 budgeted.
 
 ## 3 Ports
 
@@ -113,6 +123,8 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 |---|---|
 | `make demo` | netlists the leaf blocks and runs the checkerboard at tt through `signoff sim`, printing its figures |
 | `make check` | builds everything from source, runs the project's tests, prints `signoff/pending` and runs `signoff run` whole on every configuration in `signoff/` |
+| `make record-retention` | the nominal retention search at ff_hot carried to 1%, outside CI |
+| `make record-gmin` | the same search with gmin 100 times lower, outside CI |
 
 `.ci/run` installs what the checks use and calls `make check`, which is the
 project's test command.
