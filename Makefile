@@ -12,7 +12,7 @@ NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists stimulus demo test check clean record-retention record-gmin
 
-all: netlists stimulus
+all: netlists stimulus build/layout/column.gds
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -27,6 +27,18 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+# Magic keeps running after a Tcl error, so the old GDS goes first and an
+# empty or missing one fails the rule
+build/layout/column.gds: layout/column.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Bench stimulus
