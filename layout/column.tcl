@@ -23,9 +23,9 @@ set rbl_x   5.385
 set vss_m3  {1.005 1.405}
 set vdd_m3  {2.95 3.35}
 
-# sense amplifier's VREF sampling capacitor
-set cap_w 3.0
-set cap_l 2.0
+# sense amplifier's VREF sampling capacitor, as in the schematic
+set cap_w 1.5
+set cap_l 1.5
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -774,14 +774,14 @@ proc strongarm {y} {
     via1 4.95 [dev sa_m2 cy]
 
     # RBL down to the input gates
-    m2 [expr {$rbl_x - 0.13}] [expr {$base + 1.2}] [expr {$rbl_x + 0.13}] [expr {$y + 35.3}]
+    m2 [expr {$rbl_x - 0.13}] [expr {$base + 1.2}] [expr {$rbl_x + 0.13}] [expr {[upper sa_m2] + 0.7}]
 }
 
 # ----------------------------------------------------------------------------
 # Column
 # ----------------------------------------------------------------------------
 set sense_y 10.55
-set array_y [expr {$sense_y + 35.3}]
+set array_y [expr {$sense_y + 32.3 + $cap_l + 0.58 + 0.42}]
 write_driver 0.0
 latch $sense_y
 strongarm $sense_y

@@ -11,7 +11,7 @@ T {RBL capacitance. M2 must follow the extracted RBL load.} -300 1280 0 0 0.2 0.
 T {SET and CLEAR isolate OUT_P and OUT_N from the latch state,} 1400 1220 0 0 0.2 0.2 {}
 T {which otherwise loads them unequally and gives hysteresis.} 1400 1250 0 0 0.2 0.2 {}
 T {M1: minimum size, little feedthrough onto VREF_IN} 1000 480 0 0 0.2 0.2 {}
-T {M2: 6 um2 of gate, about 53 fF like RBL} 1000 680 0 0 0.2 0.2 {}
+T {M2: 2.25 um2, VREF_IN node 27 fF like the extracted RBL} 1000 680 0 0 0.2 0.2 {}
 T {M3: W 1 keeps the input overdrive low for gain} 160 880 0 0 0.2 0.2 {}
 T {M4: 1.4 um2, sigma(VT) near 3.6 mV} -120 680 0 0 0.2 0.2 {}
 T {M5: matches M4} 440 680 0 0 0.2 0.2 {}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 1140 390 0 1 {name=l1 lab=VREF}
 C {lab_pin.sym} 1100 420 0 0 {name=l2 lab=SAE}
 C {lab_pin.sym} 1140 450 0 1 {name=l3 lab=VREF_IN}
 C {lab_pin.sym} 1140 420 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=M2 L=2 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=M2 L=1.5 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
