@@ -19,15 +19,15 @@ outside the column's width.
 The column is 5.68 um wide and 101.15 um tall, 574.5 um2 in all. From the
 bottom edge up, the blocks sit as given in the following table.
 
-=====================  ==============  ==============================
-Block                  y (um)          Content
-=====================  ==============  ==============================
-Write driver           0 to 10.55      NAND and inverter, M5 as two halves of W 3
-Output latch           10.55 to 28.0   SET and CLEAR inverters, NAND latch
-StrongARM              28.0 to 45.35   reset devices, M8 and M9, tail, pairs, M2
-Cells, rows 0 to 15    45.35 to 98.15  pitch 3.30 um, row 0 next to the sense amplifier
-Precharge              98.15 to 101.15 M1 in a well band across the column
-=====================  ==============  ==============================
+=====================  ================  ==============================
+Block                  y (um)            Content
+=====================  ================  ==============================
+Write driver           0 to 10.55        NAND and inverter, M5 as two halves of W 3
+Output latch           10.55 to 27.95    SET and CLEAR inverters, NAND latch
+StrongARM              27.95 to 45.35    reset devices, M8 and M9, tail, pairs, M2
+Cells, rows 0 to 15    45.35 to 98.15    pitch 3.30 um, row 0 next to the sense amplifier
+Precharge              98.15 to 101.15   M1 in a well band across the column
+=====================  ================  ==============================
 
 2 Bit cell
 ----------
@@ -45,18 +45,18 @@ its own substrate tap on its VSS rail.
 
 Each class of net uses the layers given in the following table.
 
-=====================  =========  ===========  ====================================
-Nets                   Layer      Direction    Note
-=====================  =========  ===========  ====================================
-WWL, RWL, VSS in cells met1       across       0.26 um, one of each per cell
-VDD, PRE_B, SAE, VREF  met1       across       rails of the periphery
-WEN                    met2       across       between the write driver's rows
-RBL                    met2       along        0.26 um, from the precharge to M4
-WBL                    met2, met3 along        met3 past the sense amplifier
-VSS and VDD straps     met3       along        0.4 um, whole height, joined to every rail
-DIN, DOUT              met2, met3 along        leave at the bottom edge
-Local wiring           li, met1   both         met1 tracks over the sense amplifier
-=====================  =========  ===========  ====================================
+=====================  ==========  ===========  ====================================
+Nets                   Layer       Direction    Note
+=====================  ==========  ===========  ====================================
+Cell WWL, RWL, VSS     met1        across       0.26 um, one of each per cell
+VDD, PRE_B, SAE, VREF  met1        across       rails of the periphery
+WEN                    met2        across       between the write driver's rows
+RBL                    met2        along        0.26 um, from the precharge to M4
+WBL                    met2, met3  along        met3 past the sense amplifier
+VSS and VDD straps     met3        along        0.4 um, whole height, joined to every rail
+DIN, DOUT              met2, met3  along        leave at the bottom edge
+Local wiring           li, met1    both         met1 tracks over the sense amplifier
+=====================  ==========  ===========  ====================================
 
 VDD crosses the column at the precharge and at the rails of the periphery.
 No cell device uses VDD, so the cell rows carry VSS only, and the met3 strap
