@@ -66,28 +66,28 @@ Xload_rep_q  rep_q  0 0 VBUF VBUF rep_qb  sky130_fd_sc_hd__inv_1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-+ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q) v(xsb.xarray.xcolumn0.wbl0)
-+ v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0.sn) v(xsb.xarray.xcolumn0.xcell0.x)
-+ v(xsb.xarray.xcolumn0.rbl0) v(xsb.rwl0) v(xsb.xarray.xcolumn0.wbl15) v(xsb.wwl15)
-+ v(xsb.xarray.xcolumn0.xcell15.sn) v(xsb.xarray.xcolumn0.xcell15.x) v(xsb.xarray.xcolumn0.rbl15)
-+ v(xsb.rwl15) v(xsb.xarray.xcolumn15.wbl15) v(xsb.xarray.xcolumn15.xcell15.sn)
-+ v(xsb.xarray.xcolumn15.xcell15.x) v(xsb.xarray.xcolumn15.rbl15) v(xsb.xarray.xcolumn7.wbl8)
-+ v(xsb.wwl8) v(xsb.xarray.xcolumn7.xcell8.sn) v(xsb.xarray.xcolumn7.xcell8.x)
-+ v(xsb.xarray.xcolumn7.rbl8) v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl0) v(xsb.rep_wwl0)
-+ v(xsb.xreplica.xcolumn.xcell0.sn) v(xsb.xreplica.xcolumn.xcell0.x) v(xsb.xreplica.xcolumn.rbl0)
++ v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q) v(xsb.xarray.xcolumn0.wbl)
++ v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0_sn) v(xsb.xarray.xcolumn0.xcell0_x)
++ v(xsb.xarray.xcolumn0.rbl) v(xsb.rwl0) v(xsb.wwl15)
++ v(xsb.xarray.xcolumn0.xcell15_sn) v(xsb.xarray.xcolumn0.xcell15_x)
++ v(xsb.rwl15) v(xsb.xarray.xcolumn15.wbl) v(xsb.xarray.xcolumn15.xcell15_sn)
++ v(xsb.xarray.xcolumn15.xcell15_x) v(xsb.xarray.xcolumn15.rbl) v(xsb.xarray.xcolumn7.wbl)
++ v(xsb.wwl8) v(xsb.xarray.xcolumn7.xcell8_sn) v(xsb.xarray.xcolumn7.xcell8_x)
++ v(xsb.xarray.xcolumn7.rbl) v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl) v(xsb.rep_wwl0)
++ v(xsb.xreplica.xcolumn.xcell0_sn) v(xsb.xreplica.xcolumn.xcell0_x) v(xsb.xreplica.xcolumn.rbl)
 + v(xsb.rep_rwl0)
 tran 100p 680n
 wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q)
-+ v(xsb.xarray.xcolumn0.wbl0) v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0.sn)
-+ v(xsb.xarray.xcolumn0.xcell0.x) v(xsb.xarray.xcolumn0.rbl0) v(xsb.rwl0)
-+ v(xsb.xarray.xcolumn0.wbl15) v(xsb.wwl15) v(xsb.xarray.xcolumn0.xcell15.sn)
-+ v(xsb.xarray.xcolumn0.xcell15.x) v(xsb.xarray.xcolumn0.rbl15) v(xsb.rwl15)
-+ v(xsb.xarray.xcolumn15.wbl15) v(xsb.xarray.xcolumn15.xcell15.sn) v(xsb.xarray.xcolumn15.xcell15.x)
-+ v(xsb.xarray.xcolumn15.rbl15) v(xsb.xarray.xcolumn7.wbl8) v(xsb.wwl8)
-+ v(xsb.xarray.xcolumn7.xcell8.sn) v(xsb.xarray.xcolumn7.xcell8.x) v(xsb.xarray.xcolumn7.rbl8)
-+ v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl0) v(xsb.rep_wwl0) v(xsb.xreplica.xcolumn.xcell0.sn)
-+ v(xsb.xreplica.xcolumn.xcell0.x) v(xsb.xreplica.xcolumn.rbl0) v(xsb.rep_rwl0)
++ v(xsb.xarray.xcolumn0.wbl) v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0_sn)
++ v(xsb.xarray.xcolumn0.xcell0_x) v(xsb.xarray.xcolumn0.rbl) v(xsb.rwl0)
++ v(xsb.wwl15) v(xsb.xarray.xcolumn0.xcell15_sn)
++ v(xsb.xarray.xcolumn0.xcell15_x) v(xsb.rwl15)
++ v(xsb.xarray.xcolumn15.wbl) v(xsb.xarray.xcolumn15.xcell15_sn) v(xsb.xarray.xcolumn15.xcell15_x)
++ v(xsb.xarray.xcolumn15.rbl) v(xsb.xarray.xcolumn7.wbl) v(xsb.wwl8)
++ v(xsb.xarray.xcolumn7.xcell8_sn) v(xsb.xarray.xcolumn7.xcell8_x) v(xsb.xarray.xcolumn7.rbl)
++ v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl) v(xsb.rep_wwl0) v(xsb.xreplica.xcolumn.xcell0_sn)
++ v(xsb.xreplica.xcolumn.xcell0_x) v(xsb.xreplica.xcolumn.rbl) v(xsb.rep_rwl0)
 .endc
 
 .end

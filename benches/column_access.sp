@@ -88,10 +88,10 @@ Cload_clkd  clkd  0 40f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(dout0) v(xcolumn.wbl15) v(wwl15) v(xcolumn.xcell15.sn) v(xcolumn.xcell15.x)
-+ v(xcolumn.rbl15) v(rwl15) v(xcolumn.wbl14) v(wwl14) v(xcolumn.xcell14.sn) v(xcolumn.xcell14.x)
-+ v(xcolumn.rbl14) v(rwl14) v(xcolumn.wbl0) v(wwl0) v(xcolumn.xcell0.sn) v(xcolumn.xcell0.x)
-+ v(xcolumn.rbl0) v(rwl0)
+save v(vdd) v(dout0) v(xcolumn.wbl) v(wwl15) v(xcolumn.xcell15_sn) v(xcolumn.xcell15_x)
++ v(xcolumn.rbl) v(rwl15) v(wwl14) v(xcolumn.xcell14_sn) v(xcolumn.xcell14_x)
++ v(rwl14) v(wwl0) v(xcolumn.xcell0_sn) v(xcolumn.xcell0_x)
++ v(rwl0)
 tran 50p 140n
 let half = v(vdd)[0]/2
 let low = 0.05*v(vdd)[0]
@@ -103,14 +103,14 @@ meas tran access_zero trig v(rwl15) val=$&half rise=1 td=65n targ v(dout0) val=$
 
 * write one in cycle 2 (rise 35 ns), zero in cycle 4 (rise 55 ns); the write
 * pulse ends where WWL starts to fall, before T1's gate kicks SN
-meas tran one_start find v(xcolumn.xcell15.sn) when v(wwl15)=$&low rise=1 td=35n
-meas tran one_end find v(xcolumn.xcell15.sn) when v(wwl15)=$&top fall=1 td=35n
+meas tran one_start find v(xcolumn.xcell15_sn) when v(wwl15)=$&low rise=1 td=35n
+meas tran one_end find v(xcolumn.xcell15_sn) when v(wwl15)=$&top fall=1 td=35n
 let one_target = one_start + 0.9*(one_end - one_start)
-meas tran write_one trig v(wwl15) val=$&half rise=1 td=35n targ v(xcolumn.xcell15.sn) val=$&one_target rise=1 td=35n
-meas tran zero_start find v(xcolumn.xcell15.sn) when v(wwl15)=$&low rise=1 td=55n
-meas tran zero_end find v(xcolumn.xcell15.sn) when v(wwl15)=$&top fall=1 td=55n
+meas tran write_one trig v(wwl15) val=$&half rise=1 td=35n targ v(xcolumn.xcell15_sn) val=$&one_target rise=1 td=35n
+meas tran zero_start find v(xcolumn.xcell15_sn) when v(wwl15)=$&low rise=1 td=55n
+meas tran zero_end find v(xcolumn.xcell15_sn) when v(wwl15)=$&top fall=1 td=55n
 let zero_target = zero_start + 0.9*(zero_end - zero_start)
-meas tran write_zero trig v(wwl15) val=$&half rise=1 td=55n targ v(xcolumn.xcell15.sn) val=$&zero_target fall=1 td=55n
+meas tran write_zero trig v(wwl15) val=$&half rise=1 td=55n targ v(xcolumn.xcell15_sn) val=$&zero_target fall=1 td=55n
 
 * the worse of the two, without a max function in the control language
 let read_access = 0.5e9*(access_one + access_zero + abs(access_one - access_zero))
@@ -119,10 +119,10 @@ let stored_one = one_end
 echo "read_access_ns = $&read_access"
 echo "write_time_ns = $&write_time"
 echo "stored_one_v = $&stored_one"
-wrdata waves.txt v(vdd) v(dout0) v(xcolumn.wbl15) v(wwl15) v(xcolumn.xcell15.sn) v(xcolumn.xcell15.x)
-+ v(xcolumn.rbl15) v(rwl15) v(xcolumn.wbl14) v(wwl14) v(xcolumn.xcell14.sn) v(xcolumn.xcell14.x)
-+ v(xcolumn.rbl14) v(rwl14) v(xcolumn.wbl0) v(wwl0) v(xcolumn.xcell0.sn) v(xcolumn.xcell0.x)
-+ v(xcolumn.rbl0) v(rwl0)
+wrdata waves.txt v(vdd) v(dout0) v(xcolumn.wbl) v(wwl15) v(xcolumn.xcell15_sn) v(xcolumn.xcell15_x)
++ v(xcolumn.rbl) v(rwl15) v(wwl14) v(xcolumn.xcell14_sn) v(xcolumn.xcell14_x)
++ v(rwl14) v(wwl0) v(xcolumn.xcell0_sn) v(xcolumn.xcell0_x)
++ v(rwl0)
 .endc
 
 .end
