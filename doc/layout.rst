@@ -83,9 +83,10 @@ DIN                met2     bottom edge
 DOUT               met3     bottom edge
 =================  =======  ==========================================
 
-The schematic now has one RBL and one WBL. Benches probe them as
-``v(xcolumn.rbl)`` and ``v(xcolumn.wbl)``, and a cell's inner nodes as
-``v(xcolumn.xcell15.sn)`` and ``v(xcolumn.xcell15.x)``.
+The schematic has one RBL and one WBL. Benches probe them as
+``v(xcolumn.rbl)`` and ``v(xcolumn.wbl)``. The extraction is flat, so a
+cell's inner nodes are probed as ``v(xcolumn.xcell15_sn)`` and
+``v(xcolumn.xcell15_x)``.
 
 5 Sense amplifier matching
 --------------------------
