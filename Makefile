@@ -10,7 +10,8 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-retention record-gmin
+.PHONY: all netlists stimulus demo test check clean record-retention record-gmin \
+        record-step record-crossings
 
 all: netlists stimulus
 
@@ -85,6 +86,36 @@ record-gmin: $(RETENTION_RUN)/run.sp
 	printf '$(SPICEINIT)' > build/record/gmin/.spiceinit
 	cd build/record/gmin && ngspice -b run.sp > run.log 2>&1
 	grep -E '^(trial|worst_retention_us)' build/record/gmin/run.log
+
+# ----------------------------------------------------------------------------
+# Recorded runs, periphery
+# ----------------------------------------------------------------------------
+
+# The checkerboard deck that signoff wrote for tt (largest step 100 ps) runs
+# again with its largest step halved and doubled. Both must read with no bit
+# error, to show that the zero reads do not hang on the step.
+CHECKERBOARD_RUN := build/signoff/sessionbuffer.sim.checkerboard/spec/checkerboard/tt
+STEP_SPICEINIT   := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n
+
+$(CHECKERBOARD_RUN)/run.sp: netlists
+	signoff sim $(CONFIG) checkerboard --corner tt
+
+build/record/step_%/waves.txt: $(CHECKERBOARD_RUN)/run.sp
+	rm -rf build/record/step_$* && mkdir -p build/record/step_$*
+	cp $(CHECKERBOARD_RUN)/cells.spice build/record/step_$*/
+	sed 's/^tran 100p 680n$$/tran $*p 680n/' $< > build/record/step_$*/run.sp
+	grep -q '^tran $*p 680n$$' build/record/step_$*/run.sp
+	printf '$(STEP_SPICEINIT)' > build/record/step_$*/.spiceinit
+	cd build/record/step_$* && ngspice -b run.sp > run.log 2>&1
+
+record-step: build/record/step_50/waves.txt build/record/step_200/waves.txt
+	@set -e; for step in 50 200; do \
+	  echo "== checkerboard at tt, largest step $$step ps"; \
+	  $(PYTHON) -m sessionbuffer.measure benches/stimulus/checkerboard.schedule \
+	    build/record/step_$$step/waves.txt --devices benches/checkerboard.devices \
+	    | tee build/record/step_$$step/figures.txt; \
+	  grep -qx 'bit_errors = 0' build/record/step_$$step/figures.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -91,38 +91,28 @@ set wr_vecnames
 save v(vdd) v(dout0) v(xcolumn.wbl15) v(wwl15) v(xcolumn.xcell15.sn) v(xcolumn.xcell15.x)
 + v(xcolumn.rbl15) v(rwl15) v(xcolumn.wbl14) v(wwl14) v(xcolumn.xcell14.sn) v(xcolumn.xcell14.x)
 + v(xcolumn.rbl14) v(rwl14) v(xcolumn.wbl0) v(wwl0) v(xcolumn.xcell0.sn) v(xcolumn.xcell0.x)
-+ v(xcolumn.rbl0) v(rwl0)
++ v(xcolumn.rbl0) v(rwl0) v(vref) v(sae)
 tran 50p 140n
 let half = v(vdd)[0]/2
-let low = 0.05*v(vdd)[0]
 let top = 0.95*v(vdd)[0]
 
 * read access, one in cycle 3 (rise 45 ns), zero in cycle 5 (rise 65 ns)
 meas tran access_one trig v(rwl15) val=$&half rise=1 td=45n targ v(dout0) val=$&half rise=1 td=45n
 meas tran access_zero trig v(rwl15) val=$&half rise=1 td=65n targ v(dout0) val=$&half fall=1 td=65n
 
-* write one in cycle 2 (rise 35 ns), zero in cycle 4 (rise 55 ns); the write
-* pulse ends where WWL starts to fall, before T1's gate kicks SN
-meas tran one_start find v(xcolumn.xcell15.sn) when v(wwl15)=$&low rise=1 td=35n
+* level of the stored one where its write pulse ends, before T1's gate
+* kicks the storage node; the write time itself is taken from the waves
 meas tran one_end find v(xcolumn.xcell15.sn) when v(wwl15)=$&top fall=1 td=35n
-let one_target = one_start + 0.9*(one_end - one_start)
-meas tran write_one trig v(wwl15) val=$&half rise=1 td=35n targ v(xcolumn.xcell15.sn) val=$&one_target rise=1 td=35n
-meas tran zero_start find v(xcolumn.xcell15.sn) when v(wwl15)=$&low rise=1 td=55n
-meas tran zero_end find v(xcolumn.xcell15.sn) when v(wwl15)=$&top fall=1 td=55n
-let zero_target = zero_start + 0.9*(zero_end - zero_start)
-meas tran write_zero trig v(wwl15) val=$&half rise=1 td=55n targ v(xcolumn.xcell15.sn) val=$&zero_target fall=1 td=55n
 
 * the worse of the two, without a max function in the control language
 let read_access = 0.5e9*(access_one + access_zero + abs(access_one - access_zero))
-let write_time = 0.5e9*(write_one + write_zero + abs(write_one - write_zero))
 let stored_one = one_end
 echo "read_access_ns = $&read_access"
-echo "write_time_ns = $&write_time"
 echo "stored_one_v = $&stored_one"
 wrdata waves.txt v(vdd) v(dout0) v(xcolumn.wbl15) v(wwl15) v(xcolumn.xcell15.sn) v(xcolumn.xcell15.x)
 + v(xcolumn.rbl15) v(rwl15) v(xcolumn.wbl14) v(wwl14) v(xcolumn.xcell14.sn) v(xcolumn.xcell14.x)
 + v(xcolumn.rbl14) v(rwl14) v(xcolumn.wbl0) v(wwl0) v(xcolumn.xcell0.sn) v(xcolumn.xcell0.x)
-+ v(xcolumn.rbl0) v(rwl0)
++ v(xcolumn.rbl0) v(rwl0) v(vref) v(sae)
 .endc
 
 .end

@@ -4,6 +4,8 @@
 """Figures that a bench's post step prints from its ngspice waveforms.
 
     python3 -m sessionbuffer.measure SCHEDULE WAVES [--devices DEVICES]
+                                     [--zero-margin RBL VREF SAE]
+                                     [--write-time SN WWL ROW]
 
 WAVES is the text that ngspice's wrdata writes with wr_singlescale and
 wr_vecnames set. A relative WAVES is taken inside $SIGNOFF_DIR when that
@@ -190,14 +192,114 @@ def read_errors(schedule, waves):
     return errors
 
 
+def peak_device_stress(waves, devices):
+    """Largest voltage between two terminals of any watched device.
+
+    Returns the voltage, the device, its two terminals and the time in ns.
+    """
+    worst = (0.0, None, None, None, None)
+    time = waves["time"]
+    for name, terminals in devices.items():
+        traces = [(node, column(waves, node)) for node in terminals]
+        for (first, one), (second, other) in itertools.combinations(traces, 2):
+            difference = np.abs(one - other)
+            index = int(np.argmax(difference))
+            if difference[index] > worst[0]:
+                worst = (float(difference[index]), name, first, second, time[index] * 1e9)
+    return worst
+
+
 def peak_device_voltage(waves, devices):
-    """Largest voltage between any two terminals of any watched device."""
-    peak = 0.0
-    for terminals in devices.values():
-        traces = [column(waves, node) for node in terminals]
-        for first, second in itertools.combinations(traces, 2):
-            peak = max(peak, float(np.max(np.abs(first - second))))
-    return peak
+    return peak_device_stress(waves, devices)[0]
+
+
+def crossings_ns(waves, node, level, start_ns, stop_ns, rising=True):
+    """Every rise (or fall) of node through level between start_ns and stop_ns."""
+    time = waves["time"] * 1e9
+    trace = column(waves, node) if rising else -column(waves, node)
+    level = level if rising else -level
+    inside = np.flatnonzero((time >= start_ns) & (time <= stop_ns))
+    found = []
+    for before, after in zip(inside[:-1], inside[1:]):
+        if trace[before] < level <= trace[after]:
+            fraction = (level - trace[before]) / (trace[after] - trace[before])
+            found.append(float(time[before] + fraction * (time[after] - time[before])))
+    return found
+
+
+def crossing_ns(waves, node, level, start_ns, stop_ns, rising=True):
+    """First rise (or fall) of node through level, or None."""
+    found = crossings_ns(waves, node, level, start_ns, stop_ns, rising)
+    return found[0] if found else None
+
+
+def zero_read_margins(schedule, waves, rbl, vref, sae, bit=0):
+    """RBL minus VREF in mV at the SAE rise of every read of a stored zero.
+
+    Returns (cycle index, margin) pairs in cycle order.
+    """
+    threshold = float(np.median(column(waves, "vdd"))) / 2
+    memory = {}
+    margins = []
+    for index, (op, addr, data, _rep_op, _rep_addr, _rep_data) in enumerate(schedule.cycles):
+        if op == "W":
+            memory[addr] = data
+        if op != "R":
+            continue
+        if addr not in memory:
+            raise MeasureError("cycle %d reads row %d before any write" % (index, addr))
+        if (memory[addr] >> bit) & 1:
+            continue
+        rise_ns = schedule.first_rise_ns + index * schedule.period_ns
+        strobe_ns = crossing_ns(waves, sae, threshold, rise_ns, rise_ns + schedule.period_ns / 2)
+        if strobe_ns is None:
+            raise MeasureError("SAE does not rise in read cycle %d" % index)
+        margin = sample(waves, rbl, strobe_ns) - sample(waves, vref, strobe_ns)
+        margins.append((index, 1e3 * margin))
+    if not margins:
+        raise MeasureError("the schedule reads no stored zero on bit %d" % bit)
+    return margins
+
+
+def write_times(schedule, waves, node, wordline, row, bit=0):
+    """Write time in ns of every write that changes the bit stored in row.
+
+    The time runs from the wordline's rise through half supply to the last
+    crossing of 90% of the written swing before the wordline starts to fall.
+    The swing runs from the storage node where the wordline leaves 5% to
+    where it falls back through 95%, before T1's gate kicks the node.
+    """
+    supply = float(np.median(column(waves, "vdd")))
+    stored = None
+    times = []
+    for index, (op, addr, data, _rep_op, _rep_addr, _rep_data) in enumerate(schedule.cycles):
+        if op != "W" or addr != row:
+            continue
+        level = (data >> bit) & 1
+        if stored is None or level == stored:
+            stored = level
+            continue
+        stored = level
+
+        rise_ns = schedule.first_rise_ns + index * schedule.period_ns
+        stop_ns = rise_ns + schedule.period_ns
+        start = crossing_ns(waves, wordline, 0.05 * supply, rise_ns, stop_ns)
+        half = crossing_ns(waves, wordline, 0.5 * supply, rise_ns, stop_ns)
+        top = crossing_ns(waves, wordline, 0.95 * supply, rise_ns, stop_ns, rising=False)
+        if start is None or half is None or top is None:
+            raise MeasureError("wordline %s does not pulse in write cycle %d" % (wordline, index))
+        first = sample(waves, node, start)
+        final = sample(waves, node, top)
+        if (final > first) != bool(level):
+            raise MeasureError("write in cycle %d moves %s the wrong way" % (index, node))
+        target = first + 0.9 * (final - first)
+        reached = crossings_ns(waves, node, target, half, top, rising=bool(level))
+        if not reached:
+            raise MeasureError("%s does not reach 90%% in write cycle %d" % (node, index))
+        times.append((index, reached[-1] - half))
+    if not times:
+        raise MeasureError("the schedule changes no bit of row %d" % row)
+    return times
 
 
 # ----------------------------------------------------------------------------
@@ -209,21 +311,40 @@ def main(argv=None):
     parser.add_argument("schedule")
     parser.add_argument("waves")
     parser.add_argument("--devices", help="watched devices, for peak_device_v")
+    parser.add_argument("--zero-margin", nargs=3, metavar=("RBL", "VREF", "SAE"),
+                        help="nodes for zero_read_margin_mv, bit 0")
+    parser.add_argument("--write-time", nargs=3, metavar=("SN", "WWL", "ROW"),
+                        help="storage node, wordline and row for write_time_ns, bit 0")
     args = parser.parse_args(argv)
 
     try:
         schedule = read_schedule(args.schedule)
         waves = read_waves(args.waves)
         errors = read_errors(schedule, waves)
-        peak = peak_device_voltage(waves, read_devices(args.devices)) if args.devices else None
+        stress = peak_device_stress(waves, read_devices(args.devices)) if args.devices else None
+        margins = zero_read_margins(schedule, waves, *args.zero_margin) if args.zero_margin else None
+        writes = None
+        if args.write_time:
+            node, wordline, row = args.write_time
+            writes = write_times(schedule, waves, node, wordline, int(row))
     except MeasureError as error:
         print("measure: %s" % error, file=sys.stderr)
         return 1
 
     for name, value in errors.items():
         print("%s = %d" % (name, value))
-    if peak is not None:
-        print("peak_device_v = %.4f" % peak)
+    if stress is not None:
+        # the worst device goes on a line without a figure, for the failure notes
+        print("peak device %s, %s to %s, at %.2f ns" % stress[1:])
+        print("peak_device_v = %.4f" % stress[0])
+    if margins is not None:
+        for index, margin in margins:
+            print("zero read in cycle %d, %.1f mV" % (index, margin))
+        print("zero_read_margin_mv = %.1f" % min(margin for _index, margin in margins))
+    if writes is not None:
+        for index, time_ns in writes:
+            print("write in cycle %d, %.3f ns" % (index, time_ns))
+        print("write_time_ns = %.4f" % max(time_ns for _index, time_ns in writes))
     return 0
 
 

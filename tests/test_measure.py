@@ -150,9 +150,168 @@ def test_peak_counts_negative_differences(tmp_path):
     assert measure.peak_device_voltage(waves, {"z": ("b", "a")}) == pytest.approx(1.1)
 
 
+def test_peak_names_the_device_terminals_and_time(tmp_path):
+    waves = stress_waves(tmp_path)
+    voltage, name, first, second, time_ns = measure.peak_device_stress(
+        waves, {"x": ("a", "0"), "y": ("c", "b")})
+    assert (name, first, second) == ("y", "c", "b")
+    assert voltage == pytest.approx(1.8)
+    assert 30 < time_ns < 31
+
+
 def test_peak_needs_every_terminal(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.peak_device_voltage(stress_waves(tmp_path), {"x": ("a", "missing")})
+
+
+# ----------------------------------------------------------------------------
+# Zero-read margin
+# ----------------------------------------------------------------------------
+
+# row 1 holds 0, row 2 holds 1; cycles 2 and 4 read a zero, cycle 3 a one
+MARGIN_SCHEDULE = measure.Schedule(10.0, 15.0, [
+    ("W", 1, 0, "I", 0, 0), ("W", 2, 1, "I", 0, 0), ("R", 1, 0, "I", 0, 0),
+    ("R", 2, 0, "I", 0, 0), ("R", 1, 0, "I", 0, 0), ("I", 0, 0, "I", 0, 0)])
+
+
+def margin_waves(tmp_path, rbl_at_strobe, strobe_ns=2.0):
+    """RBL steps to the given level per cycle just before SAE rises."""
+    def rbl(time_ns):
+        cycle = int((time_ns - 15) // 10)
+        return rbl_at_strobe.get(cycle, VDD) if (time_ns - 15) % 10 > 1.0 else VDD
+
+    def sae(time_ns):
+        return VDD if (time_ns - 15) % 10 > strobe_ns and (time_ns - 15) % 10 < 5 else 0.0
+
+    columns = {"v(vdd)": lambda t: VDD, "v(rbl)": rbl, "v(vref)": lambda t: VDD - 0.2,
+               "v(sae)": sae, "v(dout0)": lambda t: 0.0}
+    return measure.read_waves(write_waves(tmp_path / "m.txt", columns, stop_ns=80))
+
+
+def test_zero_margin_known_answer(tmp_path):
+    waves = margin_waves(tmp_path, {2: 1.70, 3: 0.2, 4: 1.75})
+    margins = measure.zero_read_margins(MARGIN_SCHEDULE, waves, "rbl", "vref", "sae")
+    assert [index for index, _margin in margins] == [2, 4]
+    assert margins[0][1] == pytest.approx(100.0, abs=0.5)
+    assert margins[1][1] == pytest.approx(150.0, abs=0.5)
+
+
+def test_zero_margin_worst_in_either_order(tmp_path):
+    for first, second in ((1.55, 1.75), (1.75, 1.55)):
+        waves = margin_waves(tmp_path, {2: first, 3: 0.2, 4: second})
+        margins = measure.zero_read_margins(MARGIN_SCHEDULE, waves, "rbl", "vref", "sae")
+        assert min(margin for _index, margin in margins) == pytest.approx(-50.0, abs=0.5)
+
+
+def test_zero_margin_below_vref_is_negative(tmp_path):
+    waves = margin_waves(tmp_path, {2: 1.52, 3: 0.2, 4: 1.75})
+    margins = measure.zero_read_margins(MARGIN_SCHEDULE, waves, "rbl", "vref", "sae")
+    assert margins[0][1] == pytest.approx(-80.0, abs=0.5)
+
+
+def test_zero_margin_without_strobe_fails(tmp_path):
+    waves = margin_waves(tmp_path, {2: 1.70, 3: 0.2, 4: 1.75}, strobe_ns=6.0)
+    with pytest.raises(measure.MeasureError):
+        measure.zero_read_margins(MARGIN_SCHEDULE, waves, "rbl", "vref", "sae")
+
+
+def test_zero_margin_without_zero_read_fails(tmp_path):
+    schedule = measure.Schedule(10.0, 15.0, [("W", 2, 1, "I", 0, 0), ("R", 2, 0, "I", 0, 0)])
+    waves = margin_waves(tmp_path, {})
+    with pytest.raises(measure.MeasureError):
+        measure.zero_read_margins(schedule, waves, "rbl", "vref", "sae")
+
+
+def test_zero_margin_needs_its_nodes(tmp_path):
+    waves = margin_waves(tmp_path, {2: 1.70, 3: 0.2, 4: 1.75})
+    with pytest.raises(measure.MeasureError):
+        measure.zero_read_margins(MARGIN_SCHEDULE, waves, "rbl", "absent", "sae")
+
+
+# ----------------------------------------------------------------------------
+# Write time
+# ----------------------------------------------------------------------------
+
+# row 3 written 0, 1, 0, with a write to row 2 between that must be skipped
+WRITE_SCHEDULE = measure.Schedule(10.0, 15.0, [
+    ("W", 3, 0, "I", 0, 0), ("W", 3, 1, "I", 0, 0), ("W", 2, 1, "I", 0, 0),
+    ("W", 3, 0, "I", 0, 0), ("I", 0, 0, "I", 0, 0)])
+
+
+def wordline(time_ns):
+    """Rises 1 to 1.2 ns into cycles 0, 1 and 3, falls 5 to 5.2 ns."""
+    cycle, offset = int((time_ns - 15) // 10), (time_ns - 15) % 10
+    if cycle not in (0, 1, 3) or offset < 1.0 or offset > 5.2:
+        return 0.0
+    return VDD * min(1.0, (offset - 1.0) / 0.2, (5.2 - offset) / 0.2)
+
+
+def storage_node(settle_one_ns, settle_zero_ns, dip=False):
+    """Linear ramps that start at the wordline's half-supply point (1.1 ns)."""
+    def level(time_ns):
+        cycle, offset = int((time_ns - 15) // 10), (time_ns - 15) % 10
+        if cycle < 1:
+            return 0.0
+        if cycle == 1:
+            value = min(1.0, max(0.0, (offset - 1.1) / settle_one_ns))
+            if dip and 3.0 < offset < 3.5:
+                value = 0.85
+            return value if offset < 6 else 1.0
+        if cycle == 2 or (cycle == 3 and offset < 1.1):
+            return 1.0
+        return max(0.0, 1.0 - (offset - 1.1) / settle_zero_ns)
+    return level
+
+
+def write_waves_for(tmp_path, one_ns, zero_ns, dip=False):
+    columns = {"v(vdd)": lambda t: VDD, "v(wwl3)": wordline,
+               "v(sn)": storage_node(one_ns, zero_ns, dip)}
+    return measure.read_waves(write_waves(tmp_path / "w.txt", columns, stop_ns=65,
+                                          step_ns=0.01))
+
+
+def test_write_time_known_answer(tmp_path):
+    # 90% of a linear ramp is reached at 0.9 of its length
+    times = measure.write_times(WRITE_SCHEDULE, write_waves_for(tmp_path, 1.0, 2.0),
+                                "sn", "wwl3", 3)
+    assert [index for index, _time in times] == [1, 3]
+    assert times[0][1] == pytest.approx(0.9, abs=0.02)
+    assert times[1][1] == pytest.approx(1.8, abs=0.02)
+
+
+def test_write_time_worst_in_either_order(tmp_path):
+    for one_ns, zero_ns in ((1.0, 2.0), (2.0, 1.0)):
+        times = measure.write_times(WRITE_SCHEDULE, write_waves_for(tmp_path, one_ns, zero_ns),
+                                    "sn", "wwl3", 3)
+        assert max(time for _index, time in times) == pytest.approx(1.8, abs=0.02)
+
+
+def test_write_time_takes_the_last_crossing(tmp_path):
+    # the node dips below 90% at 3.0 ns and comes back at 3.5 ns
+    times = measure.write_times(WRITE_SCHEDULE, write_waves_for(tmp_path, 1.0, 2.0, dip=True),
+                                "sn", "wwl3", 3)
+    assert times[0][1] == pytest.approx(3.5 - 1.1, abs=0.02)
+
+
+def test_write_time_without_a_change_fails(tmp_path):
+    schedule = measure.Schedule(10.0, 15.0, [("W", 3, 0, "I", 0, 0), ("W", 3, 0, "I", 0, 0)])
+    with pytest.raises(measure.MeasureError):
+        measure.write_times(schedule, write_waves_for(tmp_path, 1.0, 2.0), "sn", "wwl3", 3)
+
+
+def test_write_time_the_wrong_way_fails(tmp_path):
+    # a zero written where the node rises
+    columns = {"v(vdd)": lambda t: VDD, "v(wwl3)": wordline,
+               "v(sn)": lambda t: storage_node(1.0, 2.0)(t) if t < 45 else 1.0 + 0.05 * (t - 45)}
+    waves = measure.read_waves(write_waves(tmp_path / "w.txt", columns, stop_ns=65))
+    with pytest.raises(measure.MeasureError):
+        measure.write_times(WRITE_SCHEDULE, waves, "sn", "wwl3", 3)
+
+
+def test_write_time_needs_the_wordline_pulse(tmp_path):
+    waves = write_waves_for(tmp_path, 1.0, 2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.write_times(WRITE_SCHEDULE, waves, "sn", "sn", 3)
 
 
 # ----------------------------------------------------------------------------
@@ -202,5 +361,20 @@ def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys, mo
     assert measure.main([str(CASES / "short.schedule"), "waves.txt"]) == 0
     printed = capsys.readouterr().out.splitlines()
     assert "bit_errors = 0" in printed
+    assert not any(line.startswith("zero_read_margin_mv") for line in printed)
     assert measure.main([str(CASES / "garbled.schedule"), "waves.txt"]) == 1
     assert measure.main([str(CASES / "short.schedule"), "absent.txt"]) == 1
+
+
+def test_command_line_prints_the_worst_zero_margin(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    schedule = tmp_path / "margin.schedule"
+    schedule.write_text("period_ns 10\nfirst_rise_ns 15\nhold_after none\n"
+                        "0 W 1 0000 I 0 0\n1 W 2 0001 I 0 0\n2 R 1 0000 I 0 0\n"
+                        "3 R 2 0000 I 0 0\n4 R 1 0000 I 0 0\n5 I 0 0000 I 0 0\n")
+    margin_waves(tmp_path, {2: 1.75, 3: 0.2, 4: 1.62})
+    (tmp_path / "m.txt").rename(tmp_path / "waves.txt")
+    argv = [str(schedule), "waves.txt", "--zero-margin", "rbl", "vref", "sae"]
+    assert measure.main(argv) == 0
+    assert "zero_read_margin_mv = 20.0" in capsys.readouterr().out.splitlines()
+    assert measure.main(argv[:-1] + ["absent"]) == 1
