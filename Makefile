@@ -103,7 +103,7 @@ record-gmin: $(RETENTION_RUN)/run.sp
 # Recorded runs, periphery
 # ----------------------------------------------------------------------------
 
-# The checkerboard deck that signoff wrote for tt (largest step 100 ps) runs
+# The checkerboard deck that signoff wrote for tt (largest step 1 ns) runs
 # again with its largest step halved and doubled. Both must read with no bit
 # error, to show that the zero reads do not hang on the step.
 CHECKERBOARD_RUN := build/signoff/sessionbuffer.sim.checkerboard/spec/checkerboard/tt
@@ -115,13 +115,13 @@ $(CHECKERBOARD_RUN)/run.sp: netlists
 build/record/step_%/waves.txt: $(CHECKERBOARD_RUN)/run.sp
 	rm -rf build/record/step_$* && mkdir -p build/record/step_$*
 	cp $(CHECKERBOARD_RUN)/cells.spice build/record/step_$*/
-	sed 's/^tran 100p 680n$$/tran $*p 680n/' $< > build/record/step_$*/run.sp
-	grep -q '^tran $*p 680n$$' build/record/step_$*/run.sp
+	sed 's/^tran 100p 680n 0 1n$$/tran 100p 680n 0 $*p/' $< > build/record/step_$*/run.sp
+	grep -q '^tran 100p 680n 0 $*p$$' build/record/step_$*/run.sp
 	printf '$(STEP_SPICEINIT)' > build/record/step_$*/.spiceinit
 	cd build/record/step_$* && ngspice -b run.sp > run.log 2>&1
 
-record-step: build/record/step_50/waves.txt build/record/step_200/waves.txt
-	@set -e; for step in 50 200; do \
+record-step: build/record/step_500/waves.txt build/record/step_2000/waves.txt
+	@set -e; for step in 500 2000; do \
 	  echo "== checkerboard at tt, largest step $$step ps"; \
 	  $(PYTHON) -m sessionbuffer.measure benches/stimulus/checkerboard.schedule \
 	    build/record/step_$$step/waves.txt --devices benches/checkerboard.devices \

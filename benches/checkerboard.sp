@@ -76,7 +76,9 @@ save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dou
 + v(xsb.xarray.xcolumn7.rbl) v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl) v(xsb.rep_wwl0)
 + v(xsb.xreplica.xcolumn.xcell0_sn) v(xsb.xreplica.xcolumn.xcell0_x) v(xsb.xreplica.xcolumn.rbl)
 + v(xsb.rep_rwl0)
-tran 100p 680n
+* Between the cycles' edges the macro is quiet, so the step may grow to 1 ns.
+* A run with it halved and doubled reads the same (make record-step).
+tran 100p 680n 0 1n
 wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) v(rep_q)
 + v(xsb.xarray.xcolumn0.wbl) v(xsb.wwl0) v(xsb.xarray.xcolumn0.xcell0_sn)
