@@ -19,11 +19,18 @@ the margin is now a printed figure (design review, finding 14).
 Cause. PRE_B rose two inverters before the wordline tap, so the precharge was
 off for the whole charge of node X.
 
-Fix. PRE_B now rises two SAE stages after CLK_WL, when RWL is up and node X
-has charged with the precharge still on, and two shorter stages were added to
-the SAE chain so that the bitline still has about 0.9 ns after the release at
-ss_cold. column_access prints zero_read_margin_mv, RBL minus VREF at the SAE
-rise for every read of a stored zero. It is now 190 to 196 mV at the five
-corners, against a limit of 40 mV taken from the sense amplifier's measured
-offset (mean plus three sigma, 39.3 mV at tt). Read access at ss_cold rose
-from 1.45 to 1.82 ns (1.88 ns in the worst of eight samples).
+Fix. PRE_B first rose two SAE stages after CLK_WL, when RWL was up and node
+X had charged with the precharge still on, and two shorter stages were added
+to the SAE chain so that the bitline kept about 0.9 ns after the release at
+ss_cold. That gave 190 to 196 mV of margin at the five corners, but the
+precharge then fought every cell holding a one for about half a nanosecond,
+and the read energy at tt rose from 9.20 to 10.72 pJ against the 10 pJ limit
+(read_energy, extracted column). PRE_B is now taken from CLK_WL through as
+many gates as RWL, so it rises together with RWL and node X starts to charge
+while the precharge is still on. column_access prints zero_read_margin_mv,
+RBL minus VREF at the SAE rise for every read of a stored zero. On the
+extracted column it is 144 mV at tt, 161 mV at ss_cold and 125 mV at fs_hot
+(nominal runs), against a limit of 40 mV taken from the sense amplifier's
+measured offset (mean plus three sigma, 39.3 mV at tt). The read energy is
+9.38 pJ, read access is 1.61 ns at tt and 1.92 ns at ss_cold, and the tt
+checkerboard reads with no error with a largest step of 1 ns.
