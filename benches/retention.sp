@@ -1,33 +1,36 @@
-* retention : worst retention of a stored one, hold searched to 1%
+* retention : worst-cell retention of a stored one, bracketed to 1%
 
 * ============================================================================
-* retention.sp : hold search on one column, read through the sense path
+* retention.sp : retention search on one column, read through the sense path
 * ============================================================================
 
 .include $ROOT/spice/column.sp
 .include $ROOT/spice/decoder.sp
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The default gmin (1e-12 S), abstol (1 pA) and chgtol (10 fC) would set
-* retention instead of the devices. The row is taken at ff_hot, where a hold
-* of 256 us still reads, so the storage node leaks a few picoamperes (4 fC
-* over the hold). gmin and abstol sit 40 to 1000 times below that, and
-* chgtol 40 times below the charge stored.
-.options gmin=1e-15 abstol=1e-13 chgtol=1e-16 klu
-
-* hold with CLK low, precharge on and WWL, RWL, WBL at 0 V
-.param hold=0.25u
-
 * ----------------------------------------------------------------------------
 * Supplies and reference
 * ----------------------------------------------------------------------------
-Vdd  VDD  0 {vdd}
-Vbuf VBUF 0 {vdd}
+* Every trial starts from a supply ramp with uic, so no operating point is
+* solved. With the corner's gmin the operating point at -40 C needs source
+* stepping for minutes, while the ramp costs 2 ns of transient.
+Vdd  VDD  0 PWL(0 0 2n {vdd})
+Vbuf VBUF 0 PWL(0 0 2n {vdd})
 
 * the chip's reference, seen through its 1 kohm source impedance
-Vref vref_source 0 {vdd-0.2}
+Vref vref_source 0 PWL(0 0 2n {vdd-0.2})
 Rref vref_source vref 1k
 Xdecouple_vref vref 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+
+* circuit temperature and supply, read by the control section
+Bcorner_temp corner_temp 0 V = temper
+.csparam supply = {vdd}
+
+* A first hold of 0 lets the search start from the corner's own estimate.
+.param first_hold = 0
+.csparam search_first_hold = {first_hold}
+
+.options klu
 
 * ----------------------------------------------------------------------------
 * One column with its decoder, strobes and data flop
@@ -85,152 +88,471 @@ Cload_wen   wen   0 45f
 Cload_clkd  clkd  0 40f
 
 * ----------------------------------------------------------------------------
-* Inputs launched at CLK fall through kit buffers
+* Trial stimulus
 * ----------------------------------------------------------------------------
-* Ones go into rows 0 to 15 in cycles 0 to 15, an idle cycle drops WBL, the
-* clock stops for the hold, and rows 0 to 15 are read in cycles 17 to 32.
-* Every cell waits exactly hold + 165 ns from its WWL fall to its RWL rise.
 .include $ROOT/benches/stimulus/retention.sp
 
-* ----------------------------------------------------------------------------
-* Search on the logarithm of the hold
-* ----------------------------------------------------------------------------
-* Pass or fail comes from DOUT alone. The read slack (SAE rise minus the time
-* RBL falls through VREF, worst of the 16 reads) only places the next trial
-* inside the bracket, by regula falsi on the logarithm of the hold with the
-* Illinois halving, and the midpoint is used whenever the slacks disagree
-* with DOUT. A trial costs 330 ns of active column, so the search starts
-* near the nominal retention (about 0.45 ms) and widens the bracket by 1.25
-* at a time.
-*
-* Sign-off runs two trials, because the 1% search takes about forty CPU
-* minutes a sample. The figure is then the longest hold that passed, a lower
-* bound of the worst cell's retention. make record-retention runs the whole
-* search to 1%.
 .control
-save v(vdd) v(dout0) v(sae) v(vref) v(xcolumn.rbl0)
-set holdv = 400e-6
-set lo = 0
-set hi = 0
-set margin_lo = 0
-set margin_hi = 0
-set side = 0
-set trial = 0
-while $trial < 2
-  alterparam hold = $holdv
-  reset
+* ============================================================================
+* Search
+* ============================================================================
+* A trial writes ones into the 16 rows and reads them in up to four rounds,
+* each after its own hold. A round passes when all 16 rows read one from
+* DOUT, and fails at the first zero, where the transient stops. The margin
+* VREF - RBL at SAE, which falls almost linearly with the hold, places the
+* holds of the next trial: its rounds step by 0.95% from just below the
+* predicted fail of the weakest row, and that row is written and read first.
+* The search ends when a failing round lies within 1% of a passing one.
 
-  * the step may grow with the hold because the column is quiet then
-  let stop = 350e-9 + $holdv
-  let tmax = $holdv/200
-  if tmax < 0.1e-9
-    let tmax = 0.1e-9
+* the only inner net of the column that the search reads
+set rbl = xcolumn.rbl0
+
+* schedule
+let rows       = schedule_rows
+let rounds     = schedule_rounds
+let period     = schedule_period
+let first_read = schedule_first_read
+let offset     = schedule_offset
+let half       = supply/2
+
+* search constants
+let rung       = 1.0095
+let max_trials = 6
+let first_rungs = vector(4)
+let first_rungs[0] = 0.88
+let first_rungs[1] = 0.96
+let first_rungs[2] = 1.04
+let first_rungs[3] = 1.12
+* margin at which a read is first taken to fail, until a fail is seen
+let default_threshold = -0.03
+
+* state, declared before the first analysis so that it outlives each trial
+let celsius = 0
+let inverse = 0
+let lnleak = 0
+let floor_current = 0
+let charge_tolerance = 0
+let guess = 0
+let trials = 0
+let settled = 0
+let tried = 0
+let round_hold = vector(24)*0
+let round_result = vector(24)*0
+let seen_fail = 0
+let pass_margin = 1
+let fail_margin = -1
+let order = vector(16)
+let last_hold = vector(16)*0
+let last_margin = vector(16)*0
+let prior_hold = vector(16)*0
+let prior_margin = vector(16)*0
+let row_reads = vector(16)*0
+let predicted = vector(16)*0
+let taken = vector(16)*0
+let holds = vector(4)*0
+let slots = vector(4)*0
+let pass_hold = 0
+let fail_hold = 0
+let threshold = 0
+let slope_sum = 0
+let slope_count = 0
+let mean_slope = 0
+let slope = 0
+let best = 0
+let best_row = 0
+let target = 0
+let start = 0
+let used = 0
+let tmax = 0
+let tstop = 0
+let tend = 0
+let sae_count = 0
+let reached = 0
+let round_reads = 0
+let round_fails = 0
+let read_margin = 0
+let read_level = 0
+let read_time = 0
+let expected = 0
+let crossing = 0
+let vref_at = 0
+let rbl_at = 0
+let level = 0
+let j = 0
+let k = 0
+let n = 0
+let row = 0
+let value = 0
+let above = 0
+
+* ----------------------------------------------------------------------------
+* Corner: leakage floor, tolerances and first guess
+* ----------------------------------------------------------------------------
+tran 1p 2p 0 1p uic
+let celsius = v(corner_temp)[0]
+destroy all
+
+* T1 alone with 1 V across it leaks at least 1.2e-17 A at -40 C, 1.4e-14 A
+* at 27 C and 2.7e-12 A at 100 C over the five process corners, and about a
+* third of that at the end of a hold. ln(leakage) is interpolated in 1/T.
+let inverse = 1/(celsius + 273.15)
+if inverse > 1/300.15
+  let lnleak = ln(1.4e-14) + (ln(1.2e-17) - ln(1.4e-14))*(inverse - 1/300.15)/(1/233.15 - 1/300.15)
+else
+  let lnleak = ln(2.7e-12) + (ln(1.4e-14) - ln(2.7e-12))*(inverse - 1/373.15)/(1/300.15 - 1/373.15)
+end
+let floor_current = exp(lnleak)/3/100
+let charge_tolerance = floor_current*1
+echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
+
+* the worst of 16 cells keeps a one about 0.49 ms at ff_hot
+let guess = 0.49e-3*exp(ln(2.7e-12) - lnleak)
+if search_first_hold > 0
+  let guess = search_first_hold
+end
+
+* ----------------------------------------------------------------------------
+* Trials
+* ----------------------------------------------------------------------------
+while settled = 0
+  if trials = max_trials
+    break
   end
-  tran 100p $&stop 0 $&tmax
 
-  * each read: DOUT late in the cycle, slack of RBL against SAE
-  let half = v(vdd)[0]/2
-  let failures = 0
-  let margin = 1
-  let row = 0
-  while row < 16
-    let rise = (15 + (17 + row)*10)*1e-9 + $holdv
-    let late = rise + 9e-9
-    meas tran level find v(dout0) at=$&late
-    meas tran strobe when v(sae)=$&half rise=1 td=$&rise
-    meas tran reference find v(vref) at=$&strobe
-    * a bitline that never reaches VREF leaves the preset, 20 ns late
-    let crossing = rise + 20e-9
-    meas tran crossing when v(xcolumn.rbl0)=$&reference fall=1 td=$&rise
-    if level < half
-      let failures = failures + 1
+  * threshold margin, kept between the failing and the passing reads
+  let threshold = default_threshold
+  if seen_fail = 1
+    if fail_margin < pass_margin
+      if default_threshold <= fail_margin
+        let threshold = (fail_margin + pass_margin)/2
+      end
+      if default_threshold >= pass_margin
+        let threshold = (fail_margin + pass_margin)/2
+      end
+    else
+      let threshold = fail_margin
     end
-    if strobe - crossing < margin
-      let margin = strobe - crossing
+  end
+
+  * fail hold predicted for each row, on its own slope or the mean one
+  let slope_sum = 0
+  let slope_count = 0
+  let row = 0
+  while row < rows
+    if row_reads[row] > 1
+      let slope = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
+      if slope < 0
+        let slope_sum = slope_sum + slope
+        let slope_count = slope_count + 1
+      end
     end
     let row = row + 1
   end
-  let failed = failures
-  echo trial $trial hold $holdv failed_reads $&failed slack $&margin
-
-  * bracket
-  if failures = 0
-    set lo = $holdv
-    set margin_lo = "$&margin"
-    let moved = 1
-  else
-    set hi = $holdv
-    set margin_hi = "$&margin"
-    let moved = -1
+  let mean_slope = 0
+  if slope_count > 0
+    let mean_slope = slope_sum/slope_count
+  end
+  let row = 0
+  while row < rows
+    let predicted[row] = 1e30
+    if row_reads[row] > 0
+      if mean_slope < 0
+        let slope = mean_slope
+        if row_reads[row] > 1
+          let value = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
+          if value < 0
+            let slope = value
+          end
+        end
+        let predicted[row] = last_hold[row] + (threshold - last_margin[row])/slope
+      end
+    end
+    let row = row + 1
   end
 
-  * next hold
-  if $hi = 0
-    let next = 1.25*$holdv
-  else
-    if $lo = 0
-      let next = $holdv/1.25
-    else
-      let log_lo = ln($lo)
-      let log_hi = ln($hi)
-      let next = exp((log_lo + log_hi)/2)
-      let weight_lo = $margin_lo
-      let weight_hi = $margin_hi
-      * Illinois: halve the weight of the end that stayed twice
-      if moved = $side
-        if moved > 0
-          let weight_hi = weight_hi/2
-          set margin_hi = "$&weight_hi"
-        else
-          let weight_lo = weight_lo/2
-          set margin_lo = "$&weight_lo"
+  * bracket so far
+  let pass_hold = 0
+  let fail_hold = 0
+  let n = 0
+  while n < tried
+    if round_result[n] < 0
+      if fail_hold = 0
+        let fail_hold = round_hold[n]
+      end
+      if round_hold[n] < fail_hold
+        let fail_hold = round_hold[n]
+      end
+    end
+    let n = n + 1
+  end
+
+  * write order, weakest predicted row first
+  let taken = vector(16)*0
+  let k = 0
+  while k < rows
+    let best = 2e30
+    let best_row = 0
+    let row = 0
+    while row < rows
+      if taken[row] = 0
+        if predicted[row] < best
+          let best = predicted[row]
+          let best_row = row
         end
       end
-      if weight_lo > 0
-        if weight_hi < 0
-          let fraction = weight_lo/(weight_lo - weight_hi)
-          if fraction < 0.1
-            let fraction = 0.1
+      let row = row + 1
+    end
+    let order[k] = best_row
+    let taken[best_row] = 1
+    let k = k + 1
+  end
+  let target = predicted[order[0]]
+
+  * holds of the rounds
+  let slots = vector(4)*0 + rows
+  if trials = 0
+    let holds = guess*first_rungs
+  else
+    let n = 0
+    while n < tried
+      if round_result[n] > 0
+        if fail_hold = 0
+          if round_hold[n] > pass_hold
+            let pass_hold = round_hold[n]
           end
-          if fraction > 0.9
-            let fraction = 0.9
+        else
+          if round_hold[n] < fail_hold
+            if round_hold[n] > pass_hold
+              let pass_hold = round_hold[n]
+            end
           end
-          let next = exp(log_lo + fraction*(log_hi - log_lo))
+        end
+      end
+      let n = n + 1
+    end
+    if target > 1e29
+      * no slope yet: widen away from what is known
+      if pass_hold > 0
+        let holds = pass_hold*first_rungs*1.12
+      else
+        let holds = fail_hold*first_rungs*0.8
+      end
+    else
+      let start = target/sqrt(rung)
+      if pass_hold > 0
+        if start < pass_hold*1.0005
+          let start = pass_hold*1.0005
+        end
+      end
+      if fail_hold > 0
+        if start > fail_hold/rung
+          let start = fail_hold/rung
+        end
+      end
+      let holds[0] = start
+      let holds[1] = start*rung
+      let holds[2] = start*rung*rung
+      let holds[3] = start*rung*rung*rung
+    end
+  end
+
+  * ngspice passes numbers on at six digits, so each hold is rounded here
+  let j = 0
+  while j < rounds
+    let value = holds[j]
+    set text = "$&value"
+    let holds[j] = $text
+    let j = j + 1
+  end
+
+  * rounds past a known fail are left out
+  let used = rounds
+  if fail_hold > 0
+    let j = rounds - 1
+    while j > 0
+      if holds[j] >= fail_hold
+        let used = j
+      end
+      let j = j - 1
+    end
+  end
+
+  * set up the trial
+  let k = 0
+  while k < rows
+    let value = order[k]
+    alterparam row$&k = $&value
+    let k = k + 1
+  end
+  let j = 0
+  while j < rounds
+    let n = j + 1
+    let value = holds[j]
+    alterparam hold$&n = $&value
+    let value = slots[j]
+    alterparam slots$&n = $&value
+    let j = j + 1
+  end
+  reset
+  option gmin=$&floor_current abstol=$&floor_current chgtol=$&charge_tolerance
+  save v(sae) v(vref) v(dout0) v($rbl)
+
+  * the step grows with the hold, and the reads are paced by the stimulus
+  let tmax = holds[0]/200
+  if tmax > 0.05
+    let tmax = 0.05
+  end
+  let tstop = holds[used - 1]*1.00001 + first_read + rows*period
+  stop when time > 2e-7 when v(dout0) < $&half
+  tran 100p $&tstop 0 $&tmax uic
+  delete all
+
+  * a fail stops the transient: finish that read
+  let tend = time[length(time) - 1]
+  if tend < tstop - period
+    stop when v(sae) < $&half
+    resume
+    delete all
+  end
+
+  * reads, counted by the rises of SAE after the priming read
+  let sae_count = 1
+  let reached = 1
+  let j = 0
+  while j < used
+    let round_reads = 0
+    let round_fails = 0
+    let k = 0
+    while k < slots[j]
+      let sae_count = sae_count + 1
+      let crossing = -1
+      let level = -1
+      let vref_at = -1
+      let rbl_at = -1
+      meas tran crossing when v(sae)=$&half rise=$&sae_count
+      if crossing < 0
+        let reached = 0
+        break
+      end
+      meas tran level find v(dout0) when v(sae)=$&half fall=$&sae_count
+      meas tran vref_at find v(vref) when v(sae)=$&half rise=$&sae_count
+      meas tran rbl_at find v($rbl) when v(sae)=$&half rise=$&sae_count
+      let expected = holds[j] + first_read + k*period
+      if abs(crossing - expected) > period/2
+        echo read $&sae_count of trial $&trials is out of its cycle
+        let reached = 0
+        break
+      end
+      if level < 0
+        let level = v(dout0)[length(time) - 1]
+      end
+      let row = order[k]
+      let read_margin = vref_at - rbl_at
+      let prior_hold[row] = last_hold[row]
+      let prior_margin[row] = last_margin[row]
+      let last_hold[row] = holds[j]
+      let last_margin[row] = read_margin
+      let row_reads[row] = row_reads[row] + 1
+      let round_reads = round_reads + 1
+      if level > half
+        if read_margin < pass_margin
+          let pass_margin = read_margin
+        end
+      else
+        let round_fails = round_fails + 1
+        let seen_fail = 1
+        if read_margin > fail_margin
+          let fail_margin = read_margin
+        end
+      end
+      let k = k + 1
+    end
+
+    let round_hold[tried] = holds[j]
+    let round_result[tried] = 0
+    if round_fails > 0
+      let round_result[tried] = -1
+    else
+      if round_reads = rows
+        let round_result[tried] = 1
+      end
+    end
+    let value = round_hold[tried]
+    let level = round_result[tried]
+    let n = j + 1
+    echo trial $&trials round $&n hold $&value reads $&round_reads fails $&round_fails result $&level
+    let tried = tried + 1
+    if round_fails > 0
+      break
+    end
+    if reached = 0
+      break
+    end
+    let j = j + 1
+  end
+  destroy all
+  let trials = trials + 1
+
+  * settled when a fail lies within 1% of the longest pass below it
+  let pass_hold = 0
+  let fail_hold = 0
+  let n = 0
+  while n < tried
+    if round_result[n] < 0
+      if fail_hold = 0
+        let fail_hold = round_hold[n]
+      end
+      if round_hold[n] < fail_hold
+        let fail_hold = round_hold[n]
+      end
+    end
+    let n = n + 1
+  end
+  let above = 0
+  let n = 0
+  while n < tried
+    if round_result[n] > 0
+      if fail_hold > 0
+        if round_hold[n] < fail_hold
+          if round_hold[n] > pass_hold
+            let pass_hold = round_hold[n]
+          end
+        else
+          let above = above + 1
+        end
+      else
+        if round_hold[n] > pass_hold
+          let pass_hold = round_hold[n]
         end
       end
     end
+    let n = n + 1
   end
-  let last_side = moved
-  set side = "$&last_side"
-  set holdv = "$&next"
-
-  * done once the bracket is within 1%
-  let settled = 0
-  if $hi > 0
-    if $lo > 0
-      if $hi - $lo < 0.01*$lo
+  if pass_hold > 0
+    if fail_hold > 0
+      if fail_hold <= 1.01*pass_hold
         let settled = 1
       end
     end
-    if $hi < 10e-9
-      let settled = 1
-    end
   end
-  if $lo > 1
-    let settled = 1
-  end
-  if settled > 0
-    break
-  end
-  let count = $trial + 1
-  set trial = "$&count"
-  destroy all
 end
 
-* every cell waits hold + 165 ns from its WWL fall to its RWL rise
-let retention = ($lo + 165e-9)*1e6
-echo "worst_retention_us = $&retention"
-echo bracket of the last trials: passed $lo failed $hi
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* Every cell waits exactly the hold plus the write-to-read offset from its
+* WWL fall to its RWL rise. Without a bracket no figure is printed, so the
+* row fails rather than take a bound.
+if settled = 1
+  let value = (pass_hold + offset)*1e6
+  echo "worst_retention_us = $&value"
+  let value = (fail_hold + offset)*1e6
+  echo "retention_fail_us = $&value"
+  echo "retention_trials = $&trials"
+  echo "retention_passes_above_fail = $&above"
+else
+  echo no 1% bracket after $&trials trials: longest pass $&pass_hold s, shortest fail $&fail_hold s
+end
 .endc
 
 .end
