@@ -105,7 +105,7 @@ Cload_clkd  clkd  0 40f
 * The search ends when a failing round lies within 1% of a passing one.
 
 * the only inner net of the column that the search reads
-set rbl = xcolumn.rbl0
+set rbl = xcolumn.rbl
 
 * schedule
 let rows       = schedule_rows
