@@ -10,7 +10,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-retention record-gmin
+.PHONY: all netlists stimulus demo test check clean
 
 all: netlists stimulus
 
@@ -59,32 +59,65 @@ check: clean all test
 # Recorded runs, outside CI
 # ----------------------------------------------------------------------------
 
-# Both take the retention deck that signoff wrote for ff_hot and run it
-# again with the whole search to 1%, as it is (record-retention) or with
-# gmin 100 times lower (record-gmin), to show that gmin does not set it.
-RETENTION_RUN := build/signoff/sessionbuffer.sim.retention/spec/retention/ff_hot
-SPICEINIT     := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
+# Each record runs the retention bench through signoff sim into
+# build/record/NAME/ and prints its figures. RECORD_NAME holds the record's
+# arguments, and RECORD_ROOT_NAME a patched copy of the project to run in.
+RECORDS := nominal_tt nominal_ss_cold nominal_ff_hot nominal_sf_cold nominal_fs_hot \
+           gmin_ff_hot gmin_ss_cold spread_t1_1um spread_t1_min
 
-$(RETENTION_RUN)/run.sp: netlists
-	signoff sim $(CONFIG) retention --corner ff_hot --samples 0
+RECORD_nominal_tt      := --corner tt --samples 0
+RECORD_nominal_ss_cold := --corner ss_cold --samples 0
+RECORD_nominal_ff_hot  := --corner ff_hot --samples 0
+RECORD_nominal_sf_cold := --corner sf_cold --samples 0
+RECORD_nominal_fs_hot  := --corner fs_hot --samples 0
+RECORD_gmin_ff_hot     := --corner ff_hot --samples 0 --at tolerance_scale=0.01
+RECORD_gmin_ss_cold    := --corner ss_cold --samples 0 --at tolerance_scale=0.01
+RECORD_spread_t1_1um   := --corner ff_hot
+RECORD_spread_t1_min   := --corner ff_hot
+RECORD_ROOT_spread_t1_min := build/record/spread_t1_min/project
 
-record-retention: $(RETENTION_RUN)/run.sp
-	rm -rf build/record/retention && mkdir -p build/record/retention
-	cp $(RETENTION_RUN)/cells.spice build/record/retention/
-	sed 's/while $$trial < 2$$/while $$trial < 24/' $< > build/record/retention/run.sp
-	grep -q 'trial < 24' build/record/retention/run.sp
-	printf '$(SPICEINIT)' > build/record/retention/.spiceinit
-	cd build/record/retention && ngspice -b run.sp > run.log 2>&1
-	grep -E '^(trial|worst_retention_us)' build/record/retention/run.log
+FIGURES := -E '^(corner|trial|worst_retention_us|retention_)'
 
-record-gmin: $(RETENTION_RUN)/run.sp
-	rm -rf build/record/gmin && mkdir -p build/record/gmin
-	cp $(RETENTION_RUN)/cells.spice build/record/gmin/
-	sed 's/while $$trial < 2$$/while $$trial < 24/; s/gmin=1e-15/gmin=1e-17/' $< > build/record/gmin/run.sp
-	grep -q 'gmin=1e-17' build/record/gmin/run.sp
-	printf '$(SPICEINIT)' > build/record/gmin/.spiceinit
-	cd build/record/gmin && ngspice -b run.sp > run.log 2>&1
-	grep -E '^(trial|worst_retention_us)' build/record/gmin/run.log
+.PHONY: records $(addprefix record-,$(RECORDS)) record-zero_wbl
+
+records: $(addprefix record-,$(RECORDS)) record-zero_wbl
+
+$(addprefix record-,$(RECORDS)): record-%: netlists
+	rm -rf build/record/$* && mkdir -p build/record/$*
+	$(if $(RECORD_ROOT_$*),$(MAKE) --no-print-directory $(RECORD_ROOT_$*))
+	cd $(or $(RECORD_ROOT_$*),.) && /usr/bin/time -f "cpu_s = %U" \
+	  signoff sim $(CONFIG) retention $(RECORD_$*) -j 2 --out $(CURDIR)/build/record/$*/signoff \
+	  > $(CURDIR)/build/record/$*/signoff.log 2>&1
+	cat build/record/$*/signoff.log
+	@for log in build/record/$*/signoff/spec/retention/*/run.log; do \
+	  echo "== $$log"; grep $(FIGURES) $$log; done
+	@case "$*" in spread_*) $(PYTHON) -m sessionbuffer.record spread \
+	  build/record/$*/signoff/spec/retention/*/run.log ;; esac
+
+# T1 of minimum area at the same W/L, on a copy of the project whose bit cell
+# netlist is patched. The product is never switched.
+$(RECORD_ROOT_spread_t1_min): netlists
+	rm -rf $@ && mkdir -p $@/build
+	cp -r signoff $@/signoff
+	ln -s $(CURDIR)/spice $(CURDIR)/benches $(CURDIR)/sessionbuffer $(CURDIR)/xschem $@/
+	cp -r build/xschem $@/build/xschem
+	$(PYTHON) -m sessionbuffer.record bitcell build/xschem/bitcell.spice \
+	  $@/build/xschem/bitcell.spice --width 0.42 --length 0.42
+	grep '^XT1 .* L=0.42 W=0.42 ' $@/build/xschem/bitcell.spice
+
+# A stored zero under WBL held at VDD, on the deck of the nominal ff_hot record
+ZERO_RUN := build/record/nominal_ff_hot/signoff/spec/retention/ff_hot
+
+record-zero_wbl:
+	test -f $(ZERO_RUN)/run.sp || $(MAKE) --no-print-directory record-nominal_ff_hot
+	rm -rf build/record/zero_wbl && mkdir -p build/record/zero_wbl
+	cp $(ZERO_RUN)/cells.spice build/record/zero_wbl/
+	cp build/signoff/*/spice/.spiceinit build/record/zero_wbl/ 2>/dev/null || \
+	  printf 'set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n' > build/record/zero_wbl/.spiceinit
+	$(PYTHON) -m sessionbuffer.record zero $(ZERO_RUN)/run.sp $(ZERO_RUN)/run.log \
+	  build/record/zero_wbl/run.sp --holds 100u,200u,300u
+	cd build/record/zero_wbl && /usr/bin/time -f "cpu_s = %U" ngspice -b run.sp > run.log 2>&1
+	grep -E '^(zero_|cpu_s)' build/record/zero_wbl/run.log
 
 clean:
 	rm -rf build

@@ -27,8 +27,11 @@ Bcorner_temp corner_temp 0 V = temper
 .csparam supply = {vdd}
 
 * A first hold of 0 lets the search start from the corner's own estimate.
-.param first_hold = 0
+* tolerance_scale scales gmin, abstol and chgtol together, for the record
+* that shows them not to set the figure.
+.param first_hold = 0 tolerance_scale = 1
 .csparam search_first_hold = {first_hold}
+.csparam search_tolerance_scale = {tolerance_scale}
 
 .options klu
 
@@ -201,15 +204,19 @@ if inverse > 1/300.15
 else
   let lnleak = ln(2.7e-12) + (ln(1.4e-14) - ln(2.7e-12))*(inverse - 1/373.15)/(1/300.15 - 1/373.15)
 end
-let floor_current = exp(lnleak)/3/100
-let charge_tolerance = floor_current*1
-echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
+let floor_current = exp(lnleak)/3/100*search_tolerance_scale
 
 * the worst of 16 cells keeps a one about 0.49 ms at ff_hot
 let guess = 0.49e-3*exp(ln(2.7e-12) - lnleak)
 if search_first_hold > 0
   let guess = search_first_hold
 end
+
+* ngspice's truncation test takes reltol*chgtol as its floor of charge, so
+* that floor is set to the charge the floor current moves over the first
+* guess, 100 times below the charge a cell loses before it fails.
+let charge_tolerance = floor_current*guess/1e-3
+echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
 
 * ----------------------------------------------------------------------------
 * Trials
@@ -330,12 +337,28 @@ while settled = 0
       end
       let n = n + 1
     end
+    * a prediction far outside what is known is not trusted
+    if pass_hold > 0
+      if fail_hold = 0
+        if target > 3*pass_hold
+          let target = 1e30
+        end
+      end
+    else
+      if target < 0.3*fail_hold
+        let target = 1e30
+      end
+    end
     if target > 1e29
       * no slope yet: widen away from what is known
       if pass_hold > 0
         let holds = pass_hold*first_rungs*1.12
       else
         let holds = fail_hold*first_rungs*0.8
+      end
+      if holds[0] <= 0
+        echo trial $&trials has neither a pass nor a fail to start from
+        break
       end
     else
       let start = target/sqrt(rung)
@@ -407,8 +430,15 @@ while settled = 0
   tran 100p $&tstop 0 $&tmax uic
   delete all
 
-  * a fail stops the transient: finish that read
+  * a transient that did not run leaves tend below zero and ends the search
+  let tend = -1
   let tend = time[length(time) - 1]
+  if tend < 0
+    echo trial $&trials did not simulate
+    break
+  end
+
+  * a fail stops the transient: finish that read
   if tend < tstop - period
     stop when v(sae) < $&half
     resume
@@ -437,9 +467,16 @@ while settled = 0
       meas tran level find v(dout0) when v(sae)=$&half fall=$&sae_count
       meas tran vref_at find v(vref) when v(sae)=$&half rise=$&sae_count
       meas tran rbl_at find v($rbl) when v(sae)=$&half rise=$&sae_count
-      let expected = holds[j] + first_read + k*period
-      if abs(crossing - expected) > period/2
-        echo read $&sae_count of trial $&trials is out of its cycle
+      * meas gives times to seven digits, so a read is only checked to
+      * fall within its own round
+      let expected = holds[j] + first_read + rows*period
+      if crossing < holds[j]*(1 - 1e-6)
+        echo read $&sae_count of trial $&trials comes before its round
+        let reached = 0
+        break
+      end
+      if crossing > expected*(1 + 1e-6)
+        echo read $&sae_count of trial $&trials comes after its round
         let reached = 0
         break
       end

@@ -218,8 +218,10 @@ def schedule_text(cycles):
 # ----------------------------------------------------------------------------
 # Retention
 # ----------------------------------------------------------------------------
-# Write slot k writes row {row<k>} in cycle k. Cycle 16 reads the last row
-# written, which drops WBL and leaves DOUT at one, and the clock stops. Read
+# Write slot k writes {written} into row {row<k>} in cycle k. Cycle 16 reads
+# the last row written, which drops WBL and leaves DOUT at one, and the clock
+# stops. With {prime_write} at 1 it writes a one there instead, which leaves
+# WBL at VDD through the first hold. Read
 # round j then reads slot k at the same offset from its write, shifted by
 # {hold<j>}, so every cell of a round waits exactly as long. Only the first
 # {slots<j>} slots of a round pulse the clock. The deck picks the holds, the
@@ -230,6 +232,7 @@ RETENTION_ROUNDS = 4
 PRIME_CYCLE = RETENTION_ROWS
 FIRST_READ_CYCLE = RETENTION_ROWS + 1
 PACE_PERIOD_NS = 5.0
+SUPPLY_RAMP_NS = 2.0
 SENSE_PERIOD_NS = 0.25
 SENSE_START = 0.1
 SENSE_STOP = 0.45
@@ -249,9 +252,11 @@ def retention_launches():
     """(launch ns, hold, levels of the column pins) for every cycle in order."""
     cycles = []
     for slot in range(RETENTION_ROWS):
-        cycles.append((rise_ns(slot), None, slot, {"we": "{vdd}", "re": "0", "din0": "{vdd}"}))
+        cycles.append((rise_ns(slot), None, slot,
+                       {"we": "{vdd}", "re": "0", "din0": "{vdd*written}"}))
     cycles.append((rise_ns(PRIME_CYCLE), None, RETENTION_ROWS - 1,
-                   {"we": "0", "re": "{vdd}", "din0": "0"}))
+                   {"we": "{vdd*prime_write}", "re": "{vdd*(1-prime_write)}",
+                    "din0": "{vdd*prime_write}"}))
     for round_index in range(1, RETENTION_ROUNDS + 1):
         for slot in range(RETENTION_ROWS):
             cycles.append((read_rise_ns(slot), "hold%d" % round_index, slot,
@@ -268,7 +273,9 @@ def retention_launches():
 def pace_gate():
     """pwl() points of a gate that is 1 while the column is active."""
     end = read_rise_ns(0)
-    points = [("0", "1"), ("%gn" % end, "1"), ("%gn" % (end + 1), "0")]
+    # it rises with the supply, because the transient starts with uic
+    points = [("0", "0"), ("%gn" % SUPPLY_RAMP_NS, "1"), ("%gn" % end, "1"),
+              ("%gn" % (end + 1), "0")]
     for round_index in range(1, RETENTION_ROUNDS + 1):
         hold = "hold%d" % round_index
         slots = "slots%d" % round_index
@@ -312,6 +319,7 @@ def retention_sources():
     # trial parameters, set by the deck before each trial
     lines.append(".param " + " ".join("row%d=%d" % (slot, slot)
                                       for slot in range(RETENTION_ROWS)))
+    lines.append(".param written=1 prime_write=0")
     for round_index in range(1, RETENTION_ROUNDS + 1):
         lines.append(".param hold%d=%gu slots%d=%d fine%d=1"
                      % (round_index, 250 * round_index, round_index, RETENTION_ROWS, round_index))

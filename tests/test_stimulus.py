@@ -2,6 +2,7 @@
 # test_stimulus.py : schedules and launch edges of the bench sources
 # ============================================================================
 
+import math
 import re
 
 import pytest
@@ -11,8 +12,14 @@ from sessionbuffer import measure, stimulus
 
 def points(text, pin):
     """(time string, level string) pairs of one PWL source."""
-    block = text.split("Vsrc_%s " % pin, 1)[1].split(")", 1)[0]
-    return re.findall(r"\+ (\S+) (\S+)", block)
+    pairs = []
+    for line in text.split("Vsrc_%s " % pin, 1)[1].splitlines()[1:]:
+        time, level = line[2:].split()
+        if line.endswith(")"):
+            pairs.append((time, level[:-1]))
+            return pairs
+        pairs.append((time, level))
+    raise AssertionError("PWL of %s does not close" % pin)
 
 
 def test_data_launches_exactly_at_clock_fall():
@@ -26,17 +33,6 @@ def test_data_launches_exactly_at_clock_fall():
     # WE rises before cycle 0 and falls before cycle 1
     assert points(text, "we") == [("0", "0"), ("9.95n", "0"), ("10.05n", "{vdd}"),
                                   ("19.95n", "{vdd}"), ("20.05n", "0"), ("35n", "0")]
-
-
-def test_hold_shifts_only_later_cycles():
-    cycles = [stimulus.Cycle("W", 0, 1), stimulus.Cycle("I"), stimulus.Cycle("R", 0)]
-    text = stimulus.sources(cycles, ["re"], hold_after=1)
-    # cycle 2 launches at the fall of cycle 1, which ends the hold
-    assert points(text, "re") == [("0", "0"), ("{29.95n+hold}", "0"),
-                                  ("{30.05n+hold}", "{vdd}"), ("{45n+hold}", "{vdd}")]
-    clock = points(text, "clk")
-    assert ("14.95n", "0") in clock
-    assert ("{34.95n+hold}", "0") in clock and ("24.95n", "0") in clock
 
 
 def test_pin_levels_of_both_ports():
@@ -71,14 +67,70 @@ def test_check_reports_stale_files(tmp_path):
     assert stimulus.main(["--check", str(tmp_path)]) == 1
 
 
-def test_pace_stops_for_the_hold():
-    cycles = [stimulus.Cycle("W", 0, 1), stimulus.Cycle("I"), stimulus.Cycle("R", 0)]
-    text = stimulus.sources(cycles, ["re"], hold_after=1)
-    pace = [time for time, _ in points(text, "pace")]
-    fixed = [float(time[:-1]) for time in pace if not time.startswith("{")]
-    shifted = [float(time[1:].split("n")[0]) for time in pace if time.startswith("{")]
-    # fixed points end before the CLK fall of cycle 1, shifted ones start at its end
-    assert fixed[0] == 0 and abs(fixed[-1] - 29.5) < 1e-9
-    assert abs(shifted[0] - 30.0) < 1e-9 and abs(shifted[-1] - 45.0) < 1e-9
-    assert all(abs(b - a - 0.5) < 1e-9 for a, b in zip(fixed, fixed[1:]))
-    assert "Vsrc_pace" not in stimulus.sources(cycles, ["re"])
+# ----------------------------------------------------------------------------
+# Retention trial
+# ----------------------------------------------------------------------------
+
+def evaluate(expression, **values):
+    """Value of a {...} time or level with ngspice suffixes and parameters."""
+    body = expression.strip("{}")
+    body = re.sub(r"(\d+(?:\.\d+)?)n\b", r"(\1e-9)", body)
+    return eval(body, {"floor": math.floor, "max": max}, values)
+
+
+def test_every_cell_of_a_round_waits_the_same():
+    text = stimulus.retention_sources()
+    clock = [time for time, level in points(text, "clk")]
+    rises = [time for time, level in points(text, "clk") if "slots2>" in level][0::2]
+    assert len(rises) == stimulus.RETENTION_ROWS
+    holds = {"hold%d" % index: index * 1e-3 for index in range(1, 5)}
+    for slot, time in enumerate(rises):
+        write = 15e-9 + slot * 10e-9 + 0.05e-9
+        # 170 ns from write to read plus the hold of round 2
+        assert abs(evaluate(time, **holds) - write - 170e-9 - 2e-3) < 1e-15
+    assert ".csparam schedule_offset     = 165n" in text
+    assert len(clock) == 1 + 4 * (17 + 4 * stimulus.RETENTION_ROWS)
+
+
+def test_only_the_first_slots_of_a_round_pulse():
+    text = stimulus.retention_sources()
+    levels = [level for time, level in points(text, "clk") if "slots3>" in level]
+    highs = [evaluate(level, vdd=1.8, slots3=2) for level in levels]
+    # two pulses of two high points each, then nothing
+    assert highs[:4] == [1.8, 1.8, 1.8, 1.8] and set(highs[4:]) == {0}
+
+
+def test_address_follows_the_row_of_each_slot():
+    text = stimulus.retention_sources()
+    for row in (13, 6):
+        bits = []
+        for bit in range(4):
+            level = [level for time, level in points(text, "addr%d" % bit)
+                     if "row5/" in level][0]
+            bits.append(evaluate(level, vdd=1, row5=row))
+        assert bits == [(row >> bit) & 1 for bit in range(4)]
+
+
+def test_gates_rise_in_time_for_spaced_holds():
+    holds = {"hold1": 400e-6, "hold2": 404e-6, "hold3": 408e-6, "hold4": 412e-6,
+             "slots1": 16, "slots2": 1, "slots3": 16, "slots4": 16,
+             "fine1": 1, "fine2": 1, "fine3": 1, "fine4": 1}
+    for gate in (stimulus.pace_gate(), stimulus.sense_gate()):
+        times = [evaluate(time, **holds) for time, level in gate]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # the sense window covers the access half of a read, from 1 ns on
+    sense = [(evaluate(time, **holds), level) for time, level in stimulus.sense_gate()]
+    starts = [time for time, level in sense if level.startswith("{fine1")][::2]
+    assert abs(starts[0] - (400e-6 + 186e-9)) < 1e-15
+
+
+def test_prime_cycle_reads_unless_told_to_write():
+    text = stimulus.retention_sources()
+    assert ("170.05n", "{vdd*prime_write}") in points(text, "we")
+    assert ("170.05n", "{vdd*(1-prime_write)}") in points(text, "re")
+
+
+def test_stale_retention_schedule_is_reported(tmp_path):
+    assert stimulus.main([str(tmp_path)]) == 0
+    (tmp_path / "retention.schedule").write_text("# edited\n")
+    assert stimulus.main(["--check", str(tmp_path)]) == 1
