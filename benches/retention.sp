@@ -206,8 +206,9 @@ else
 end
 let floor_current = exp(lnleak)/3/100*search_tolerance_scale
 
-* the worst of 16 cells keeps a one about 0.49 ms at ff_hot
-let guess = 0.49e-3*exp(ln(2.7e-12) - lnleak)
+* the worst of 16 cells of the extracted column keeps a one about 0.57 ms at
+* ff_hot; the search starts there and scales it with the leakage
+let guess = 0.57e-3*exp(ln(2.7e-12) - lnleak)
 if search_first_hold > 0
   let guess = search_first_hold
 end

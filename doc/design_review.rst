@@ -147,3 +147,59 @@ with its state.
        ends.
      - Not built yet. The rule and a warming case of logic_bench stand in
        signoff/pending with the calibrator.
+
+3 Review of the landed macro
+----------------------------
+
+The first landed macro was run on a clean clone and its waveforms were read.
+Five cases came out of that reading. The table gives each with its repair and
+the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Repair
+     - Covered by
+   * - 1
+     - Every retention sample printed 400.165 us, the hold where the search
+       started, because sign-off stopped after two trials.
+     - The retention bench reads all 16 rows in up to four rounds per trial,
+       each after its own hold, and places the next trial's holds from the
+       read margins. A sample's figure is its longest passing hold, with a
+       failing hold of the same run less than 1% above it. A run that cannot
+       bracket prints no figure.
+     - retention, 16 samples at ff_hot on the extracted column. The method
+       and the records are in the retention document.
+   * - 2
+     - The deck's fixed gmin, abstol and chgtol would set retention at the
+       cold corners.
+     - gmin, abstol and chgtol follow the run's temperature, 100 times below
+       the storage-node current interpolated from the kit's leakage, and each
+       trial starts from a supply ramp so that no operating point is solved.
+     - The nominal retention at the five corners and the two runs with gmin
+       100 times lower, as make targets (retention document).
+   * - 3
+     - A stored zero is pushed below ground when WWL falls, so the device
+       voltage rows are missed and the storage junction is forward biased.
+     - Attempts at the cause are recorded in the design failure note Stored
+       zero pushed below ground. The rows stay on the pending list while they
+       are missed.
+     - device_voltage_macro (checkerboard) and device_voltage_column
+       (column_access) at every corner.
+   * - 4
+     - A stored zero under a write bitline held at VDD for 100 to 300 us at
+       ff_hot rose only to 27 to 37 mV and read correctly.
+     - Held, no repair needed.
+     - make record-zero_wbl keeps the run.
+   * - 5
+     - A zero read had no static margin once node X, left below ground by
+       the zero's undershoot, charged from the floating RBL.
+     - PRE_B now rises together with RWL, so node X charges with the
+       precharge still on (design failure note, Zero read drawn down by
+       node X). column_access prints zero_read_margin_mv.
+     - zero_read_margin at every corner against the sense amplifier's
+       measured offset, column_reads_fs_hot with 8 samples, and make
+       record-step (checkerboard with the largest step halved and doubled).
