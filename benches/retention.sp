@@ -122,10 +122,28 @@ let half       = supply/2
 let rung       = 1.0095
 let max_trials = 6
 let first_rungs = vector(4)
-let first_rungs[0] = 0.88
-let first_rungs[1] = 0.96
-let first_rungs[2] = 1.04
-let first_rungs[3] = 1.12
+let first_rungs[0] = 0.84
+let first_rungs[1] = 0.92
+let first_rungs[2] = 1.0
+let first_rungs[3] = 1.08
+
+* rounds of a trial that widens, as fractions of the longest pass or the
+* shortest fail: a fail that some rows passed lies just below that hold
+let up_rungs = vector(4)
+let up_rungs[0] = 1.04
+let up_rungs[1] = 1.08
+let up_rungs[2] = 1.13
+let up_rungs[3] = 1.19
+let near_rungs = vector(4)
+let near_rungs[0] = 0.90
+let near_rungs[1] = 0.94
+let near_rungs[2] = 0.97
+let near_rungs[3] = 0.99
+let far_rungs = vector(4)
+let far_rungs[0] = 0.55
+let far_rungs[1] = 0.65
+let far_rungs[2] = 0.75
+let far_rungs[3] = 0.85
 * margin at which a read is first taken to fail, until a fail is seen
 let default_threshold = -0.03
 
@@ -141,6 +159,8 @@ let settled = 0
 let tried = 0
 let round_hold = vector(24)*0
 let round_result = vector(24)*0
+let round_passes = vector(24)*0
+let fail_passes = 0
 let seen_fail = 0
 let pass_margin = 1
 let fail_margin = -1
@@ -285,9 +305,11 @@ while settled = 0
     if round_result[n] < 0
       if fail_hold = 0
         let fail_hold = round_hold[n]
+        let fail_passes = round_passes[n]
       end
       if round_hold[n] < fail_hold
         let fail_hold = round_hold[n]
+        let fail_passes = round_passes[n]
       end
     end
     let n = n + 1
@@ -352,9 +374,12 @@ while settled = 0
     if target > 1e29
       * no slope yet: widen away from what is known
       if pass_hold > 0
-        let holds = pass_hold*first_rungs*1.12
+        let holds = pass_hold*up_rungs
       else
-        let holds = fail_hold*first_rungs*0.8
+        let holds = fail_hold*far_rungs
+        if fail_passes > 0
+          let holds = fail_hold*near_rungs
+        end
       end
       if holds[0] <= 0
         echo trial $&trials has neither a pass nor a fail to start from
@@ -506,6 +531,7 @@ while settled = 0
     end
 
     let round_hold[tried] = holds[j]
+    let round_passes[tried] = round_reads - round_fails
     let round_result[tried] = 0
     if round_fails > 0
       let round_result[tried] = -1
