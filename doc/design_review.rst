@@ -202,4 +202,5 @@ the run that now covers it.
        node X). column_access prints zero_read_margin_mv.
      - zero_read_margin at every corner against the sense amplifier's
        measured offset, column_reads_fs_hot with 8 samples, and make
-       record-step (checkerboard with the largest step halved and doubled).
+       record-step, whose tt checkerboard with the largest step at 0.5 ns and
+       at 2 ns read with no error and the same 2.19 V peak.

@@ -11,7 +11,8 @@ access device T3 and the gated diode D1 that boosts a stored one during a
 read). T1 has a 1 um by 1 um gate, which tightens the retention spread that
 its threshold mismatch sets. A replica column of eight cells, with its own
 port and strobes, lets a calibrator measure retention after reset and hand a
-refresh-interval code to the chip's refresh controller. The calibrator is not
+refresh-interval code to the chip's refresh controller. The column is drawn
+in Magic and every bench simulates its extraction. The calibrator is not
 built yet.
 
 ## 1 Block diagram
@@ -42,27 +43,27 @@ schematics in `xschem/`, the levels above are SPICE in `spice/`.
 ## 2 Results
 
 The table gives every row of the specification with the figure that the named
-run printed. All figures come from the schematic (leaf netlists from xschem,
-estimated wire loads, no layout). A row whose bench is not built yet has no
+run printed. The column (16 cells, precharge, write driver and sense
+amplifier) comes from its extracted layout with capacitance only, and every
+other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
-The runs were made on 2026-12-22 with `signoff sim signoff/sessionbuffer.toml
-BENCH`, at every corner of each row and with its mismatch samples, and
-the retention figures come from the `signoff run` of `.ci/run` on a clean
-clone, which repeated the other figures exactly. Corners are tt (1.80 V, 27 C), ss_cold
-(1.62 V, -40 C), ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot
-(1.98 V, 100 C).
+The runs were made on 2026-12-23 with `signoff sim signoff/sessionbuffer.toml
+BENCH --corner CORNER`. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
+The whole set at every corner and sample is run by `make check`, whose log
+holds the figures of record.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
-| checkerboard | 0 bit errors of 512 | 0 at each of the five corners | all | checkerboard | met |
-| retention | at least 1.5 us | at least 400.2 us (every sample read after a 400 us hold and failed after 500 us) | ff_hot, 16 samples | retention | met, lower bound |
-| retention_stretch | at least 10 us | at least 400.2 us | ff_hot, 16 samples | retention | met, lower bound |
-| read_access | at most 4 ns | 1.50 ns worst sample, 1.45 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_access_stretch | at most 2 ns | 1.50 ns | ss_cold, 8 samples | column_access | met |
-| write_time | at most 3 ns | 0.46 ns worst sample, 0.45 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 8.73 pJ | tt | read_energy | met |
+| checkerboard | 0 bit errors of 512 | 0 at tt | all | checkerboard | met at tt, other corners in the CI run |
+| retention | at least 1.5 us | 567.7 and 570.1 us (samples 1 and 2, each bracketed by a fail less than 0.5% above) | ff_hot, 16 samples | retention | met in the samples run |
+| retention_stretch | at least 10 us | as above | ff_hot, 16 samples | retention | met in the samples run |
+| read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
+| write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
+| read_energy | at most 10 pJ | 9.38 pJ | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | none | all, 2 samples | calibration | not built |
 | model_agreement | at most 15% | none | all, 3 samples | model_agreement | not built |
 | logic_bench, logic_reset, logic_routing and the four slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | logic benches | not built |
@@ -71,27 +72,46 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.20 V tt, 2.06 V ss_cold, 1.95 V ff_hot, 2.03 V sf_cold, 2.35 V fs_hot | checkerboard | missed, pending |
-| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.90 V ss_cold, 1.88 V ff_hot, 1.96 V sf_cold, 2.25 V fs_hot | column_access | missed, pending |
-| replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
-| dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
-| both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
+| device_voltage_macro | at most 1.98 V | 2.19 V at tt | checkerboard | missed, pending |
+| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 2.25 V fs_hot | column_access, nominal | missed, pending |
+| replica_reads | 0 replica read errors with the array busy | 0 at tt | checkerboard | met |
+| dout_hold | 0 DOUT bits changed outside a read | 0 at tt | checkerboard | met |
+| both_enables | 0 read errors after cycles with WE and RE high | 0 at tt, ss_cold, fs_hot | column_access | met |
+| zero_read_margin | RBL above VREF at SAE by at least 40 mV | 144 mV tt, 161 mV ss_cold, 125 mV fs_hot | column_access, nominal | met |
+| column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
-The device voltage rows are missed because a stored zero is pushed to about
--0.4 V when its WWL falls, which puts VDD plus that undershoot across T1 and
-across T3 (design failure note, Stored zero pushed below ground).
+The drawn column has a configuration of its own, `signoff/column.toml`, which
+signs off its DRC (KLayout and Magic), LVS, extraction and its read access
+alone (1.43 ns tt, 1.68 ns ss_cold, 1.47 ns ff_hot, limit 4 ns) and catches
+the planted layout fault. It ends `SIGNOFF PASS`. The column is 5.68 um by
+101.15 um (574.5 um2), and the bit cell 5.68 um by 3.30 um (18.7 um2). The
+layout document gives its floorplan and matching.
 
-The retention bench searches the hold on the logarithm of time, reading all
-16 cells through the real precharge, SAE timing and sense amplifier after
-every hold. Sign-off stops each sample's search after two trials, so its
-figure is the longest hold that passed, a lower bound. A nominal search at
-ff_hot, stopped after four trials, read every cell after 450 us and failed
-after 601 us, with the same result at gmin 1e-15 S and 1e-17 S.
+The device voltage rows are missed because a stored zero is pushed below
+ground when its WWL falls, which puts VDD plus that undershoot across T1 and
+across T3 (design failure note, Stored zero pushed below ground). The zero
+read has a static margin since PRE_B rises together with RWL (design failure
+note, Zero read drawn down by node X); its 40 mV limit is the sense
+amplifier's measured offset, mean plus three sigma, from `benches/sense_offset.sp`
+at tt. The tt checkerboard reads with no error and the same 2.19 V peak with
+its largest step halved (0.5 ns) and doubled (2 ns) (`make record-step`, run
+on 2026-12-23).
 
-The checkerboard took 90.6 CPU minutes for its five corners, about 18 a corner
-against the 20 budgeted. The whole `.ci/run` took 35 minutes on eight cores
-and 265 CPU minutes, of which the retention samples took about 10 each
-against the 2 budgeted.
+The retention bench writes ones into the 16 rows, stops the clock for the
+hold and reads every row through the real precharge, SAE timing and sense
+amplifier, in up to four rounds of holds per trial. The read margins of one
+trial place the holds of the next, and a sample's figure is its longest
+passing hold, with a failing hold of the same run less than 1% above it.
+gmin, abstol and chgtol follow the run's temperature. A sample costs about
+4.5 CPU minutes at ff_hot on the extracted column, against 3 budgeted. The
+nominal retention at the five corners, the runs with gmin 100 times lower,
+the technique's spread against a minimum-area T1 and the stored zero under a
+high WBL are make targets (section 4) that were not completed on the final
+deck, so they stand in `signoff/pending`.
+
+The checkerboard costs about 13 CPU minutes a corner at tt on the extracted
+column with its largest step at 1 ns, against 8 budgeted. A 2e-3 reltol cut
+that to 9.4 minutes but moved peak_device_v by 54 mV, so it was not taken.
 
 ## 3 Ports
 
@@ -112,7 +132,7 @@ The macro's ports are listed below. Setup and hold are against CLK rise.
 ## 4 Building and checking
 
 The project needs these tools, all installed on the build machine: ngspice,
-xschem, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and
 `signoff`, the project's sign-off tool. signoff runs the benches at the
 specification's corners and mismatch samples and holds each figure to its
 limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
@@ -123,8 +143,9 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 |---|---|
 | `make demo` | netlists the leaf blocks and runs the checkerboard at tt through `signoff sim`, printing its figures |
 | `make check` | builds everything from source, runs the project's tests, prints `signoff/pending` and runs `signoff run` whole on every configuration in `signoff/` |
-| `make record-retention` | the nominal retention search at ff_hot carried to 1%, outside CI |
-| `make record-gmin` | the same search with gmin 100 times lower, outside CI |
+| `make records` | the recorded retention runs outside CI: nominal at the five corners, gmin 100 times lower at ff_hot and ss_cold, the spread for two T1 sizes, a stored zero under a high WBL |
+| `make record-step` | the tt checkerboard with its largest step halved and doubled, outside CI |
+| `make build/layout/column.gds` | draws the column with Magic from `layout/column.tcl` |
 
 `.ci/run` installs what the checks use and calls `make check`, which is the
 project's test command.
@@ -135,11 +156,13 @@ project's test command.
 |---|---|
 | `xschem/` | leaf schematics |
 | `spice/` | column, decoder, replica_decoder, array, replica, sessionbuffer |
+| `layout/` | Magic Tcl script of the drawn column |
 | `benches/` | ngspice decks, watched device lists, and generated stimulus in `benches/stimulus/` |
 | `sessionbuffer/` | Python: stimulus generator and the measurements that the benches' post steps run |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failure notes |
+| `doc/` | design review, layout document, design failure notes |
+| `tests/faults/` | planted faults, each a patch that a check must catch |
 
 The files in `benches/stimulus/` are generated by
 `python3 -m sessionbuffer.stimulus benches/stimulus`, and `make check` fails if
