@@ -10,7 +10,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-step record-crossings
+.PHONY: all netlists stimulus demo test check clean record-step
 
 all: netlists stimulus build/layout/column.gds
 
