@@ -34,3 +34,13 @@ extracted column it is 144 mV at tt, 161 mV at ss_cold and 125 mV at fs_hot
 measured offset (mean plus three sigma, 39.3 mV at tt). The read energy is
 9.38 pJ, read access is 1.61 ns at tt and 1.92 ns at ss_cold, and the tt
 checkerboard reads with no error with a largest step of 1 ns.
+
+Still open. In the clean-clone CI run the whole macro read four zeros of the
+inverse pattern as ones at ss_cold and one at sf_cold, in all 16 columns at
+once, while column_access at those corners read its zeros with 159 to 161 mV
+of margin. The column bench lumps the other columns' wordline load at the
+budgeted 0.45 pF, while the macro's wordlines carry their real, lighter load,
+so RWL and PRE_B meet differently there. The release two SAE stages after
+CLK_WL read every corner on the schematic column. The checkerboard row stands
+on the pending list until the release is set against the macro's own
+wordlines at -40 C.

@@ -48,18 +48,17 @@ amplifier) comes from its extracted layout with capacitance only, and every
 other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
-The runs were made on 2026-12-23 with `signoff sim signoff/sessionbuffer.toml
-BENCH --corner CORNER`. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+The figures come from the `signoff run` of `.ci/run` on a clean clone made on
+2026-12-23, which ended `SIGNOFF FAIL` only because the checkerboard row was
+not yet on the pending list; it is now. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
-The whole set at every corner and sample is run by `make check`, whose log
-holds the figures of record.
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
-| checkerboard | 0 bit errors of 512 | 0 at tt | all | checkerboard | met at tt, other corners in the CI run |
-| retention | at least 1.5 us | 567.7 and 570.1 us (samples 1 and 2, each bracketed by a fail less than 0.5% above) | ff_hot, 16 samples | retention | met in the samples run |
-| retention_stretch | at least 10 us | as above | ff_hot, 16 samples | retention | met in the samples run |
+| checkerboard | 0 bit errors of 512 | 0 at tt, ff_hot, fs_hot; 32 at ss_cold, 8 at sf_cold | all | checkerboard | missed at the cold corners, pending |
+| retention | at least 1.5 us | 546.1 us worst of 16 samples, 546.1 to 599.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention_stretch | at least 10 us | 546.1 us | ff_hot, 16 samples | retention | met |
 | read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
@@ -72,12 +71,12 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.19 V at tt | checkerboard | missed, pending |
-| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 2.25 V fs_hot | column_access, nominal | missed, pending |
-| replica_reads | 0 replica read errors with the array busy | 0 at tt | checkerboard | met |
-| dout_hold | 0 DOUT bits changed outside a read | 0 at tt | checkerboard | met |
-| both_enables | 0 read errors after cycles with WE and RE high | 0 at tt, ss_cold, fs_hot | column_access | met |
-| zero_read_margin | RBL above VREF at SAE by at least 40 mV | 144 mV tt, 161 mV ss_cold, 125 mV fs_hot | column_access, nominal | met |
+| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.02 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.36 V fs_hot | checkerboard | missed, pending |
+| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.95 V sf_cold, 2.25 V fs_hot | column_access, nominal | missed, pending |
+| replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
+| dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
+| both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
+| zero_read_margin | RBL above VREF at SAE by at least 40 mV | 144 mV tt, 161 mV ss_cold, 154 mV ff_hot, 159 mV sf_cold, 125 mV fs_hot | column_access, nominal | met |
 | column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
 The drawn column has a configuration of its own, `signoff/column.toml`, which
@@ -90,8 +89,10 @@ layout document gives its floorplan and matching.
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
 across T3 (design failure note, Stored zero pushed below ground). The zero
-read has a static margin since PRE_B rises together with RWL (design failure
-note, Zero read drawn down by node X); its 40 mV limit is the sense
+read has a static margin in the column bench since PRE_B rises together with
+RWL (design failure note, Zero read drawn down by node X), yet the whole macro
+reads some zeros of the inverse pattern as ones at ss_cold and sf_cold, which
+stands in `signoff/pending`. The margin's 40 mV limit is the sense
 amplifier's measured offset, mean plus three sigma, from `benches/sense_offset.sp`
 at tt. The tt checkerboard reads with no error and the same 2.19 V peak with
 its largest step halved (0.5 ns) and doubled (2 ns) (`make record-step`, run
