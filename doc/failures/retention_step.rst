@@ -13,6 +13,8 @@ Cause. The largest time step was set to the hold divided by 200, so after a
 long hold it was several microseconds. Between two input edges the strobe
 chains of the timing block were stepped over, and the reads did not happen.
 
-Fix. The stimulus adds a source that drives only its own resistor, with a
-breakpoint every 0.5 ns through the active cycles and none in the hold. The
-step is then short wherever the column works and grows only in the hold.
+Fix. The stimulus adds sources that touch nothing else and keep the step
+short wherever the column works, and let it grow only in the hold. These were
+first breakpoints every 0.5 ns and are now sines on capacitors, a coarse one
+through the active cycles and a fine one through each read (Weak reads decided
+by the time step).
