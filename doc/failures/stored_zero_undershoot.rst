@@ -130,9 +130,10 @@ the peak 1.71 V and the zero-read margin 174 to 178 mV
 (build/exp/a4_diode_ss8, against build/signoff/a4_base_ss8).
 
 Two faults rule the diode out. The first is the write of a zero. The diode
-sets WBL's low level near the NMOS threshold, which at ss_cold is within 0.1
-to 0.3 V of a stored one (0.74 to 0.81 V), and only its subthreshold tail
-carries WBL lower, so WBL still drifts while WWL is high. WBL itself is then
+sets WBL's low level near the NMOS threshold, which at ss_cold lies close
+to a stored one (0.74 to 0.81 V), so the written swing is small, and only
+the diode's subthreshold tail carries WBL lower, so WBL still drifts while
+WWL is high. WBL itself is then
 kicked down by T1's channel charge before WWL falls through 95%, where the
 written level is taken. The 90% crossing therefore comes at the end of the
 pulse, and write_time_ns is 4.24 to 4.26 ns in all eight ss_cold samples
@@ -154,24 +155,27 @@ Zero level    Corner        Peak (V)         Write time (ns)
 0.30 V        tt            2.01             0.80
 0.30 V        ss_cold       1.83             0.71
 0.30 V        fs_hot        2.17             0.83
+0.38 V        tt            1.97             0.86
+0.38 V        ss_cold       1.81             4.19
 0.45 V        tt            1.93             0.91
 0.45 V        ss_cold       1.78             4.21
 0.45 V        fs_hot        2.09             0.92
 ============  ============  ===============  ===================
 
-T3 (RBL to X of row 15) sets every peak, with X at -0.19 V for 0.30 V and
--0.11 V for 0.45 V at tt. A level low enough for the write of a zero at
-ss_cold leaves tt above the limit, and a level that meets tt fails the write
-time at ss_cold (build/exp/a4_level_030, build/exp/a4_level_045).
+T3 (RBL to X of row 15) sets every peak, with X at -0.19, -0.15 and -0.11 V
+at tt for 0.30, 0.38 and 0.45 V. The write of a zero at ss_cold needs a level
+near 0.30 V, which leaves tt above the limit, while 0.38 V, which just meets
+tt, already fails the write time at ss_cold. No fixed level serves both
+(build/exp/a4_level_030, a4_level_038 and a4_level_045).
 
 At fs_hot the supply is 1.98 V, so any node above VDD or below VSS opposite a
 node at either rail exceeds the row. In main's column at fs_hot the nodes
 that no cell undershoot touches already reach 2.04 V: RBL rises to 2.043 V
 against VSS as the precharge restores it after a read (T3 of rows 0, 14 and
 15, at 110.6 ns), WWL14 overshoots to 2.022 V as it starts to fall, and WBL
-to 2.020 V at the start of its fall from a one. In the
-whole macro at fs_hot (build/signoff/a4_main_cb_fs, peak 2.36 V, T1 of column
-7 row 8, WBL to SN) the same nodes reach 2.08 V, set by the replica's RWL0
+to 2.020 V at the start of its fall from a one. In the whole macro at fs_hot
+(build/signoff/a4_main_cb_fs, peak 2.36 V, T1 of column 7 row 8, WBL to SN)
+the same nodes reach 2.08 V, set by the replica's RWL0
 (2.082 V), then the array's WWL0 (2.067 V), RWL0 (2.052 V), RBL (2.049 V)
 and WBL (2.025 V). Only the last is the write driver's.
 
