@@ -73,7 +73,9 @@ Cload_rwl13 rwl13 0 0.19p
 Cload_rwl14 rwl14 0 0.19p
 Cload_rwl15 rwl15 0 0.19p
 Cload_pre_b pre_b 0 45f
-Cload_sae   sae   0 45f
+* A drawn column loads SAE with about 4 fF of wire and 6 fF of gates, and
+* the edge at that load decides the zero reads at ss_cold
+Cload_sae   sae   0 150f
 Cload_wen   wen   0 45f
 Cload_clkd  clkd  0 40f
 

@@ -152,7 +152,8 @@ with its state.
 ----------------------------
 
 The first landed macro was run on a clean clone and its waveforms were read.
-Five cases came out of that reading. The table gives each with its repair and
+Five cases came out of that reading, and a sixth came from the first
+clean-clone run after the repairs. The table gives each with its repair and
 the run that now covers it.
 
 .. list-table::
@@ -204,3 +205,15 @@ the run that now covers it.
        measured offset, column_reads_fs_hot with 8 samples, and make
        record-step, whose tt checkerboard with the largest step at 0.5 ns and
        at 2 ns read with no error and the same 2.19 V peak.
+   * - 6
+     - With PRE_B rising together with RWL, the whole macro read zeros of
+       the inverse pattern as ones at ss_cold (32 bits) and sf_cold (8 bits),
+       while the column bench read them with about 160 mV of margin.
+     - The SAE edge was too slow for sixteen columns at -40 C, so the sense
+       amplifier's outputs were still reset while its tail conducted. The
+       SAE driver is stronger (design failure note, Zeros read as ones on a
+       slow SAE edge), and the column bench now loads SAE as fifteen drawn
+       columns do.
+     - checkerboard at every corner. column_access with the former driver
+       and the drawn columns' SAE load still read its zeros at ss_cold and
+       sf_cold, so it does not cover this case.

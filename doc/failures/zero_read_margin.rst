@@ -35,12 +35,8 @@ measured offset (mean plus three sigma, 39.3 mV at tt). The read energy is
 9.38 pJ, read access is 1.61 ns at tt and 1.92 ns at ss_cold, and the tt
 checkerboard reads with no error with a largest step of 1 ns.
 
-Still open. In the clean-clone CI run the whole macro read four zeros of the
-inverse pattern as ones at ss_cold and one at sf_cold, in all 16 columns at
-once, while column_access at those corners read its zeros with 159 to 161 mV
-of margin. The column bench lumps the other columns' wordline load at the
-budgeted 0.45 pF, while the macro's wordlines carry their real, lighter load,
-so RWL and PRE_B meet differently there. The release two SAE stages after
-CLK_WL read every corner on the schematic column. The checkerboard row stands
-on the pending list until the release is set against the macro's own
-wordlines at -40 C.
+The clean-clone CI run then read some zeros of the inverse pattern as ones
+at ss_cold and sf_cold in the whole macro. Their margin at SAE was the same
+as in the reads that passed, and the cause was the SAE edge rather than the
+release of PRE_B (design failure note, Zeros read as ones on a slow SAE
+edge).
