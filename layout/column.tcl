@@ -166,6 +166,14 @@ proc gate_x {name} {
     return [expr {[dev $name cx] - $edge}]
 }
 
+# substrate tap with its li run to x_end and a contact to metal1 at x_contact
+proc substrate_tap {x y x_end x_contact} {
+    rect psd $x $y [expr {$x + 0.6}] [expr {$y + 0.29}]
+    rect psc [expr {$x + 0.215}] [expr {$y + 0.06}] [expr {$x + 0.385}] [expr {$y + 0.23}]
+    li [expr {$x + 0.135}] [expr {$y + 0.06}] $x_end [expr {$y + 0.23}]
+    mcon $x_contact [expr {$y + 0.145}] x
+}
+
 # li strip of a terminal stretched to y
 proc strip {x y1 y2} {
     li [expr {$x - 0.085}] [expr {min($y1, $y2)}] [expr {$x + 0.085}] [expr {max($y1, $y2)}]
@@ -212,10 +220,7 @@ proc bitcell {row y} {
 
     # T2's source and a substrate tap on VSS
     li 3.71 [expr {$y + 0.065}] 3.88 [expr {$y + 1.25}]
-    rect psd 2.95 [expr {$y + 0.005}] 3.55 [expr {$y + 0.295}]
-    rect psc 3.165 [expr {$y + 0.065}] 3.335 [expr {$y + 0.235}]
-    li 3.085 [expr {$y + 0.065}] 3.88 [expr {$y + 0.235}]
-    mcon 3.795 [expr {$y + 0.15}] x
+    substrate_tap 2.95 [expr {$y + 0.005}] 3.88 3.795
 
     # VSS rail up to the metal3 strap
     set strap [expr {([lindex $vss_m3 0] + [lindex $vss_m3 1]) / 2.0}]
@@ -751,10 +756,7 @@ proc strongarm {y} {
 
     # VSS rail above the stacks, with a substrate tap and the strap
     m1 0 [expr {$y + 31.6}] $width [expr {$y + 31.9}]
-    rect psd 2.9 [expr {$y + 31.605}] 3.5 [expr {$y + 31.895}]
-    rect psc 3.115 [expr {$y + 31.665}] 3.285 [expr {$y + 31.835}]
-    li 3.035 [expr {$y + 31.665}] 3.65 [expr {$y + 31.835}]
-    mcon 3.55 [expr {$y + 31.75}] x
+    substrate_tap 2.9 [expr {$y + 31.605}] 3.65 3.55
     set vss [expr {([lindex $vss_m3 0] + [lindex $vss_m3 1]) / 2.0}]
     via1 $vss [expr {$y + 31.75}]
     via2 $vss [expr {$y + 32.2}]
