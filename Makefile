@@ -10,7 +10,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-step
+.PHONY: all netlists stimulus demo test check clean record-step record-offset
 
 all: netlists stimulus build/layout/column.gds
 
@@ -160,6 +160,17 @@ record-step: build/record/step_500/waves.txt build/record/step_2000/waves.txt
 	    | tee build/record/step_$$step/figures.txt; \
 	  grep -qx 'bit_errors = 0' build/record/step_$$step/figures.txt; \
 	done
+
+# ----------------------------------------------------------------------------
+# Recorded runs, sense amplifier
+# ----------------------------------------------------------------------------
+
+# The offset on the drawn RBL over 30 mismatch samples at every corner. Its
+# worst mean plus three sigma sets the zero_read_margin limit.
+record-offset: netlists
+	/usr/bin/time -f "cpu_s = %U" signoff sim $(CONFIG) sense_offset \
+	  --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30 -j 2 --out build/record/offset
+	$(PYTHON) -m sessionbuffer.offset build/record/offset/spec/sense_offset
 
 clean:
 	rm -rf build

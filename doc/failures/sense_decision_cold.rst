@@ -39,3 +39,12 @@ machine). The column bench's SAE load is now 150 fF.
 A second remedy, reset devices of the high-threshold PMOS that release the
 outputs before the tail conducts, also read correctly in that run, but it
 changes the drawn column and was not taken.
+
+The sense amplifier alone shows the same dependence. In the offset bench on
+the drawn column at ss_cold with SAE from a buf_4 (0.66 ns from 10% to 90%),
+8 of 30 mismatch samples gave the wrong decision at one end of a 200 mV input
+range, so their offset could not be bracketed. With SAE from a buf_12 and the
+fifteen columns' 150 fF (0.36 ns, near the macro's 0.33 ns at ss_cold) four
+of those samples bracketed at 5 to 23 mV. The offset bench now drives SAE
+that way, so its figure belongs to the macro's own edge, and a SAE driver
+that slows the edge towards 0.6 ns at ss_cold must be expected to misread.

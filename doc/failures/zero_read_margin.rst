@@ -40,3 +40,10 @@ at ss_cold and sf_cold in the whole macro. Their margin at SAE was the same
 as in the reads that passed, and the cause was the SAE edge rather than the
 release of PRE_B (design failure note, Zeros read as ones on a slow SAE
 edge).
+
+The limit was first taken from an offset bench that modelled RBL with the
+schematic's cells and an estimated wire, at VREF's level (39.3 mV, mean plus
+three sigma at tt). The bench now reads the drawn column at the zero read's
+own RBL level with the macro's SAE edge, and its worst mean plus three sigma
+is 77.2 mV at fs_hot (make record-offset, 30 samples at each corner), so the
+limit is 78 mV. The margins of column_access clear it at every corner.
