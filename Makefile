@@ -141,8 +141,11 @@ record-zero_wbl:
 CHECKERBOARD_RUN := build/signoff/sessionbuffer.sim.checkerboard/spec/checkerboard/tt
 STEP_SPICEINIT   := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n
 
-$(CHECKERBOARD_RUN)/run.sp: netlists
-	signoff sim $(CONFIG) checkerboard --corner tt
+# signoff sim exits 1 when a row is missed, which is a result here; the
+# record reads its own figures below
+$(CHECKERBOARD_RUN)/run.sp: $(NETLISTS) build/layout/column.gds benches/checkerboard.sp
+	signoff sim $(CONFIG) checkerboard --corner tt; test $$? -le 1
+	test -s $@
 
 build/record/step_%/waves.txt: $(CHECKERBOARD_RUN)/run.sp
 	rm -rf build/record/step_$* && mkdir -p build/record/step_$*
