@@ -161,5 +161,74 @@ record-step: build/record/step_500/waves.txt build/record/step_2000/waves.txt
 	  grep -qx 'bit_errors = 0' build/record/step_$$step/figures.txt; \
 	done
 
+# ----------------------------------------------------------------------------
+# Recorded runs, crossings
+# ----------------------------------------------------------------------------
+
+# The short benches run once at every crossing of benches/crossings.toml, and
+# at the five sign-off corners for comparison, each run into its own folder
+# build/record/crossings/CORNER/BENCH with its CPU time beside it. Two runs go
+# at once. A run that fails leaves its figures out, so the table fails too.
+CROSSING_CONFIG  := benches/crossings.toml
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_rc_high ss_cold_hv ff_hot_hv ff_cold_hv \
+                    ss_hot sf_hot fs_cold tt ss_cold ff_hot sf_cold fs_hot
+CROSSING_BENCHES := column_access read_energy sense_offset
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES), \
+                      build/record/crossings/$(corner)/$(bench).log))
+CROSSING_FIGURES := -E '^(bit_errors|peak_device_v|zero_read_margin_mv|write_time_ns|read_access_ns|read_energy_pj|offset_mv|cpu_s) = '
+
+.PHONY: record-crossings
+
+record-crossings: netlists stimulus build/layout/column.gds
+	rm -rf build/record/crossings
+	status=0; $(MAKE) --no-print-directory -k -j 2 $(CROSSING_RUNS) || status=1; \
+	for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$corner $$bench"; \
+	  cat build/record/crossings/$$corner/$$bench/spec/$$bench/$$corner/run.log \
+	      build/record/crossings/$$corner/$$bench/spec/$$bench/$$corner/post.log \
+	      build/record/crossings/$$corner/$$bench.log 2>/dev/null | grep $(CROSSING_FIGURES); \
+	done; done; \
+	$(PYTHON) -m sessionbuffer.crossings build/record/crossings $(CROSSING_CORNERS) \
+	  > build/record/crossings/table.rst || status=1; \
+	cat build/record/crossings/table.rst; exit $$status
+
+# signoff empties its --out folder, so the log and CPU time go beside it.
+# signoff sim exits 1 on a missed row, which is a result here, so its status
+# is kept in the log and a run that printed no figure fails the table instead.
+$(CROSSING_RUNS): build/record/crossings/%.log:
+	@mkdir -p $(@D)
+	-/usr/bin/time -f "cpu_s = %U" -o $@.time \
+	  signoff sim $(CROSSING_CONFIG) $(notdir $*) --corner $(notdir $(@D)) -j 2 --samples 0 \
+	  --out build/record/crossings/$* > $@.tmp 2>&1
+	cat $@.tmp $@.time > $@ && rm $@.tmp $@.time
+	@grep -v '^row ' $@
+
+# The read energy at 1.98 V is split on copies of two crossing decks with two
+# more measures: the supply energy of the idle cycle 1 (25 to 35 ns), and the
+# supply current with the clock stopped (76 to 80 ns) over a 10 ns window.
+IDLE_CORNERS  := ff_hot_hv ff_cold_hv
+IDLE_MEASURES := meas tran idle_charge integ i(vdd) from=25n to=35n\nmeas tran quiet_current avg i(vdd) from=76n to=80n\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\nlet quiet_energy = -1e12*quiet_current*10e-9*v(vdd)[0]\necho "idle_cycle_pj = $$\&idle_energy"\necho "leakage_10ns_pj = $$\&quiet_energy"
+
+.PHONY: record-crossings-idle
+
+record-crossings-idle:
+	@set -e; for corner in $(IDLE_CORNERS); do \
+	  run=build/record/crossings/$$corner/read_energy; \
+	  test -f $$run/spec/read_energy/$$corner/run.sp || { echo "no $$run, make record-crossings first"; exit 1; }; \
+	  rm -rf build/record/crossings_idle/$$corner && mkdir -p build/record/crossings_idle/$$corner; \
+	  cp $$run/spec/read_energy/$$corner/cells.spice $$run/spice/.spiceinit build/record/crossings_idle/$$corner/; \
+	  sed 's|^wrdata waves.txt .*|$(IDLE_MEASURES)|' $$run/spec/read_energy/$$corner/run.sp \
+	    > build/record/crossings_idle/$$corner/run.sp; \
+	  grep -q '^meas tran quiet_current' build/record/crossings_idle/$$corner/run.sp; \
+	done
+	@for corner in $(IDLE_CORNERS); do \
+	  (cd build/record/crossings_idle/$$corner && /usr/bin/time -f "cpu_s = %U" ngspice -b run.sp > run.log 2>&1) & \
+	done; wait
+	@set -e; for corner in $(IDLE_CORNERS); do \
+	  echo "== $$corner read_energy, idle cycle and clock stopped"; \
+	  grep -E '^(read_energy_pj|idle_cycle_pj|leakage_10ns_pj|cpu_s) = ' build/record/crossings_idle/$$corner/run.log; \
+	  test $$(grep -cE '^(read_energy_pj|idle_cycle_pj|leakage_10ns_pj) = ' build/record/crossings_idle/$$corner/run.log) = 3; \
+	done
+
 clean:
 	rm -rf build
