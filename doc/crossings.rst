@@ -155,7 +155,7 @@ splits the read energy at two of the crossings (Section 6).
 
 The 24 crossing runs took 2,917 CPU seconds (column_access 406,
 read_energy 2,422, sense_offset 89 in its run on the drawn column) and the
-15 runs at the sign-off corners 1,816. They ran two at a time, with other simulations on the machine, and a
+15 runs at the sign-off corners 1,770. They ran two at a time, with other simulations on the machine, and a
 run's CPU time depends on that load.
 
 5 Results
