@@ -33,6 +33,11 @@ Bcorner_temp corner_temp 0 V = temper
 .csparam search_first_hold = {first_hold}
 .csparam search_tolerance_scale = {tolerance_scale}
 
+* 1 where the column is the extracted layout, whose storage nodes have flat
+* names, and 0 for its schematic
+.param extracted = 1
+.csparam column_extracted = {extracted}
+
 .options klu
 
 * ----------------------------------------------------------------------------
@@ -101,14 +106,23 @@ Cload_clkd  clkd  0 40f
 * ============================================================================
 * A trial writes ones into the 16 rows and reads them in up to four rounds,
 * each after its own hold. A round passes when all 16 rows read one from
-* DOUT, and fails at the first zero, where the transient stops. The margin
-* VREF - RBL at SAE, which falls almost linearly with the hold, places the
-* holds of the next trial: its rounds step by 0.95% from just below the
-* predicted fail of the weakest row, and that row is written and read first.
-* The search ends when a failing round lies within 1% of a passing one.
+* DOUT, and fails at the first zero, where the transient stops. The first
+* trial is a probe that reads one row after holds a factor of 5 apart and
+* records every storage node, so the fail level of the storage node and the
+* decay of each row give the next trial its holds at any corner. After that
+* the margin VREF - RBL at SAE, which falls almost linearly with the hold,
+* places the holds of the next trial: its rounds step by 0.95% from just
+* below the predicted fail of the weakest row, and that row is written and
+* read first. The search ends when a failing round lies within 1% of a
+* passing one.
 
-* the only inner net of the column that the search reads
+* inner nets of the column that the search reads
 set rbl = xcolumn.rbl
+if column_extracted = 1
+  set sn_nodes = ( xcolumn.xcell0_sn xcolumn.xcell1_sn xcolumn.xcell2_sn xcolumn.xcell3_sn xcolumn.xcell4_sn xcolumn.xcell5_sn xcolumn.xcell6_sn xcolumn.xcell7_sn xcolumn.xcell8_sn xcolumn.xcell9_sn xcolumn.xcell10_sn xcolumn.xcell11_sn xcolumn.xcell12_sn xcolumn.xcell13_sn xcolumn.xcell14_sn xcolumn.xcell15_sn )
+else
+  set sn_nodes = ( xcolumn.xcell0.sn xcolumn.xcell1.sn xcolumn.xcell2.sn xcolumn.xcell3.sn xcolumn.xcell4.sn xcolumn.xcell5.sn xcolumn.xcell6.sn xcolumn.xcell7.sn xcolumn.xcell8.sn xcolumn.xcell9.sn xcolumn.xcell10.sn xcolumn.xcell11.sn xcolumn.xcell12.sn xcolumn.xcell13.sn xcolumn.xcell14.sn xcolumn.xcell15.sn )
+end
 
 * schedule
 let rows       = schedule_rows
@@ -121,6 +135,11 @@ let half       = supply/2
 * search constants
 let rung       = 1.0095
 let max_trials = 6
+let probe_rungs = vector(4)
+let probe_rungs[0] = 0.02
+let probe_rungs[1] = 0.1
+let probe_rungs[2] = 0.5
+let probe_rungs[3] = 2.5
 let first_rungs = vector(4)
 let first_rungs[0] = 0.84
 let first_rungs[1] = 0.92
@@ -128,7 +147,8 @@ let first_rungs[2] = 1.0
 let first_rungs[3] = 1.08
 
 * rounds of a trial that widens, as fractions of the longest pass or the
-* shortest fail: a fail that some rows passed lies just below that hold
+* shortest fail: a fail that some rows passed lies just below that hold, and
+* one at the first read steps down by a decade
 let up_rungs = vector(4)
 let up_rungs[0] = 1.04
 let up_rungs[1] = 1.08
@@ -140,10 +160,10 @@ let near_rungs[1] = 0.94
 let near_rungs[2] = 0.97
 let near_rungs[3] = 0.99
 let far_rungs = vector(4)
-let far_rungs[0] = 0.55
-let far_rungs[1] = 0.65
-let far_rungs[2] = 0.75
-let far_rungs[3] = 0.85
+let far_rungs[0] = 0.1
+let far_rungs[1] = 0.18
+let far_rungs[2] = 0.32
+let far_rungs[3] = 0.56
 * margin at which a read is first taken to fail, until a fail is seen
 let default_threshold = -0.03
 
@@ -154,6 +174,26 @@ let lnleak = 0
 let floor_current = 0
 let charge_tolerance = 0
 let guess = 0
+let corner_guess = 0
+let probing = 1
+let seeded = 0
+let from_probe = 0
+let cross = 0
+let probe_reads = 0
+let probe_level = vector(4)*0
+let probe_swing = vector(4)*0
+let probe_pass = vector(4)*0
+let needed = 0
+let fail_level = 0
+let clock_rise = 0
+let node_level = 0
+let early = 0
+let early_level = 0
+let late = 0
+let late_level = 0
+let rate = 0
+let p = 0
+let f = 0
 let trials = 0
 let settled = 0
 let tried = 0
@@ -237,6 +277,7 @@ end
 * that floor is set to the charge the floor current moves over the first
 * guess, 100 times below the charge a cell loses before it fails.
 let charge_tolerance = floor_current*guess/1e-3
+let corner_guess = guess
 echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
 
 * ----------------------------------------------------------------------------
@@ -262,7 +303,15 @@ while settled = 0
     end
   end
 
-  * fail hold predicted for each row, on its own slope or the mean one
+  * fail hold predicted for each row, on its own slope or the mean one,
+  * except where the probe has just predicted it from the storage nodes
+  let seeded = 0
+  if probing = 0
+    if from_probe = 1
+      let seeded = 1
+    end
+  end
+  let from_probe = 0
   let slope_sum = 0
   let slope_count = 0
   let row = 0
@@ -282,8 +331,10 @@ while settled = 0
   end
   let row = 0
   while row < rows
-    let predicted[row] = 1e30
-    if row_reads[row] > 0
+    if seeded = 0
+      let predicted[row] = 1e30
+    end
+    if row_reads[row] > 0 and seeded = 0
       if mean_slope < 0
         let slope = mean_slope
         if row_reads[row] > 1
@@ -340,9 +391,14 @@ while settled = 0
 
   * holds of the rounds
   let slots = vector(4)*0 + rows
-  if trials = 0
+  if probing = 1
+    let holds = guess*probe_rungs
+    let slots = vector(4)*0 + 1
+  end
+  if seeded = 1
     let holds = guess*first_rungs
-  else
+  end
+  if probing + seeded = 0
     let n = 0
     while n < tried
       if round_result[n] > 0
@@ -445,9 +501,22 @@ while settled = 0
   reset
   option gmin=$&floor_current abstol=$&floor_current chgtol=$&charge_tolerance
   save v(sae) v(vref) v(dout0) v($rbl)
+  if probing = 1
+    save v(clk)
+    let row = 0
+    while row < rows
+      let n = row + 1
+      set node = $sn_nodes[$&n]
+      save v($node)
+      let row = row + 1
+    end
+  end
 
   * the step grows with the hold, and the reads are paced by the stimulus
   let tmax = holds[0]/200
+  if probing = 1
+    let tmax = holds[rounds - 1]/500
+  end
   if tmax > 0.05
     let tmax = 0.05
   end
@@ -511,11 +580,26 @@ while settled = 0
       end
       let row = order[k]
       let read_margin = vref_at - rbl_at
-      let prior_hold[row] = last_hold[row]
-      let prior_margin[row] = last_margin[row]
-      let last_hold[row] = holds[j]
-      let last_margin[row] = read_margin
-      let row_reads[row] = row_reads[row] + 1
+      if probing = 1
+        * storage node of the read row at the CLK rise, before RWL lifts it
+        let clock_rise = sae_count + 16
+        let node_level = -1
+        set node = $sn_nodes[1]
+        meas tran node_level find v($node) when v(clk)=$&half rise=$&clock_rise
+        let probe_level[probe_reads] = node_level
+        let probe_swing[probe_reads] = supply - rbl_at
+        let probe_pass[probe_reads] = 0
+        if level > half
+          let probe_pass[probe_reads] = 1
+        end
+        let probe_reads = probe_reads + 1
+      else
+        let prior_hold[row] = last_hold[row]
+        let prior_margin[row] = last_margin[row]
+        let last_hold[row] = holds[j]
+        let last_margin[row] = read_margin
+        let row_reads[row] = row_reads[row] + 1
+      end
       let round_reads = round_reads + 1
       if level > half
         if read_margin < pass_margin
@@ -553,6 +637,92 @@ while settled = 0
       break
     end
     let j = j + 1
+  end
+
+  * --------------------------------------------------------------------------
+  * Probe: fail level of the storage node and each row's decay to it
+  * --------------------------------------------------------------------------
+  * The RBL swing at SAE grows about exponentially with the storage node
+  * near the fail, so the level at which the swing just reaches VREF less
+  * the threshold margin is interpolated in ln(swing) between the last pass
+  * and the fail, or extrapolated from the last two passes. Each row's fail
+  * is then where its own storage node crosses that level, on the recorded
+  * decay or on the straight line through its second half.
+  if probing = 1
+    let probing = 0
+    let fail_level = 0
+    if probe_reads = 0
+      echo probe of trial $&trials read nothing
+      break
+    end
+    if probe_pass[0] = 0
+      * first read already failed: probe again two decades lower
+      let guess = guess*probe_rungs[0]/probe_rungs[rounds - 1]
+      let probing = 1
+    else
+      let needed = supply - vref_at + default_threshold
+      let f = probe_reads - 1
+      let p = f - 1
+      if probe_reads < 2
+        let p = 0
+      end
+      if p < f
+        if probe_swing[p] > 1e-3 and probe_swing[f] > 1e-3
+          if abs(ln(probe_swing[p]) - ln(probe_swing[f])) > 1e-6
+            let fail_level = probe_level[f] + (probe_level[p] - probe_level[f])*(ln(needed) - ln(probe_swing[f]))/(ln(probe_swing[p]) - ln(probe_swing[f]))
+          end
+        end
+      end
+      if fail_level >= probe_level[f]
+        if probe_pass[f] = 1
+          let fail_level = 0
+        end
+      end
+      if fail_level <= 0
+        * no usable fail level: widen above the longest probe read
+        let guess = holds[used - 1]*2
+        let from_probe = 1
+        let row = 0
+        while row < rows
+          let predicted[row] = guess
+          let row = row + 1
+        end
+      else
+        let tend = time[length(time) - 1]
+        let early = tend/2
+        set text = "$&early"
+        let early = $text
+        let guess = 1e30
+        let row = 0
+        while row < rows
+          let n = row + 1
+          set node = $sn_nodes[$&n]
+          let cross = -1
+          meas tran cross when v($node)=$&fail_level fall=1 td=200n
+          if cross > 0
+            let predicted[row] = cross - first_read - row*period
+          else
+            let early_level = -1
+            meas tran early_level find v($node) at=$&early
+            let late_level = v($node)[length(time) - 1]
+            let rate = (early_level - late_level)/(tend - early)
+            let predicted[row] = 1e30
+            if rate > 0
+              let predicted[row] = tend + (late_level - fail_level)/rate - first_read - row*period
+            end
+          end
+          if predicted[row] < guess
+            let guess = predicted[row]
+          end
+          let row = row + 1
+        end
+        let from_probe = 1
+        if guess > 1e29
+          let from_probe = 0
+        end
+      end
+      echo probe of trial $&trials: fail level $&fail_level V, earliest predicted fail $&guess s
+    end
   end
   destroy all
   let trials = trials + 1

@@ -104,7 +104,8 @@ end
 
 def tolerances(log_text):
     """gmin, abstol and chgtol that the retention deck set for its corner."""
-    match = re.search(r"^corner (%s) C: gmin (%s) S, abstol (%s) A, chgtol (%s) C"
+    # ngspice's echo drops the commas between the figures
+    match = re.search(r"^corner (%s) C: gmin (%s) S,? abstol (%s) A,? chgtol (%s) C"
                       % ((NUMBER,) * 4), log_text, re.M)
     if not match:
         raise RecordError("retention log states no corner tolerances")
@@ -190,6 +191,8 @@ def main(argv=None):
         else:
             values = [worst_retention(path.read_text()) for path in args.logs]
             mean, sigma, ratio = spread(values)
+            for path, value in zip(args.logs, values):
+                print("%s: %.6g us" % (path.parent.name, value))
             print("retention_samples = %d" % len(values))
             print("retention_mean_us = %.6g" % mean)
             print("retention_sigma_us = %.4g" % sigma)

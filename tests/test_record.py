@@ -1,0 +1,122 @@
+# ============================================================================
+# test_record.py : patched bit cell, stored-zero deck and sample spread
+# ============================================================================
+
+import pytest
+
+from sessionbuffer import record
+
+BITCELL = """.subckt bitcell WWL RWL WBL RBL VSS
+XT1 WBL WWL SN VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad='W*0.29'
+XT2 X SN VSS VSS sky130_fd_pr__nfet_01v8 L=0.3 W=1.5 nf=1
+.ends
+"""
+
+RUN = """* run at ff, 1.62 V, 100 C
+.include cells.spice
+Vdd VDD 0 1.62
+.control
+let x = 1
+.endc
+.param vdd=1.62
+.end
+"""
+
+LOG = "corner 100 C: gmin 9E-15 S abstol 9E-15 A chgtol 4.41E-15 C\n"
+
+
+# ----------------------------------------------------------------------------
+# Patched bit cell
+# ----------------------------------------------------------------------------
+
+def test_only_t1_changes_size():
+    patched = record.patch_bitcell(BITCELL, 0.42, 0.42)
+    lines = patched.splitlines()
+    assert "L=0.42 W=0.42 nf=1" in lines[1]
+    assert lines[2] == BITCELL.splitlines()[2]
+    assert "ad='W*0.29'" in lines[1]
+
+
+@pytest.mark.parametrize("text", [
+    BITCELL.replace("XT1", "XT9"),
+    BITCELL + "XT1 A B C D nfet L=1 W=1\n",
+    BITCELL.replace(" W=1 nf", " nf"),
+])
+def test_garbled_bitcell_fails(text):
+    with pytest.raises(record.RecordError):
+        record.patch_bitcell(text, 0.42, 0.42)
+
+
+# ----------------------------------------------------------------------------
+# Stored zero under a high write bitline
+# ----------------------------------------------------------------------------
+
+def test_tolerances_come_from_the_log():
+    assert record.tolerances(LOG) == (9e-15, 9e-15, 4.41e-15)
+    with pytest.raises(record.RecordError):
+        record.tolerances("corner 100 C: gmin nine S\n")
+
+
+def test_zero_deck_replaces_the_search():
+    deck = record.zero_deck(RUN, LOG, [100e-6, 300e-6])
+    assert "let x = 1" not in deck
+    assert deck.count(".control") == 1 and deck.count(".endc") == 1
+    assert "let holds[1] = 0.0003" in deck
+    assert "option gmin=9e-15 abstol=9e-15 chgtol=4.41e-15" in deck
+    assert deck.startswith("* run at ff") and deck.rstrip().endswith(".end")
+    assert deck.index("Vdd VDD") < deck.index(".control") < deck.index(".param vdd")
+
+
+@pytest.mark.parametrize("run, holds", [
+    (RUN.replace(".control", "* no control"), [100e-6]),
+    (RUN, []),
+    (RUN, [100e-6, -1e-6]),
+])
+def test_zero_deck_refuses_bad_input(run, holds):
+    with pytest.raises(record.RecordError):
+        record.zero_deck(run, LOG, holds)
+
+
+# ----------------------------------------------------------------------------
+# Spread over samples
+# ----------------------------------------------------------------------------
+
+def test_spread_known_answer():
+    mean, sigma, ratio = record.spread([400.0, 500.0, 600.0])
+    assert mean == pytest.approx(500.0)
+    assert sigma == pytest.approx(100.0)
+    assert ratio == pytest.approx(0.2)
+    # order does not matter
+    assert record.spread([600.0, 400.0, 500.0]) == pytest.approx((mean, sigma, ratio))
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(record.RecordError):
+        record.spread([500.0])
+
+
+@pytest.mark.parametrize("text", [
+    "no figure here\n",
+    "worst_retention_us = 454.03\nworst_retention_us = 451.2\n",
+    "worst_retention_us = about 450\n",
+])
+def test_log_without_one_figure_fails(text):
+    with pytest.raises(record.RecordError):
+        record.worst_retention(text)
+
+
+def test_spread_command(tmp_path, capsys):
+    logs = []
+    for index, value in enumerate((440.0, 460.0)):
+        folder = tmp_path / ("ff_hot_sample_%d" % (index + 1))
+        folder.mkdir()
+        path = folder / "run.log"
+        path.write_text("trial 0\nworst_retention_us = %g\nretention_trials = 2\n" % value)
+        logs.append(str(path))
+    assert record.main(["spread"] + logs) == 0
+    out = capsys.readouterr().out
+    assert "ff_hot_sample_1: 440 us" in out
+    assert "ff_hot_sample_2: 460 us" in out
+    assert "retention_mean_us = 450" in out
+    assert "retention_sigma_over_mean = 0.03143" in out
+    assert record.main(["spread", logs[0], str(tmp_path / "missing.log")]) == 1
