@@ -74,8 +74,10 @@ check: clean all test
 # Each record runs the retention bench through signoff sim into
 # build/record/NAME/ and prints its figures. RECORD_NAME holds the record's
 # arguments, and RECORD_ROOT_NAME a patched copy of the project to run in.
+# The spreads run on the column's schematic, because the drawn column has
+# room for only the chosen T1.
 RECORDS := nominal_tt nominal_ss_cold nominal_ff_hot nominal_sf_cold nominal_fs_hot \
-           gmin_ff_hot gmin_ss_cold spread_t1_1um spread_t1_min
+           gmin_ff_hot gmin_ss_cold spread_t1_1um spread_t1_min spread_t1_1um_extracted
 
 RECORD_nominal_tt      := --corner tt --samples 0
 RECORD_nominal_ss_cold := --corner ss_cold --samples 0
@@ -84,17 +86,18 @@ RECORD_nominal_sf_cold := --corner sf_cold --samples 0
 RECORD_nominal_fs_hot  := --corner fs_hot --samples 0
 RECORD_gmin_ff_hot     := --corner ff_hot --samples 0 --at tolerance_scale=0.01
 RECORD_gmin_ss_cold    := --corner ss_cold --samples 0 --at tolerance_scale=0.01
-RECORD_spread_t1_1um   := --corner ff_hot
-RECORD_spread_t1_min   := --corner ff_hot
+RECORD_spread_t1_1um   := --corner ff_hot --schematic --at extracted=0
+RECORD_spread_t1_min   := --corner ff_hot --schematic --at extracted=0
+RECORD_spread_t1_1um_extracted := --corner ff_hot
 RECORD_ROOT_spread_t1_min := build/record/spread_t1_min/project
 
-FIGURES := -E '^(corner|trial|worst_retention_us|retention_)'
+FIGURES := -E '^(corner|trial|probe|worst_retention_us|retention_)'
 
 .PHONY: records $(addprefix record-,$(RECORDS)) record-zero_wbl
 
 records: $(addprefix record-,$(RECORDS)) record-zero_wbl
 
-$(addprefix record-,$(RECORDS)): record-%: netlists
+$(addprefix record-,$(RECORDS)): record-%: netlists build/layout/column.gds
 	rm -rf build/record/$* && mkdir -p build/record/$*
 	$(if $(RECORD_ROOT_$*),$(MAKE) --no-print-directory $(RECORD_ROOT_$*))
 	cd $(or $(RECORD_ROOT_$*),.) && /usr/bin/time -f "cpu_s = %U" \

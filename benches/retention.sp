@@ -100,6 +100,25 @@ Cload_clkd  clkd  0 40f
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/stimulus/retention.sp
 
+* Approach to each round. ngspice takes 1e-11 of the largest step as its
+* smallest and merges input edges closer than 5e-5 of it, so after a hold of
+* seconds the first edges of a round cut the step in one go, and at -40 C
+* that cut went below the smallest step and aborted the transient. This
+* source changes nothing but sets breakpoints at a tenth, a hundredth and so
+* on of the hold before each round, and after each breakpoint ngspice starts
+* again at a tenth of the gap to it, so the step comes down in decades.
+Vapproach approach 0 PWL(
++ 0 0 {178n+hold1-(hold1-0)*1e-1} 0 {178n+hold1-(hold1-0)*1e-2} 0
++ {178n+hold1-(hold1-0)*1e-3} 0 {178n+hold1-(hold1-0)*1e-4} 0 {178n+hold1-(hold1-0)*1e-5} 0
++ {178n+hold1-(hold1-0)*1e-6} 0 {178n+hold2-(hold2-hold1)*1e-1} 0 {178n+hold2-(hold2-hold1)*1e-2} 0
++ {178n+hold2-(hold2-hold1)*1e-3} 0 {178n+hold2-(hold2-hold1)*1e-4} 0 {178n+hold2-(hold2-hold1)*1e-5} 0
++ {178n+hold2-(hold2-hold1)*1e-6} 0 {178n+hold3-(hold3-hold2)*1e-1} 0 {178n+hold3-(hold3-hold2)*1e-2} 0
++ {178n+hold3-(hold3-hold2)*1e-3} 0 {178n+hold3-(hold3-hold2)*1e-4} 0 {178n+hold3-(hold3-hold2)*1e-5} 0
++ {178n+hold3-(hold3-hold2)*1e-6} 0 {178n+hold4-(hold4-hold3)*1e-1} 0 {178n+hold4-(hold4-hold3)*1e-2} 0
++ {178n+hold4-(hold4-hold3)*1e-3} 0 {178n+hold4-(hold4-hold3)*1e-4} 0 {178n+hold4-(hold4-hold3)*1e-5} 0
++ {178n+hold4-(hold4-hold3)*1e-6} 0
++ )
+
 .control
 * ============================================================================
 * Search
@@ -107,14 +126,14 @@ Cload_clkd  clkd  0 40f
 * A trial writes ones into the 16 rows and reads them in up to four rounds,
 * each after its own hold. A round passes when all 16 rows read one from
 * DOUT, and fails at the first zero, where the transient stops. The first
-* trial is a probe that reads one row after holds a factor of 5 apart and
-* records every storage node, so the fail level of the storage node and the
-* decay of each row give the next trial its holds at any corner. After that
-* the margin VREF - RBL at SAE, which falls almost linearly with the hold,
-* places the holds of the next trial: its rounds step by 0.95% from just
-* below the predicted fail of the weakest row, and that row is written and
-* read first. The search ends when a failing round lies within 1% of a
-* passing one.
+* trial also probes: it reads one row after two short holds, then all rows
+* near the corner's guess, and records every storage node. Where it passes
+* no full round, the fail level of the storage node and the decay of each
+* row give the next trial its holds. After that the margin VREF - RBL at
+* SAE, which falls almost linearly with the hold, places the holds of the
+* next trial: its rounds step by 0.95% from just below the predicted fail of
+* the weakest row, and that row is written and read first. The search ends
+* when a failing round lies within 1% of a passing one.
 
 * inner nets of the column that the search reads
 set rbl = xcolumn.rbl
@@ -137,14 +156,19 @@ let rung       = 1.0095
 let max_trials = 6
 let probe_rungs = vector(4)
 let probe_rungs[0] = 0.02
-let probe_rungs[1] = 0.1
-let probe_rungs[2] = 0.5
-let probe_rungs[3] = 2.5
+let probe_rungs[1] = 0.15
+let probe_rungs[2] = 0.9
+let probe_rungs[3] = 1.0
+let probe_slots = vector(4)
+let probe_slots[0] = 1
+let probe_slots[1] = 1
+let probe_slots[2] = schedule_rows
+let probe_slots[3] = schedule_rows
 let first_rungs = vector(4)
-let first_rungs[0] = 0.84
-let first_rungs[1] = 0.92
+let first_rungs[0] = 0.90
+let first_rungs[1] = 0.95
 let first_rungs[2] = 1.0
-let first_rungs[3] = 1.08
+let first_rungs[3] = 1.05
 
 * rounds of a trial that widens, as fractions of the longest pass or the
 * shortest fail: a fail that some rows passed lies just below that hold, and
@@ -177,8 +201,9 @@ let guess = 0
 let corner_guess = 0
 let probing = 1
 let seeded = 0
+let full_pass = 0
+let reads = 0
 let from_probe = 0
-let cross = 0
 let probe_reads = 0
 let probe_level = vector(4)*0
 let probe_swing = vector(4)*0
@@ -316,7 +341,7 @@ while settled = 0
   let slope_count = 0
   let row = 0
   while row < rows
-    if row_reads[row] > 1
+    if row_reads[row] > 1 and prior_hold[row] > 0 and last_hold[row] <> prior_hold[row]
       let slope = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
       if slope < 0
         let slope_sum = slope_sum + slope
@@ -337,7 +362,7 @@ while settled = 0
     if row_reads[row] > 0 and seeded = 0
       if mean_slope < 0
         let slope = mean_slope
-        if row_reads[row] > 1
+        if row_reads[row] > 1 and prior_hold[row] > 0 and last_hold[row] <> prior_hold[row]
           let value = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
           if value < 0
             let slope = value
@@ -393,7 +418,7 @@ while settled = 0
   let slots = vector(4)*0 + rows
   if probing = 1
     let holds = guess*probe_rungs
-    let slots = vector(4)*0 + 1
+    let slots = probe_slots
   end
   if seeded = 1
     let holds = guess*first_rungs
@@ -454,10 +479,32 @@ while settled = 0
           let start = fail_hold/rung
         end
       end
+      * without a fail the threshold is a guess, so the rounds step twice
+      * as far
+      let value = rung
+      if fail_hold = 0
+        let value = rung*rung
+        let start = target/rung
+      end
       let holds[0] = start
-      let holds[1] = start*rung
-      let holds[2] = start*rung*rung
-      let holds[3] = start*rung*rung*rung
+      let holds[1] = start*value
+      let holds[2] = start*value^2
+      let holds[3] = start*value^3
+    end
+    * A bracket within 5.1% is split into equal ratios below 1%, so that
+    * this trial ends the search whatever the prediction. A full round that
+    * passes costs 16 reads and a failing one few, so no more are taken.
+    if pass_hold > 0 and fail_hold > 0
+      let value = fail_hold/pass_hold
+      if value <= 1.051
+        let n = ceil(ln(value)/ln(1.0099))
+        let holds = fail_hold*(1 + 0.01*vector(4))
+        let k = 1
+        while k < n
+          let holds[k - 1] = pass_hold*value^(k/n)
+          let k = k + 1
+        end
+      end
     end
   end
 
@@ -498,6 +545,16 @@ while settled = 0
     alterparam slots$&n = $&value
     let j = j + 1
   end
+
+  * the step grows with the hold, and the reads are paced by the stimulus
+  let tmax = holds[0]/200
+  if probing = 1
+    let tmax = holds[2]/200
+  end
+  if tmax > 0.05
+    let tmax = 0.05
+  end
+
   reset
   option gmin=$&floor_current abstol=$&floor_current chgtol=$&charge_tolerance
   save v(sae) v(vref) v(dout0) v($rbl)
@@ -512,14 +569,6 @@ while settled = 0
     end
   end
 
-  * the step grows with the hold, and the reads are paced by the stimulus
-  let tmax = holds[0]/200
-  if probing = 1
-    let tmax = holds[rounds - 1]/500
-  end
-  if tmax > 0.05
-    let tmax = 0.05
-  end
   let tstop = holds[used - 1]*1.00001 + first_read + rows*period
   stop when time > 2e-7 when v(dout0) < $&half
   tran 100p $&tstop 0 $&tmax uic
@@ -580,8 +629,8 @@ while settled = 0
       end
       let row = order[k]
       let read_margin = vref_at - rbl_at
-      if probing = 1
-        * storage node of the read row at the CLK rise, before RWL lifts it
+      if probing = 1 and k = 0
+        * storage node of the first row at the CLK rise, before RWL lifts it
         let clock_rise = sae_count + 16
         let node_level = -1
         set node = $sn_nodes[1]
@@ -593,14 +642,20 @@ while settled = 0
           let probe_pass[probe_reads] = 1
         end
         let probe_reads = probe_reads + 1
-      else
-        let prior_hold[row] = last_hold[row]
-        let prior_margin[row] = last_margin[row]
+      end
+      * margins far below the fail would bend the slopes, so only full
+      * rounds keep them, and a read close to the last one replaces it
+      if slots[j] = rows
+        if abs(holds[j] - last_hold[row]) > 0.003*holds[j]
+          let prior_hold[row] = last_hold[row]
+          let prior_margin[row] = last_margin[row]
+        end
         let last_hold[row] = holds[j]
         let last_margin[row] = read_margin
         let row_reads[row] = row_reads[row] + 1
       end
       let round_reads = round_reads + 1
+      let reads = reads + 1
       if level > half
         if read_margin < pass_margin
           let pass_margin = read_margin
@@ -642,12 +697,25 @@ while settled = 0
   * --------------------------------------------------------------------------
   * Probe: fail level of the storage node and each row's decay to it
   * --------------------------------------------------------------------------
-  * The RBL swing at SAE grows about exponentially with the storage node
-  * near the fail, so the level at which the swing just reaches VREF less
-  * the threshold margin is interpolated in ln(swing) between the last pass
-  * and the fail, or extrapolated from the last two passes. Each row's fail
-  * is then where its own storage node crosses that level, on the recorded
+  * Where the first trial passed a full round, its margins place the next
+  * trial as usual. Otherwise the RBL swing at SAE, which grows about
+  * exponentially with the storage node near the fail, gives the level at
+  * which the swing just reaches VREF less the threshold margin,
+  * interpolated in ln(swing) between the last pass and the fail of the
+  * first row, or extrapolated from its last two passes. Each row's fail is
+  * then where its own storage node crosses that level, on the recorded
   * decay or on the straight line through its second half.
+  let full_pass = 0
+  let n = 0
+  while n < tried
+    if round_result[n] = 1
+      let full_pass = 1
+    end
+    let n = n + 1
+  end
+  if probing = 1 and full_pass = 1
+    let probing = 0
+  end
   if probing = 1
     let probing = 0
     let fail_level = 0
@@ -657,7 +725,7 @@ while settled = 0
     end
     if probe_pass[0] = 0
       * first read already failed: probe again two decades lower
-      let guess = guess*probe_rungs[0]/probe_rungs[rounds - 1]
+      let guess = guess*probe_rungs[0]/probe_rungs[1]/10
       let probing = 1
     else
       let needed = supply - vref_at + default_threshold
@@ -669,14 +737,22 @@ while settled = 0
       if p < f
         if probe_swing[p] > 1e-3 and probe_swing[f] > 1e-3
           if abs(ln(probe_swing[p]) - ln(probe_swing[f])) > 1e-6
+            * a read can pass below the default threshold, so a threshold
+            * outside the two reads is taken halfway between them
+            if probe_pass[f] = 0
+              if needed >= probe_swing[p] or needed <= probe_swing[f]
+                let needed = sqrt(probe_swing[p]*probe_swing[f])
+              end
+            end
             let fail_level = probe_level[f] + (probe_level[p] - probe_level[f])*(ln(needed) - ln(probe_swing[f]))/(ln(probe_swing[p]) - ln(probe_swing[f]))
           end
         end
       end
-      if fail_level >= probe_level[f]
-        if probe_pass[f] = 1
-          let fail_level = 0
-        end
+      if fail_level >= probe_level[f] and probe_pass[f] = 1
+        let fail_level = 0
+      end
+      if fail_level >= probe_level[p]
+        let fail_level = 0
       end
       if fail_level <= 0
         * no usable fail level: widen above the longest probe read
@@ -697,10 +773,11 @@ while settled = 0
         while row < rows
           let n = row + 1
           set node = $sn_nodes[$&n]
-          let cross = -1
-          meas tran cross when v($node)=$&fail_level fall=1 td=200n
-          if cross > 0
-            let predicted[row] = cross - first_read - row*period
+          * a row that never reaches the level fails this measure
+          let crossing = -1
+          meas tran crossing when v($node)=$&fail_level fall=1 td=200n
+          if crossing > 0
+            let predicted[row] = crossing - first_read - row*period
           else
             let early_level = -1
             meas tran early_level find v($node) at=$&early
@@ -717,7 +794,7 @@ while settled = 0
           let row = row + 1
         end
         let from_probe = 1
-        if guess > 1e29
+        if guess > 1e29 or guess <= 0
           let from_probe = 0
         end
       end
@@ -784,6 +861,7 @@ if settled = 1
   echo "retention_fail_us = $&value"
   echo "retention_trials = $&trials"
   echo "retention_passes_above_fail = $&above"
+  echo "retention_reads = $&reads"
 else
   echo no 1% bracket after $&trials trials: longest pass $&pass_hold s, shortest fail $&fail_hold s
 end
