@@ -110,11 +110,14 @@ $(addprefix record-,$(RECORDS)): record-%: netlists build/layout/column.gds
 	  build/record/$*/signoff/spec/retention/*/run.log ;; esac
 
 # T1 of minimum area at the same W/L, on a copy of the project whose bit cell
-# netlist is patched. The product is never switched.
-$(RECORD_ROOT_spread_t1_min): netlists
+# netlist is patched. The product is never switched. The drawn column is
+# linked only because the configuration names it, and the record runs on the
+# schematic.
+$(RECORD_ROOT_spread_t1_min): netlists build/layout/column.gds
 	rm -rf $@ && mkdir -p $@/build
 	cp -r signoff $@/signoff
-	ln -s $(CURDIR)/spice $(CURDIR)/benches $(CURDIR)/sessionbuffer $(CURDIR)/xschem $@/
+	ln -s $(CURDIR)/spice $(CURDIR)/benches $(CURDIR)/sessionbuffer $(CURDIR)/xschem $(CURDIR)/layout $@/
+	ln -s $(CURDIR)/build/layout $@/build/layout
 	cp -r build/xschem $@/build/xschem
 	$(PYTHON) -m sessionbuffer.record bitcell build/xschem/bitcell.spice \
 	  $@/build/xschem/bitcell.spice --width 0.42 --length 0.42

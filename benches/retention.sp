@@ -126,10 +126,10 @@ Vapproach approach 0 PWL(
 * A trial writes ones into the 16 rows and reads them in up to four rounds,
 * each after its own hold. A round passes when all 16 rows read one from
 * DOUT, and fails at the first zero, where the transient stops. The first
-* trial also probes: it reads one row after two short holds, then all rows
-* near the corner's guess, and records every storage node. Where it passes
-* no full round, the fail level of the storage node and the decay of each
-* row give the next trial its holds. After that the margin VREF - RBL at
+* trial also probes: it reads one row after holds a factor of 2 to 5 apart,
+* then all rows at the corner's guess, and records every storage node.
+* Unless it finds both a full pass and a fail, the fail level of the storage
+* node and the decay of each row give the next trial its holds. After that the margin VREF - RBL at
 * SAE, which falls almost linearly with the hold, places the holds of the
 * next trial: its rounds step by 0.95% from just below the predicted fail of
 * the weakest row, and that row is written and read first. The search ends
@@ -156,13 +156,13 @@ let rung       = 1.0095
 let max_trials = 6
 let probe_rungs = vector(4)
 let probe_rungs[0] = 0.02
-let probe_rungs[1] = 0.15
-let probe_rungs[2] = 0.9
+let probe_rungs[1] = 0.1
+let probe_rungs[2] = 0.5
 let probe_rungs[3] = 1.0
 let probe_slots = vector(4)
 let probe_slots[0] = 1
 let probe_slots[1] = 1
-let probe_slots[2] = schedule_rows
+let probe_slots[2] = 1
 let probe_slots[3] = schedule_rows
 let first_rungs = vector(4)
 let first_rungs[0] = 0.90
@@ -697,13 +697,13 @@ while settled = 0
   * --------------------------------------------------------------------------
   * Probe: fail level of the storage node and each row's decay to it
   * --------------------------------------------------------------------------
-  * Where the first trial passed a full round, its margins place the next
-  * trial as usual. Otherwise the RBL swing at SAE, which grows about
-  * exponentially with the storage node near the fail, gives the level at
-  * which the swing just reaches VREF less the threshold margin,
-  * interpolated in ln(swing) between the last pass and the fail of the
-  * first row, or extrapolated from its last two passes. Each row's fail is
-  * then where its own storage node crosses that level, on the recorded
+  * Where the first trial passed a full round and saw a fail, its margins
+  * place the next trial as usual. Otherwise the RBL swing at SAE, which
+  * grows about exponentially with the storage node near the fail, gives
+  * the level at which the swing just reaches VREF less the threshold
+  * margin, interpolated in ln(swing) between the last pass and the fail of
+  * the first row, or extrapolated from its last two passes. Each row's fail
+  * is then where its own storage node crosses that level, on the recorded
   * decay or on the straight line through its second half.
   let full_pass = 0
   let n = 0
@@ -713,7 +713,7 @@ while settled = 0
     end
     let n = n + 1
   end
-  if probing = 1 and full_pass = 1
+  if probing = 1 and full_pass = 1 and seen_fail = 1
     let probing = 0
   end
   if probing = 1
@@ -737,11 +737,14 @@ while settled = 0
       if p < f
         if probe_swing[p] > 1e-3 and probe_swing[f] > 1e-3
           if abs(ln(probe_swing[p]) - ln(probe_swing[f])) > 1e-6
-            * a read can pass below the default threshold, so a threshold
-            * outside the two reads is taken halfway between them
+            * a read can pass below the default threshold, so the threshold
+            * is kept between the two reads
             if probe_pass[f] = 0
-              if needed >= probe_swing[p] or needed <= probe_swing[f]
-                let needed = sqrt(probe_swing[p]*probe_swing[f])
+              if needed > probe_swing[p]
+                let needed = probe_swing[p]
+              end
+              if needed < probe_swing[f]
+                let needed = probe_swing[f]
               end
             end
             let fail_level = probe_level[f] + (probe_level[p] - probe_level[f])*(ln(needed) - ln(probe_swing[f]))/(ln(probe_swing[p]) - ln(probe_swing[f]))
@@ -751,7 +754,7 @@ while settled = 0
       if fail_level >= probe_level[f] and probe_pass[f] = 1
         let fail_level = 0
       end
-      if fail_level >= probe_level[p]
+      if fail_level > probe_level[p]
         let fail_level = 0
       end
       if fail_level <= 0

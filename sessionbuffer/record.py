@@ -5,6 +5,7 @@
 
     python3 -m sessionbuffer.record bitcell IN OUT --width W --length L
     python3 -m sessionbuffer.record zero RUN_SP RUN_LOG OUT --holds 100u,200u,300u
+        [--node xcolumn.xcell0_sn --bitline xcolumn.wbl]
     python3 -m sessionbuffer.record spread LOG [LOG ...]
 """
 
@@ -48,7 +49,8 @@ def patch_bitcell(text, width, length):
 # Rows 0 to 14 store zeros and row 15 a one, written last so that WBL stays at
 # VDD through the hold. Each hold is its own trial, because the first read
 # drops WBL. SAE pulses only in the reads, so read k is its (k+1)-th fall.
-# Slot 0's storage node is probed, the cell longest under the high WBL.
+# Slot 0's storage node is probed, the cell longest under the high WBL. The
+# extracted column has flat net names, the schematic hierarchical ones.
 ZERO_CONTROL = """.control
 let half = supply/2
 let holds = vector({count})
@@ -69,12 +71,12 @@ while trial < {count}
   alterparam slots1 = 15
   reset
   option gmin={gmin} abstol={abstol} chgtol={chgtol}
-  save v(sae) v(dout0) v(xcolumn.xcell0.sn) v(xcolumn.wbl0)
+  save v(sae) v(dout0) v({node}) v({bitline})
   let ends = holds[trial] + schedule_first_read + 16*schedule_period
   let step = holds[trial]/200
   tran 100p $&ends 0 $&step uic
-  meas tran node find v(xcolumn.xcell0.sn) at=$&value
-  meas tran bitline find v(xcolumn.wbl0) at=$&value
+  meas tran node find v({node}) at=$&value
+  meas tran bitline find v({bitline}) at=$&value
   let wrong = 0
   let k = 0
   while k < 15
@@ -112,7 +114,7 @@ def tolerances(log_text):
     return tuple(float(value) for value in match.groups()[1:])
 
 
-def zero_deck(run_text, log_text, holds):
+def zero_deck(run_text, log_text, holds, node="xcolumn.xcell0_sn", bitline="xcolumn.wbl"):
     """A retention run deck with its search replaced by the stored-zero check."""
     start = run_text.find("\n.control")
     stop = run_text.find("\n.endc", start)
@@ -125,7 +127,7 @@ def zero_deck(run_text, log_text, holds):
                            for index, hold in enumerate(holds))
     control = ZERO_CONTROL.format(count=len(holds), hold_lines=hold_lines,
                                   gmin="%.6g" % gmin, abstol="%.6g" % abstol,
-                                  chgtol="%.6g" % chgtol)
+                                  chgtol="%.6g" % chgtol, node=node, bitline=bitline)
     return run_text[:start + 1] + control + run_text[stop + len("\n.endc") + 1:]
 
 
@@ -175,6 +177,8 @@ def main(argv=None):
     zero.add_argument("run_log", type=pathlib.Path)
     zero.add_argument("target", type=pathlib.Path)
     zero.add_argument("--holds", required=True)
+    zero.add_argument("--node", default="xcolumn.xcell0_sn")
+    zero.add_argument("--bitline", default="xcolumn.wbl")
 
     samples = commands.add_parser("spread")
     samples.add_argument("logs", nargs="+", type=pathlib.Path)
@@ -187,7 +191,8 @@ def main(argv=None):
         elif args.command == "zero":
             holds = [parse_time(text) for text in args.holds.split(",")]
             args.target.write_text(zero_deck(args.run_sp.read_text(),
-                                             args.run_log.read_text(), holds))
+                                             args.run_log.read_text(), holds,
+                                             args.node, args.bitline))
         else:
             values = [worst_retention(path.read_text()) for path in args.logs]
             mean, sigma, ratio = spread(values)

@@ -63,6 +63,9 @@ def test_zero_deck_replaces_the_search():
     assert deck.count(".control") == 1 and deck.count(".endc") == 1
     assert "let holds[1] = 0.0003" in deck
     assert "option gmin=9e-15 abstol=9e-15 chgtol=4.41e-15" in deck
+    assert "v(xcolumn.xcell0_sn) v(xcolumn.wbl)" in deck
+    schematic = record.zero_deck(RUN, LOG, [100e-6], "xcolumn.xcell0.sn", "xcolumn.wbl0")
+    assert "v(xcolumn.xcell0.sn) v(xcolumn.wbl0)" in schematic
     assert deck.startswith("* run at ff") and deck.rstrip().endswith(".end")
     assert deck.index("Vdd VDD") < deck.index(".control") < deck.index(".param vdd")
 
