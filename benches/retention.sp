@@ -551,8 +551,10 @@ while settled = 0
   if probing = 1
     let tmax = holds[2]/200
   end
-  if tmax > 0.05
-    let tmax = 0.05
+  * ngspice's smallest step is 1e-11 of the largest, and with 50 ms a
+  * trial at -40 C aborted near the end of a round below it
+  if tmax > 5e-3
+    let tmax = 5e-3
   end
 
   reset
