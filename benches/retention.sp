@@ -100,6 +100,21 @@ Cload_clkd  clkd  0 40f
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/stimulus/retention.sp
 
+* Each ideal input source also feeds 1 Mohm to -1 V. Where a source's branch
+* current passes through zero, ngspice's convergence test falls back to
+* abstol (4e-20 A at -40 C), and a trial at sf_cold aborted there. The load
+* sits on the ideal source, so no input of the macro moves.
+Vbias_sources bias_sources 0 -1
+Rbias_clk   src_clk   bias_sources 1meg
+Rbias_addr0 src_addr0 bias_sources 1meg
+Rbias_addr1 src_addr1 bias_sources 1meg
+Rbias_addr2 src_addr2 bias_sources 1meg
+Rbias_addr3 src_addr3 bias_sources 1meg
+Rbias_we    src_we    bias_sources 1meg
+Rbias_re    src_re    bias_sources 1meg
+Rbias_din0  src_din0  bias_sources 1meg
+Rbias_vref  vref_source bias_sources 1meg
+
 * Approach to each round. ngspice takes 1e-11 of the largest step as its
 * smallest and merges input edges closer than 5e-5 of it, so after a hold of
 * seconds the first edges of a round cut the step in one go, and at -40 C
