@@ -15,9 +15,11 @@ about 8 s. The fail level of the storage node also rises at -40 C, which a
 leakage scale cannot see. A trial that failed at its first read then tried only
 0.55 of that hold, so six trials covered less than a factor of 20.
 
-Fix. The search starts with a probe that reads one row after holds a factor
-of 5 apart and records every storage node. The swing on RBL around the first
-fail gives the fail level of the storage node, and each row's recorded decay
-gives its own fail hold, so the next trial starts within 10% of the answer at
-every corner. A probe whose first read fails repeats two decades lower, and
-a trial without any pass steps down by a decade.
+Fix. The first trial also probes. It reads one row after 0.02, 0.1 and 0.5
+of the guess and all rows at the guess, and records every storage node. The
+swing on RBL around the first fail gives the fail level of the storage node,
+and each row's recorded decay gives its own fail hold. The next trial then
+started within 1% of the answer at ss_cold and 14% short of it at sf_cold,
+and both corners bracketed in three and four trials. A first trial whose
+first read fails repeats 50 times lower, and a trial without any pass steps
+down by a decade.
