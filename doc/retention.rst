@@ -10,11 +10,13 @@ Retention
 
 The retention bench (benches/retention.sp) simulates one column with its
 decoder, input flops, timing block and DIN flop, with the other fifteen
-columns lumped onto the wordlines and strobes. Every input reaches the macro
-through a sky130_fd_sc_hd buffer, and VREF comes through 1 kohm onto the
-kit's MIM capacitor. Its figure is the retention of the worst of the 16 cells
-of one mismatch sample, from the WWL fall of a write of one to the RWL rise
-of the first read that gives zero on DOUT.
+columns lumped onto the wordlines and strobes. The column is the drawn
+layout, extracted with capacitance, unless the run asks for the schematic.
+Every input reaches the macro through a sky130_fd_sc_hd buffer, and VREF
+comes through 1 kohm onto the kit's MIM capacitor. Its figure is the
+retention of the worst of the 16 cells of one mismatch sample, from the WWL
+fall of a write of one to the RWL rise of the first read that gives zero on
+DOUT.
 
 A trial writes ones into the 16 rows in 16 cycles. Cycle 16 reads the row
 written last, which drops WBL and leaves DOUT at one, and the clock then stops
@@ -43,9 +45,12 @@ parameters are given in the following table.
      - Level written, and a write in cycle 16 that keeps WBL high; both are
        for the stored-zero record only
    * - first_hold
-     - First guess of the hold; 0 takes the corner's own estimate
+     - Corner's guess of the hold; 0 takes the deck's own estimate
    * - tolerance_scale
      - Factor on gmin, abstol and chgtol, for the tolerance record
+   * - extracted
+     - 1 for the extracted column, whose storage nodes have flat names
+       (xcolumn.xcell0_sn), 0 for its schematic (xcolumn.xcell0.sn)
 
 A read passes when DOUT is one at the fall of its SAE, and fails on zero.
 Nothing but DOUT decides it, so every fail goes through the real precharge,
@@ -58,24 +63,34 @@ The whole search runs in one ngspice run, with alterparam and reset between
 trials, so every trial sees the same mismatch sample. A round passes when all
 16 rows read one, and a trial stops at its first zero. Each read also gives
 the margin VREF - RBL at the SAE rise, which falls almost linearly with the
-hold near the fail (about 2.7 mV/us at ff_hot). The steps are the
-following.
+hold near the fail. The steps are the following.
 
-1. The first trial reads at 0.84, 0.92, 1.00 and 1.08 of the corner's guess
-   (0.49 ms at 100 C, scaled by the leakage of Section 3 elsewhere, or
-   first_hold).
-2. Each later trial predicts the fail hold of every row by extending its last
-   two margins to a threshold. The threshold is -30 mV where that lies
-   between the highest margin that failed and the lowest that passed, and
-   their midpoint otherwise.
-3. Its rounds start 0.47% below the earliest predicted fail, never below the
-   longest pass, and step by 0.95%, with the weakest predicted row written
-   and read first. Rounds past a known fail are left out.
-4. Without any slope yet, the rounds widen to 1.04 to 1.19 of the longest
-   pass, to 0.90 to 0.99 of a fail that some rows passed, or to 0.55 to 0.85
-   of a fail at the first read.
-5. The search ends when a failing round lies within 1% of the longest passing
-   round below it, after at most six trials.
+1. The first trial reads the first row alone after 0.02, 0.1 and 0.5 of the
+   corner's guess, and all 16 rows after the guess itself. It records every
+   storage node through the whole trial.
+2. Where it passes a full round and also sees a fail, the margins place the
+   next trial as in step 4. Otherwise the probe gives the fail level of the
+   storage node. The RBL swing at SAE grows about exponentially with the
+   storage node near the fail, so the level at which the swing reaches
+   VREF less a 30 mV margin is interpolated in ln(swing) between the last
+   pass and the fail of the first row, or extrapolated from its last two
+   passes. Each row's fail hold is where its own recorded storage node
+   crosses that level. The next trial reads all rows at 0.90, 0.95, 1.00 and
+   1.05 of the earliest one, weakest row first.
+3. A first trial whose first read fails starts again 50 times lower.
+4. Each later trial predicts the fail hold of every row by extending its last
+   two margins, at least 0.3% apart, to a threshold. The threshold is
+   -30 mV where that lies between the highest margin that failed and the
+   lowest that passed, and their midpoint otherwise. Its rounds start 0.47%
+   below the earliest predicted fail and step by 0.95%. Before any fail is
+   seen they start 0.95% below it and step by 1.9%.
+5. Without any slope, the rounds widen to 1.04 to 1.19 of the longest pass,
+   to 0.90 to 0.99 of a fail that some rows passed, or to 0.1 to 0.56 of a
+   fail at the first read, a decade down.
+6. Once a full pass and a fail lie within 5.1%, the next trial splits their
+   ratio into equal parts below 1%, so that it ends the search.
+7. The search ends when a failing round lies within 1% of the longest full
+   round that passed below it, after at most six trials.
 
 The bench prints the figures given in the following table. Without a 1%
 bracket it prints none of them, so the row fails rather than take a bound.
@@ -94,6 +109,15 @@ bracket it prints none of them, so the row fails rather than take a bound.
      - Trials (write phases) that the search took
    * - retention_passes_above_fail
      - Passing rounds above the failing hold, 0 where the reads are monotonic
+   * - retention_reads
+     - Reads over all trials, which set most of the cost
+
+The probe is what makes the cold corners bracket. Its guess was within 1% of
+the answer at ss_cold and 14% short at sf_cold, where a guess from
+temperature alone is 2.7 and 12.5 times too long (design failure note,
+Retention search lost at the cold corners). Extrapolated from two passes, as
+at tt and ff_hot where the corner's guess is short, it came out 28% and 17%
+long, and the following trials walked down to the fail.
 
 3 Numerics
 ----------
@@ -105,8 +129,10 @@ circuit's temperature, interpolates ln(leakage) in 1/T between those points,
 takes a third of it for the end of a hold and sets gmin (in S) and abstol to
 1/100 of that. ngspice's truncation test uses reltol times chgtol as its floor
 of charge, so chgtol is set to the charge that this floor current moves over
-the first guess, divided by reltol (1e-3). The values are given in the
-following table.
+the corner's guess, divided by reltol (1e-3). The guess is 0.57 ms at 100 C,
+the worst of 16 cells of the extracted column in the clean-clone CI run,
+scaled by the same leakage elsewhere. The values are given in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -116,180 +142,258 @@ following table.
      - gmin (S)
      - abstol (A)
      - chgtol (C)
-     - First guess
+     - Corner's guess
    * - 100 C
      - 9e-15
      - 9e-15
-     - 4.41e-15
-     - 0.49 ms
+     - 5.13e-15
+     - 0.57 ms
    * - 27 C
      - 4.67e-17
      - 4.67e-17
-     - 4.41e-15
-     - 94.5 ms
+     - 5.13e-15
+     - 110 ms
    * - -40 C
      - 4e-20
      - 4e-20
-     - 4.41e-15
-     - 110 s
+     - 5.13e-15
+     - 128 s
 
 Every trial starts from a 2 ns supply ramp with uic, so no operating point is
 solved at any corner. With gmin at 4e-20 S the operating point at ss_cold
 fails even with source stepping, while the ramp costs 2 ns of transient.
 
-The largest step is the first hold over 200, capped at 50 ms. Two pairs of
-sines on capacitors that touch nothing else hold the step near a tenth of
-their period where the column works: 5 ns through the active cycles and
-0.25 ns through the access half of each read. A sense decision on a weak one
-follows the step otherwise (design failure note, Weak reads decided by the
-time step). The options are set after every reset, which would otherwise
+The largest step is the first hold over 200 (the third in the first trial),
+capped at 5 ms. A source that changes nothing sets breakpoints at a tenth, a
+hundredth and so on down to 1e-6 of the hold before each round, so the step
+comes down in decades rather than in one cut at the round's first edge. Each
+ideal input source also feeds 1 Mohm to -1 V, so that its branch current
+never passes through zero, where ngspice's convergence test falls back to
+abstol (design failure note, Transient aborted on an input source's
+current). Two
+pairs of sines on capacitors that touch nothing else hold the step near a
+tenth of their period where the column works: 5 ns through the active cycles
+and 0.25 ns through the access half of each read. A sense decision on a weak
+one follows the step otherwise (design failure note, Weak reads decided by
+the time step). The options are set after every reset, which would otherwise
 restore the netlist's gmin (Corner tolerances lost at reset), and no time is
-passed into a measure (Read times rounded at long holds).
+passed into a measure that decides a read (Read times rounded at long holds).
 
-The only inner net of the column that the search reads is RBL at the sense
-amplifier, named once as xcolumn.rbl0 at the top of the control section.
+The inner nets of the column that the search reads are RBL at the sense
+amplifier and the 16 storage nodes, named once at the top of the control
+section.
 
 4 Cost
 ------
 
-The CPU time per sample at ff_hot was measured on the 16-sample run,
-``signoff sim signoff/sessionbuffer.toml retention --corner ff_hot -j 2``
-(make record-spread_t1_1um), as the user time of the whole command over 16.
-The following table gives it with the counts behind it.
+The CPU time was measured as the user time of each make target below. On the
+extracted column at ff_hot a write phase costs about 30 s (1,943 time
+points) and a round of 16 reads with the fine step about 54 s, so a read
+costs about 3.4 s. These parts were timed once on a copy of the deck of make
+record-nominal_ff_hot, cut after the write phase, after a 600 us hold and
+after one round. A trial that fails at its first read thus costs about 34 s,
+and every full round that passes costs 54 s more. The following table gives
+the CPU time of the records.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 50
+   :widths: 34 22 14 12 18
 
-   * - Quantity
-     - Value (schematic, ff_hot, 16 samples)
-   * - CPU time per sample
-     - 179.6 s (2,874 s in all), against 180 s budgeted
-   * - Trials per sample
+   * - Target
+     - Column and corner
+     - Trials
+     - Reads
+     - CPU
+   * - make record-nominal_tt
+     - extracted, tt
+     - 5
+     - 110
+     - 1,143 s
+   * - make record-nominal_ss_cold
+     - extracted, ss_cold
+     - 3
+     - 74
+     - 696 s
+   * - make record-nominal_ff_hot
+     - extracted, ff_hot
+     - 5
+     - 42
+     - 344 s
+   * - make record-nominal_sf_cold
+     - extracted, sf_cold
+     - 4
+     - 157
+     - 1,261 s, run voided
+   * - make record-nominal_fs_hot
+     - extracted, fs_hot
+     - 6
+     - 176
+     - 804 s
+   * - make record-gmin_ff_hot
+     - extracted, ff_hot
+     - 5
+     - 48
+     - 695 s
+   * - make record-gmin_ss_cold
+     - extracted, ss_cold
+     - 3
+     - 97
+     - 1,073 s
+   * - make record-spread_t1_min
+     - schematic, ff_hot, 16 samples
+     - 3 to 6
+     - 69 to 212 in the 6 that bracketed
+     - not measured, stopped after 35 min on 2 cores
+   * - make record-spread_t1_1um (previous revision)
+     - schematic, ff_hot, 16 samples
      - 2 in 15 samples, 3 in one
-   * - Write phase of a trial
-     - about 15 s
-   * - Round of 16 reads with the fine step
-     - about 27 s
-   * - Round of 16 reads with the coarse step alone
-     - about 13 s
-   * - Hold of 0.45 ms
-     - about 1 s
+     - not counted
+     - 2,874 s
 
-A typical sample takes two write phases, three or four full rounds and two
-rounds cut short at their first zero. The budget is met only just, and the
-extracted column will make each round dearer, so the aim of 120 s is not met.
-The fine step through every read of a round is the largest single cost, and
-a full pass at the lower end of the bracket needs all 16 reads with it.
+The budget of 180 s a sample at ff_hot (architecture, Section 5) is not met
+on the extracted column. The nominal ff_hot record took 344 s in five trials,
+about 150 s of them in write phases, because the probe extrapolated its guess
+17% long. A bracket needs at least one full round that passes and one read
+that fails, about 20 reads with the probe, so most of the excess lies in the
+write phases. The remaining cuts are fewer trials and a shorter write phase,
+which is generated with the stimulus. The step through the reads and reltol
+were left as they are.
 
 5 Recorded runs
 ---------------
 
-All records below are schematic figures, simulated outside CI by the make
-targets named, each into build/record/NAME/. CPU seconds are user time of the
-whole target.
+The records below are simulated outside CI by the make targets named, each
+into build/record/NAME/. Unless a table says otherwise they simulate the
+drawn column extracted with capacitance (build/layout/column.gds) with the
+search of this revision. All but make record-gmin_ss_cold and make
+record-spread_t1_min ran before the input sources were biased, which moves no
+node of the circuit, and those at tt and ff_hot also before the 5 ms cap on
+the step, which does not bind there.
 
 5.1 Nominal retention at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the worst-cell retention without mismatch, with
-the failing end of its bracket.
+The following table gives the worst-cell retention without mismatch on the
+extracted column, with the failing end of its bracket.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 14 14 8 10 22
+   :widths: 14 18 15 15 8 8 22
 
    * - Corner
      - Condition
      - Retention (pass)
      - Fail
      - Trials
-     - CPU
+     - Reads
      - Target
    * - tt
      - tt, 1.80 V, 27 C
-     - 100.886 ms
-     - 101.845 ms
-     - 2
-     - 281 s
+     - 127.046 ms
+     - 128.253 ms
+     - 5
+     - 110
      - make record-nominal_tt
    * - ss_cold
      - ss, 1.62 V, -40 C
-     - not reached
-     - below 50.94 s
-     - stopped in trial 3
-     - -
+     - 47.671 s
+     - 48.138 s
+     - 3
+     - 74
      - make record-nominal_ss_cold
    * - ff_hot
      - ff, 1.62 V, 100 C
-     - 504.078 us
-     - 508.865 us
-     - 2
-     - 199 s
+     - 636.514 us
+     - 642.559 us
+     - 5
+     - 42
      - make record-nominal_ff_hot
    * - sf_cold
      - sf, 1.62 V, -40 C
-     - not reached
-     - below 8.47 s
-     - stopped in trial 6
-     - -
+     - 10.213 s (run voided)
+     - 10.310 s
+     - 4
+     - 157
      - make record-nominal_sf_cold
    * - fs_hot
      - fs, 1.98 V, 100 C
-     - 1,479.08 us
-     - 1,493.1 us
+     - 1,837.99 us
+     - 1,855.45 us
      - 6
-     - 715 s
+     - 176
      - make record-nominal_fs_hot
 
-At fs_hot the higher supply writes a higher one, so the retention is three
-times the guess and the search widened for four trials before it saw a fail.
-At -40 C the search did not bracket. At ss_cold the first read failed at
-92.6 s and at 50.9 s, and the run then ended on a termination signal (exit
--15) after 273 CPU seconds, whose cause was not found. At sf_cold the first
-read failed at every hold from 92.6 s down to 8.47 s, and the run was stopped
-in its sixth trial when this revision was closed. The guess at -40 C follows
-the leakage of the least leaky process and is ten times too long for sf, and
-a widening trial that fails at its first read only tries 0.55 of the last
-fail, so six trials cannot reach the answer there.
+Every corner brackets within six trials. At ss_cold the probe put the first
+full rounds within 1% of the answer, and at sf_cold 14% short, where the
+guess from temperature alone is 2.7 and 12.5 times too long. At tt and
+ff_hot the full round at the corner's guess passed, the probe extrapolated
+from two passes of the first row and came out 28% and 17% long, and the
+search walked down to the fail in five trials. At fs_hot the reads at 1.98 V
+still discharge RBL fully at the guess, the extrapolation gave no level, and
+the search widened from twice the guess and needed all six trials. The
+extracted column keeps a one longer than the schematic column of the
+previous revision did (tt 127.0 ms against 100.9 ms, ff_hot 636.5 us against
+504.1 us, fs_hot 1,838 us against 1,479 us).
+
+The sf_cold figure comes from a run that signoff voided on an ngspice error,
+Timestep too small at 9.2 s on the DIN source's branch current, after which
+the deck resumed the transient and finished its reads (design failure note,
+Transient aborted on an input source's current). The input sources are biased
+since, and the repeat of make record-nominal_sf_cold with them was stopped in
+its second trial after 17 minutes to leave the machine to the spread, so no
+clean sf_cold record exists yet. The ss_cold record ran before the bias was
+added and without any error.
+
+The ss_cold records of the previous revision ended with exit -15, the
+nominal one after about two minutes of wall time and 273 s of CPU, the
+tolerance one 4 s after it started. signoff's time-out for this bench is 60
+minutes and is reported as a time-out, not as an exit code, so both runs
+were ended by a termination signal from outside the run, not by the bench.
+Both ss_cold records of this revision ran to the end.
 
 5.2 Tolerances 100 times lower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table repeats the nominal runs with gmin, abstol and chgtol
-all 100 times lower (tolerance_scale = 0.01), which must move the retention
-by less than 2%.
+The following table repeats two nominal runs with gmin, abstol and chgtol all
+100 times lower (tolerance_scale = 0.01), which must move the retention by
+less than 2%.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 22 14 10 18
+   :widths: 14 22 22 14 28
 
    * - Corner
      - Retention, corner tolerances
      - Retention, 100 times lower
      - Change
-     - CPU
      - Target
    * - ff_hot
-     - 504.078 us
-     - 504.552 us
-     - +0.09%
-     - 464 s
+     - 636.514 us
+     - 634.920 us
+     - -0.25%
      - make record-gmin_ff_hot
    * - ss_cold
-     - not reached
-     - not reached
-     - -
-     - -
+     - 47.671 s
+     - 48.401 s
+     - +1.53%
      - make record-gmin_ss_cold
+
+Both records move the retention by less than 2%, so the corner's tolerances
+do not set the figure. At ss_cold the margin is small: the two brackets do
+not overlap, and the lower tolerances add 1.5% to a cell that leaks about
+1e-17 A.
 
 5.3 Spread of the technique
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table gives the worst-cell retention over the mismatch samples
-at ff_hot for the chosen T1 (1 um by 1 um) and for a T1 of minimum area at
-the same W/L (0.42 um by 0.42 um), the latter on a copy of the project whose
-bit cell netlist is patched in build/.
+The drawn column has room for only the chosen T1, because its cell places
+T1's gate contact, its drain strap and the storage node's metal at fixed
+positions for a 1 um by 1 um device. A T1 of minimum area at the same W/L
+(0.42 um by 0.42 um) would need a second layout, so both spreads are
+recorded on the column's schematic (signoff sim --schematic, extracted = 0),
+the minimum-area one on a copy of the project whose bit cell netlist is
+patched in build/. The following table gives the worst-cell retention over
+16 mismatch samples at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -308,34 +412,40 @@ bit cell netlist is patched in build/.
      - 405.1 us
      - 0.0448
      - 2,874 s
-     - make record-spread_t1_1um
+     - make record-spread_t1_1um, previous revision
    * - 0.42 um x 0.42 um
-     - 4 of 6 run
-     - 150.6 us
-     - 117.3 us
-     - 0.175
-     - not measured
+     - 6 of 9 run
+     - 187.0 us
+     - 136.1 us
+     - 0.244, 6 samples
+     - not measured, stopped after 35 min on 2 cores
      - make record-spread_t1_min
 
-The minimum-area record is incomplete. It ran on one core from the corner's
-guess of 0.49 ms, about three times its retention, so the search spent most
-of its six trials widening down. Samples 1, 2, 4 and 5 bracketed (153.7,
-149.8, 117.3 and 181.6 us), sample 3 ended with a pass at 137.2 us and a fail
-at 155.4 us, 13% apart, and sample 6 failed down to 114.0 us without a pass,
-so both print no figure. The run was stopped in sample 7 for lack of time,
-and its sigma/mean of 0.175 over four samples is an estimate only. Even so
-it is about four times that of the chosen T1, whose gate is 5.7 times larger
-(2.4 times from the area alone), and the mean is three times shorter, because the
-short channel of the 0.42 um device leaks more at the same W/L. A rerun
-should pass first_hold = 150u (make record-spread_t1_min with the
-parameter added to its arguments).
+The minimum-area record is incomplete. It was stopped in its tenth and
+eleventh samples for lack of time, and of the nine samples that ended, six
+bracketed (214.3, 136.1, 188.9, 151.8, 261.2 and 169.5 us, samples 1, 3, 5,
+7, 8 and 9). Samples 2, 4 and 6 gave no figure after six trials, with their
+longest pass and shortest fail at 103.2 and 392.7 us, 174.3 and 195.4 us,
+and 166.4 and 190.9 us. In each of them the probe's guess was short, the
+full rounds near it all passed, and the margins read there extended to a
+fail far above, so the remaining trials walked down from it one fail at a
+time. make record-spread_t1_min therefore prints no spread, and its
+sigma/mean of 0.244 over six samples is an estimate only. Even so it is
+about five times that of the chosen T1 (0.0448 over 16 samples of the
+previous revision's deck on the schematic column of that revision, whose
+values were 455.5, 444.9, 434.6, 422.6, 459.8, 405.1, 415.9, 458.7, 481.8,
+465.2, 443.5, 459.1, 461.5, 460.7, 447.0 and 438.8 us). The chosen gate is
+5.7 times larger, and the short channel of the 0.42 um device leaks more at
+the same W/L, so its mean is 2.4 times shorter.
 
 5.4 Stored zero under a high write bitline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Rows 0 to 14 store zeros and row 15 a one, written last so that WBL stays at
-1.62 V through the hold at ff_hot. The following table gives the storage node
-of the zero held longest and the reads of the 15 zeros after each hold.
+This record was made on the schematic column with the deck of the previous
+revision and has not been repeated on the extracted one. Rows 0 to 14 store
+zeros and row 15 a one, written last so that WBL stays at 1.62 V through the
+hold at ff_hot. The following table gives the storage node of the zero held
+longest and the reads of the 15 zeros after each hold.
 
 .. list-table::
    :header-rows: 1
@@ -360,31 +470,32 @@ of the zero held longest and the reads of the 15 zeros after each hold.
 
 The zero settles near 38 mV, where the storage node's junction sinks what T1
 leaks from the high WBL, and every zero reads correctly. The record took
-215 s of CPU (make record-zero_wbl, on the deck of the nominal ff_hot
-record).
+215 s of CPU (make record-zero_wbl). It now takes the extracted net names by
+default.
 
 6 Not met or not run
 --------------------
 
 The items below were not met or not run, each with its reason.
 
-* The CPU time per sample at ff_hot is 179.6 s, within the 180 s budget but
-  not within the aim of 120 s. A full round with the fine step costs about
-  27 s, and the extracted column will cost more.
-* Where a trial's first round starts above the longest pass predicted, its
-  rounds are placed from the longest pass of the first trial, which sits on
-  the first trial's fixed fractions of the guess. Two samples can then share
-  a hold, as samples 1 and 5 did at 459.8 us (one failing there, one
-  passing). Placing those rounds from the margins alone would remove it.
-* The search gives no figure when six trials do not reach a 1% bracket, as
-  for two minimum-area samples that started three times too long. The guess
-  follows temperature alone, not process or supply, so at fs_hot and with the
-  minimum-area T1 the search widens for several trials.
-* No retention was bracketed at ss_cold or sf_cold, and the tolerance record
-  at ss_cold ended on the same termination signal after 5 CPU seconds, so the
-  2% check at a cold corner is not shown. Both cold searches need a first
-  guess per process and a widening that steps down by a decade when the first
-  read fails (Section 5.1).
-* A sense decision on a weak one needs a step near 17 ps (Section 3). With a
-  coarser step DOUT alternates from row to row near the fail, so any bench
-  that reads weak ones must keep a step of that size through the read.
+* The CPU time per sample at ff_hot is 344 s on the extracted column
+  (make record-nominal_ff_hot), against 180 s. Five write phases cost about
+  150 s of it, because the probe's guess extrapolated from two passes came
+  out 17% long.
+* No clean sf_cold record exists. Its figure comes from a run voided by a
+  time-step abort, and the repeat with the biased sources was stopped
+  (Section 5.1).
+* The 1 um spread was not repeated with this revision's deck, neither on the
+  schematic nor on the extracted column (make record-spread_t1_1um and make
+  record-spread_t1_1um_extracted were not run), so the two spreads of
+  Section 5.3 come from different decks.
+* The minimum-area spread is incomplete (6 of 16 samples bracketed, 3 gave
+  no figure, 7 were not run), so it prints no sigma/mean. Where the probe's
+  guess is short, the margins read far below the fail extend to a fail far
+  above, and six trials then do not always reach 1%.
+* A minimum-area T1 on the extracted column needs a second layout of the
+  bit cell, which was not drawn.
+* The stored-zero record was not repeated on the extracted column.
+* fs_hot needed all six trials, so a corner whose reads still discharge RBL
+  fully at the guess is one trial from printing no figure. A guess that
+  follows the supply as well would remove it.
