@@ -147,7 +147,7 @@ The macro's ports are listed below. Setup and hold are against CLK rise.
 ## 4 Building and checking
 
 The project needs these tools, all installed on the build machine: ngspice,
-xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and
+xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and docutils, and
 `signoff`, the project's sign-off tool. signoff runs the benches at the
 specification's corners and mismatch samples and holds each figure to its
 limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
