@@ -274,7 +274,9 @@ the step, which does not bind there.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following table gives the worst-cell retention without mismatch on the
-extracted column, with the failing end of its bracket.
+extracted column, with the failing end of its bracket. These records ran
+with the SAE driver that preceded the present one, whose SAE edge is faster
+at the cold corners, and were not run again after that change.
 
 .. list-table::
    :header-rows: 1
@@ -413,6 +415,14 @@ patched in build/. The following table gives the worst-cell retention over
      - 0.0448
      - 2,874 s
      - make record-spread_t1_1um, previous revision
+   * - 1 um x 1 um, extracted column
+     - 16
+     - 576.3 us
+     - 547.6 us
+     - 0.0296
+     - 6,437 s
+     - signoff sim retention -j 6, this revision (the run of make
+       record-spread_t1_1um_extracted)
    * - 0.42 um x 0.42 um
      - 6 of 9 run
      - 187.0 us
@@ -437,6 +447,16 @@ values were 455.5, 444.9, 434.6, 422.6, 459.8, 405.1, 415.9, 458.7, 481.8,
 465.2, 443.5, 459.1, 461.5, 460.7, 447.0 and 438.8 us). The chosen gate is
 5.7 times larger, and the short channel of the 0.42 um device leaks more at
 the same W/L, so its mean is 2.4 times shorter.
+
+On the extracted column with this revision's deck, the chosen T1 gives
+547.6, 550.6, 558.2, 561.7, 565.7, 565.7, 566.3, 580.2, 581.6, 582.9, 587.2,
+588.5, 591.4, 593.4, 596.7 and 603.2 us over the 16 samples, every one
+bracketed to 1% (``signoff sim signoff/sessionbuffer.toml retention -j 6``,
+the command of make record-spread_t1_1um_extracted with more cores, 6,437 CPU
+seconds with seven simulations on eight cores). This is the figure that CI
+judges. Its sigma/mean of 0.030 is lower than on the schematic and its mean
+higher. The deck differs from the schematic record's as well, so the share
+of the drawn column in that change was not separated.
 
 5.4 Stored zero under a high write bitline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -485,10 +505,10 @@ The items below were not met or not run, each with its reason.
 * No clean sf_cold record exists. Its figure comes from a run voided by a
   time-step abort, and the repeat with the biased sources was stopped
   (Section 5.1).
-* The 1 um spread was not repeated with this revision's deck, neither on the
-  schematic nor on the extracted column (make record-spread_t1_1um and make
-  record-spread_t1_1um_extracted were not run), so the two spreads of
-  Section 5.3 come from different decks.
+* The 1 um spread on the schematic was not repeated with this revision's
+  deck (make record-spread_t1_1um was not run), so the schematic spreads of
+  Section 5.3 come from different decks. The extracted one was run with this
+  deck through signoff sim directly, not through its make target.
 * The minimum-area spread is incomplete (6 of 16 samples bracketed, 3 gave
   no figure, 7 were not run), so it prints no sigma/mean. Where the probe's
   guess is short, the margins read far below the fail extend to a fail far

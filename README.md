@@ -114,15 +114,39 @@ slow and hot (2.54 ns at ss_hot against 1.92 ns at ss_cold).
 
 The retention bench writes ones into the 16 rows, stops the clock for the
 hold and reads every row through the real precharge, SAE timing and sense
-amplifier, in up to four rounds of holds per trial. The read margins of one
-trial place the holds of the next, and a sample's figure is its longest
-passing hold, with a failing hold of the same run less than 1% above it.
-gmin, abstol and chgtol follow the run's temperature. A sample costs about
-4.5 CPU minutes at ff_hot on the extracted column, against 3 budgeted. The
-nominal retention at the five corners, the runs with gmin 100 times lower,
-the technique's spread against a minimum-area T1 and the stored zero under a
-high WBL are make targets (section 4) that were not completed on the final
-deck, so they stand in `signoff/pending`.
+amplifier. Its first trial probes one row at short holds and all rows at the
+corner's guess, and the read margins of each trial place the holds of the
+next. A sample's figure is its longest passing hold, with a failing hold of
+the same run less than 1% above it. gmin, abstol and chgtol follow the run's
+temperature. A sample costs about 400 CPU seconds at ff_hot on the extracted
+column under mismatch, against 180 budgeted.
+
+The nominal retention, bracketed to 1% on the extracted column, is given in
+the following table (retention document, Section 5; make targets of
+section 4). Tolerances 100 times lower moved it by -0.25% at ff_hot and
++1.5% at ss_cold.
+
+| Corner | Retention | Failing hold | Target |
+|---|---|---|---|
+| tt | 127.0 ms | 128.3 ms | `make record-nominal_tt` |
+| ss_cold | 47.67 s | 48.14 s | `make record-nominal_ss_cold` |
+| ff_hot | 636.5 us | 642.6 us | `make record-nominal_ff_hot` |
+| sf_cold | 10.21 s, from a voided run | 10.31 s | `make record-nominal_sf_cold` |
+| fs_hot | 1,838 us | 1,855 us | `make record-nominal_fs_hot` |
+
+These records ran with the SAE driver that preceded the one of this
+revision, which makes the SAE edge faster at the cold corners. They were not
+run again after that change.
+
+The technique's figure is the spread of the worst-cell retention over 16
+mismatch samples at ff_hot. For the chosen 1 um by 1 um T1 on the extracted
+column the samples gave 547.6, 550.6, 558.2, 561.7, 565.7, 565.7, 566.3,
+580.2, 581.6, 582.9, 587.2, 588.5, 591.4, 593.4, 596.7 and 603.2 us, a
+sigma/mean of 0.030 (the retention row's own run). A minimum-area T1 of the
+same W/L (0.42 um by 0.42 um) does not fit the drawn cell, so it was run on
+the column's schematic: 6 of 16 samples bracketed, at 214.3, 136.1, 188.9,
+151.8, 261.2 and 169.5 us (sigma/mean about 0.24, an estimate), 3 gave no
+figure and 7 were not run, so that record stands in `signoff/pending`.
 
 The checkerboard costs about 13 CPU minutes a corner at tt on the extracted
 column with its largest step at 1 ns, against 8 budgeted. A 2e-3 reltol cut
