@@ -11,9 +11,9 @@ offset_mv, or the command fails.
 """
 
 import argparse
-import math
 import pathlib
 import re
+import statistics as stats
 import sys
 
 FIGURE = re.compile(r"^offset_mv = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
@@ -36,9 +36,8 @@ def statistics(values):
     """Mean, sample sigma and mean plus three sigma."""
     if len(values) < 2:
         raise OffsetError("at least two samples are needed, got %d" % len(values))
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma, mean + 3 * sigma
+    sigma = stats.stdev(values)
+    return stats.mean(values), sigma, stats.mean(values) + 3 * sigma
 
 
 def corners(run_dir):

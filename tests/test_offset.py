@@ -54,3 +54,9 @@ def test_garbled_figure_fails():
 def test_empty_run_fails(tmp_path):
     with pytest.raises(offset.OffsetError):
         offset.corners(tmp_path)
+
+
+def test_zero_mean_is_a_figure():
+    mean, sigma, bound = offset.statistics([10.0, -10.0])
+    assert mean == pytest.approx(0.0)
+    assert bound == pytest.approx(3 * sigma)
