@@ -49,20 +49,22 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone made on
-2026-12-23, which ended `SIGNOFF FAIL` only because the checkerboard row was
-not yet on the pending list; it is now. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+2026-12-23, with an empty HOME and the shared documents beside it, which
+ended `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, every
+failing item on the pending list (exit 0, 1,635 s of wall time on 8 cores,
+173 CPU minutes). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
-| checkerboard | 0 bit errors of 512 | 0 at tt, ff_hot, fs_hot; 32 at ss_cold, 8 at sf_cold | all | checkerboard | missed at the cold corners, pending |
-| retention | at least 1.5 us | 546.1 us worst of 16 samples, 546.1 to 599.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
-| retention_stretch | at least 10 us | 546.1 us | ff_hot, 16 samples | retention | met |
-| read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
+| checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
+| retention | at least 1.5 us | 547.6 us worst of 16 samples, 547.6 to 603.2 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention_stretch | at least 10 us | 547.6 us | ff_hot, 16 samples | retention | met |
+| read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 9.38 pJ | tt | read_energy | met |
+| read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | none | all, 2 samples | calibration | not built |
 | model_agreement | at most 15% | none | all, 3 samples | model_agreement | not built |
 | logic_bench, logic_reset, logic_routing and the four slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | logic benches | not built |
@@ -71,12 +73,12 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.02 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.36 V fs_hot | checkerboard | missed, pending |
-| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.95 V sf_cold, 2.25 V fs_hot | column_access, nominal | missed, pending |
+| device_voltage_macro | at most 1.98 V | 2.18 V tt, 2.03 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.36 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
+| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.93 V sf_cold, 2.25 V fs_hot | column_access, nominal | unmet after four recorded attempts, pending |
 | replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
 | dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
 | both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
-| zero_read_margin | RBL above VREF at SAE by at least 40 mV | 144 mV tt, 161 mV ss_cold, 154 mV ff_hot, 159 mV sf_cold, 125 mV fs_hot | column_access, nominal | met |
+| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 141 mV tt, 161 mV ss_cold, 162 mV ff_hot, 164 mV sf_cold, 127 mV fs_hot | column_access, nominal | met |
 | column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
 The drawn column has a configuration of its own, `signoff/column.toml`, which
@@ -118,8 +120,8 @@ amplifier. Its first trial probes one row at short holds and all rows at the
 corner's guess, and the read margins of each trial place the holds of the
 next. A sample's figure is its longest passing hold, with a failing hold of
 the same run less than 1% above it. gmin, abstol and chgtol follow the run's
-temperature. A sample costs about 400 CPU seconds at ff_hot on the extracted
-column under mismatch, against 180 budgeted.
+temperature. A sample costs 336 CPU seconds on average at ff_hot on the extracted
+column under mismatch in the CI run above, against 180 budgeted.
 
 The nominal retention, bracketed to 1% on the extracted column, is given in
 the following table (retention document, Section 5; make targets of
@@ -148,9 +150,10 @@ the column's schematic: 6 of 16 samples bracketed, at 214.3, 136.1, 188.9,
 151.8, 261.2 and 169.5 us (sigma/mean about 0.24, an estimate), 3 gave no
 figure and 7 were not run, so that record stands in `signoff/pending`.
 
-The checkerboard costs about 13 CPU minutes a corner at tt on the extracted
-column with its largest step at 1 ns, against 8 budgeted. A 2e-3 reltol cut
-that to 9.4 minutes but moved peak_device_v by 54 mV, so it was not taken.
+The checkerboard costs 12.3 to 15.4 CPU minutes a corner on the extracted
+column with its largest step at 1 ns (CI run above), against 8 budgeted. A
+2e-3 reltol cut that to 9.4 minutes at tt but moved peak_device_v by 54 mV,
+so it was not taken.
 
 ## 3 Ports
 
