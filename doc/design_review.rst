@@ -185,9 +185,12 @@ the run that now covers it.
    * - 3
      - A stored zero is pushed below ground when WWL falls, so the device
        voltage rows are missed and the storage junction is forward biased.
-     - Attempts at the cause are recorded in the design failure note Stored
-       zero pushed below ground. The rows stay on the pending list while they
-       are missed.
+     - Four attempts are recorded in the design failure note Stored zero
+       pushed below ground (shaped WWL falls, a WBL zero level above
+       ground). None met the rows without breaking the cold reads or the
+       write time, and at 1.98 V the wordlines and bitlines overshoot the
+       supply by themselves, so the rows stand unmet with their best figures
+       on the pending list.
      - device_voltage_macro (checkerboard) and device_voltage_column
        (column_access) at every corner.
    * - 4
