@@ -341,9 +341,13 @@ The sf_cold figure comes from a run that signoff voided on an ngspice error,
 Timestep too small at 9.2 s on the DIN source's branch current, after which
 the deck resumed the transient and finished its reads (design failure note,
 Transient aborted on an input source's current). The input sources are biased
-since, and the repeat of make record-nominal_sf_cold with them was stopped in
-its second trial after 17 minutes to leave the machine to the spread, so no
-clean sf_cold record exists yet. The ss_cold record ran before the bias was
+since. A first repeat of make record-nominal_sf_cold with them was stopped
+in its second trial after 17 minutes to leave the machine to the spread. A
+second repeat, with the present SAE driver, finished its probe (fail level
+0.545 V, earliest predicted fail 8.83 s) and then ran out of the bench's 60
+minutes in the transient of its second trial (3,441 CPU s), so signoff gave
+it no figure and no clean sf_cold record exists yet. Why that trial is so
+slow with the biased sources was not found. The ss_cold record ran before the bias was
 added and without any error.
 
 The ss_cold records of the previous revision ended with exit -15, the
@@ -503,8 +507,8 @@ The items below were not met or not run, each with its reason.
   150 s of it, because the probe's guess extrapolated from two passes came
   out 17% long.
 * No clean sf_cold record exists. Its figure comes from a run voided by a
-  time-step abort, and the repeat with the biased sources was stopped
-  (Section 5.1).
+  time-step abort, and the repeat with the biased sources timed out after 60
+  minutes in its second trial (Section 5.1).
 * The 1 um spread on the schematic was not repeated with this revision's
   deck (make record-spread_t1_1um was not run), so the schematic spreads of
   Section 5.3 come from different decks. The extracted one was run with this

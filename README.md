@@ -133,7 +133,7 @@ section 4). Tolerances 100 times lower moved it by -0.25% at ff_hot and
 | tt | 127.0 ms | 128.3 ms | `make record-nominal_tt` |
 | ss_cold | 47.67 s | 48.14 s | `make record-nominal_ss_cold` |
 | ff_hot | 636.5 us | 642.6 us | `make record-nominal_ff_hot` |
-| sf_cold | 10.21 s, from a voided run | 10.31 s | `make record-nominal_sf_cold` |
+| sf_cold | 10.21 s, from a voided run; the repeat timed out | 10.31 s | `make record-nominal_sf_cold` |
 | fs_hot | 1,838 us | 1,855 us | `make record-nominal_fs_hot` |
 
 These records ran with the SAE driver that preceded the one of this
