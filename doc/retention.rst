@@ -276,7 +276,9 @@ the step, which does not bind there.
 The following table gives the worst-cell retention without mismatch on the
 extracted column, with the failing end of its bracket. These records ran
 with the SAE driver that preceded the present one, whose SAE edge is faster
-at the cold corners, and were not run again after that change.
+at the cold corners. Only the ff_hot record was run again after that change,
+as the first step of make record-zero_wbl, and gave 634.48 us with a fail at
+640.51 us (Section 5.4).
 
 .. list-table::
    :header-rows: 1
@@ -465,37 +467,44 @@ of the drawn column in that change was not separated.
 5.4 Stored zero under a high write bitline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-This record was made on the schematic column with the deck of the previous
-revision and has not been repeated on the extracted one. Rows 0 to 14 store
-zeros and row 15 a one, written last so that WBL stays at 1.62 V through the
-hold at ff_hot. The following table gives the storage node of the zero held
-longest and the reads of the 15 zeros after each hold.
+Rows 0 to 14 store zeros and row 15 a one, written last so that WBL stays at
+1.62 V through the hold at ff_hot. The record runs on the deck of the nominal
+ff_hot record. The following table gives the storage node of the zero held
+longest and the reads of the 15 zeros after each hold, on the extracted
+column with this revision's deck and SAE driver, beside the earlier record
+on the schematic column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 20 35
+   :widths: 16 24 24 12 24
 
    * - Hold
-     - Storage node of the zero
+     - Storage node, extracted
+     - Storage node, schematic
      - WBL
      - Zeros read as one (of 15)
    * - 100 us
+     - 23.5 mV
      - 28.3 mV
      - 1.62 V
-     - 0
+     - 0 in both
    * - 200 us
+     - 34.1 mV
      - 36.4 mV
      - 1.62 V
-     - 0
+     - 0 in both
    * - 300 us
+     - 37.3 mV
      - 38.3 mV
      - 1.62 V
-     - 0
+     - 0 in both
 
 The zero settles near 38 mV, where the storage node's junction sinks what T1
-leaks from the high WBL, and every zero reads correctly. The record took
-215 s of CPU (make record-zero_wbl). It now takes the extracted net names by
-default.
+leaks from the high WBL, and every zero reads correctly. make record-zero_wbl
+took 149 CPU seconds on the extracted column (215 s on the schematic), after
+make record-nominal_ff_hot, which it runs first, gave 634.48 us with a fail
+at 640.51 us in five trials and 214 CPU seconds with the present SAE driver
+(636.51 us with the former one, Section 5.1).
 
 6 Not met or not run
 --------------------
@@ -519,7 +528,6 @@ The items below were not met or not run, each with its reason.
   above, and six trials then do not always reach 1%.
 * A minimum-area T1 on the extracted column needs a second layout of the
   bit cell, which was not drawn.
-* The stored-zero record was not repeated on the extracted column.
 * fs_hot needed all six trials, so a corner whose reads still discharge RBL
   fully at the guess is one trial from printing no figure. A guess that
   follows the supply as well would remove it.

@@ -132,13 +132,15 @@ section 4). Tolerances 100 times lower moved it by -0.25% at ff_hot and
 |---|---|---|---|
 | tt | 127.0 ms | 128.3 ms | `make record-nominal_tt` |
 | ss_cold | 47.67 s | 48.14 s | `make record-nominal_ss_cold` |
-| ff_hot | 636.5 us | 642.6 us | `make record-nominal_ff_hot` |
+| ff_hot | 634.5 us | 640.5 us | `make record-nominal_ff_hot` |
 | sf_cold | 10.21 s, from a voided run; the repeat timed out | 10.31 s | `make record-nominal_sf_cold` |
 | fs_hot | 1,838 us | 1,855 us | `make record-nominal_fs_hot` |
 
-These records ran with the SAE driver that preceded the one of this
-revision, which makes the SAE edge faster at the cold corners. They were not
-run again after that change.
+The ff_hot record ran with this revision's SAE driver (636.5 us with the
+former one). The others ran with the former driver, whose SAE edge was
+slower at the cold corners, and were not run again after that change. A
+stored zero under WBL held at 1.62 V rose only to 37 mV after 300 us at
+ff_hot and read correctly (`make record-zero_wbl`, extracted column).
 
 The technique's figure is the spread of the worst-cell retention over 16
 mismatch samples at ff_hot. For the chosen 1 um by 1 um T1 on the extracted
