@@ -75,7 +75,8 @@ check: clean all test
 # build/record/NAME/ and prints its figures. RECORD_NAME holds the record's
 # arguments, and RECORD_ROOT_NAME a patched copy of the project to run in.
 # The spreads run on the column's schematic, because the drawn column has
-# room for only the chosen T1.
+# room for only the chosen T1. The minimum-area T1 keeps a one about a third
+# as long, so its search starts from 200 us rather than the corner's guess.
 RECORDS := nominal_tt nominal_ss_cold nominal_ff_hot nominal_sf_cold nominal_fs_hot \
            gmin_ff_hot gmin_ss_cold spread_t1_1um spread_t1_min spread_t1_1um_extracted
 
@@ -86,12 +87,12 @@ RECORD_nominal_sf_cold := --corner sf_cold --samples 0
 RECORD_nominal_fs_hot  := --corner fs_hot --samples 0
 RECORD_gmin_ff_hot     := --corner ff_hot --samples 0 --at tolerance_scale=0.01
 RECORD_gmin_ss_cold    := --corner ss_cold --samples 0 --at tolerance_scale=0.01
-RECORD_spread_t1_1um   := --corner ff_hot --schematic --at extracted=0
-RECORD_spread_t1_min   := --corner ff_hot --schematic --at extracted=0
+RECORD_spread_t1_1um   := --corner ff_hot --schematic
+RECORD_spread_t1_min   := --corner ff_hot --schematic --at first_hold=200u
 RECORD_spread_t1_1um_extracted := --corner ff_hot
 RECORD_ROOT_spread_t1_min := build/record/spread_t1_min/project
 
-FIGURES := -E '^(corner|trial|probe|worst_retention_us|retention_)'
+FIGURES := -E '^(corner|trial|scout|worst_retention_us|retention_|no 1%)'
 
 .PHONY: records $(addprefix record-,$(RECORDS)) record-zero_wbl
 

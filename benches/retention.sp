@@ -33,11 +33,6 @@ Bcorner_temp corner_temp 0 V = temper
 .csparam search_first_hold = {first_hold}
 .csparam search_tolerance_scale = {tolerance_scale}
 
-* 1 where the column is the extracted layout, whose storage nodes have flat
-* names, and 0 for its schematic
-.param extracted = 1
-.csparam column_extracted = {extracted}
-
 .options klu
 
 * ----------------------------------------------------------------------------
@@ -115,48 +110,29 @@ Rbias_re    src_re    bias_sources 1meg
 Rbias_din0  src_din0  bias_sources 1meg
 Rbias_vref  vref_source bias_sources 1meg
 
-* Approach to each round. ngspice takes 1e-11 of the largest step as its
-* smallest and merges input edges closer than 5e-5 of it, so after a hold of
-* seconds the first edges of a round cut the step in one go, and at -40 C
-* that cut went below the smallest step and aborted the transient. This
-* source changes nothing but sets breakpoints at a tenth, a hundredth and so
-* on of the hold before each round, and after each breakpoint ngspice starts
-* again at a tenth of the gap to it, so the step comes down in decades.
-Vapproach approach 0 PWL(
-+ 0 0 {178n+hold1-(hold1-0)*1e-1} 0 {178n+hold1-(hold1-0)*1e-2} 0
-+ {178n+hold1-(hold1-0)*1e-3} 0 {178n+hold1-(hold1-0)*1e-4} 0 {178n+hold1-(hold1-0)*1e-5} 0
-+ {178n+hold1-(hold1-0)*1e-6} 0 {178n+hold2-(hold2-hold1)*1e-1} 0 {178n+hold2-(hold2-hold1)*1e-2} 0
-+ {178n+hold2-(hold2-hold1)*1e-3} 0 {178n+hold2-(hold2-hold1)*1e-4} 0 {178n+hold2-(hold2-hold1)*1e-5} 0
-+ {178n+hold2-(hold2-hold1)*1e-6} 0 {178n+hold3-(hold3-hold2)*1e-1} 0 {178n+hold3-(hold3-hold2)*1e-2} 0
-+ {178n+hold3-(hold3-hold2)*1e-3} 0 {178n+hold3-(hold3-hold2)*1e-4} 0 {178n+hold3-(hold3-hold2)*1e-5} 0
-+ {178n+hold3-(hold3-hold2)*1e-6} 0 {178n+hold4-(hold4-hold3)*1e-1} 0 {178n+hold4-(hold4-hold3)*1e-2} 0
-+ {178n+hold4-(hold4-hold3)*1e-3} 0 {178n+hold4-(hold4-hold3)*1e-4} 0 {178n+hold4-(hold4-hold3)*1e-5} 0
-+ {178n+hold4-(hold4-hold3)*1e-6} 0
-+ )
-
 .control
 * ============================================================================
 * Search
 * ============================================================================
-* A trial writes ones into the 16 rows and reads them in up to four rounds,
-* each after its own hold. A round passes when all 16 rows read one from
-* DOUT, and fails at the first zero, where the transient stops. The first
-* trial also probes: it reads one row after holds a factor of 2 to 5 apart,
-* then all rows at the corner's guess, and records every storage node.
-* Unless it finds both a full pass and a fail, the fail level of the storage
-* node and the decay of each row give the next trial its holds. After that the margin VREF - RBL at
-* SAE, which falls almost linearly with the hold, places the holds of the
-* next trial: its rounds step by 0.95% from just below the predicted fail of
-* the weakest row, and that row is written and read first. The search ends
-* when a failing round lies within 1% of a passing one.
+* A trial writes ones into rows 0 to 15 in that order and reads chosen rows
+* in up to eight rounds, each after its own hold, through to the end of the
+* last round. Row 15 is read back right after its write, which costs it about
+* 25 mV of read margin, so the figure covers a read-back after a write. A stored level only falls, so a row that reads one after a hold also
+* reads one after any shorter hold. All rows therefore pass at the shortest of
+* the rows' longest passing holds, and the worst cell's retention lies between
+* that hold and the shortest hold at which any row read zero.
+*
+* The margin VREF - RBL at SAE falls almost linearly with ln(hold) near the
+* fail, so each row's fail is predicted from its last two margins (or one and
+* a typical slope) and the sense amplifier's threshold, which lies between
+* the failing and the passing margins seen so far. A scout trial reads one row
+* after a tenth of the corner's guess and all rows after 0.9 of it. Each
+* ladder trial after it reads the rows predicted to fail first (two to four)
+* after seven holds 0.99% apart, the fifth at the earliest predicted fail, or at
+* equal ratios inside a bracket within 8%, and then all rows once just after
+* the last of them. The search ends when the fail lies within 1% of the pass.
 
-* inner nets of the column that the search reads
 set rbl = xcolumn.rbl
-if column_extracted = 1
-  set sn_nodes = ( xcolumn.xcell0_sn xcolumn.xcell1_sn xcolumn.xcell2_sn xcolumn.xcell3_sn xcolumn.xcell4_sn xcolumn.xcell5_sn xcolumn.xcell6_sn xcolumn.xcell7_sn xcolumn.xcell8_sn xcolumn.xcell9_sn xcolumn.xcell10_sn xcolumn.xcell11_sn xcolumn.xcell12_sn xcolumn.xcell13_sn xcolumn.xcell14_sn xcolumn.xcell15_sn )
-else
-  set sn_nodes = ( xcolumn.xcell0.sn xcolumn.xcell1.sn xcolumn.xcell2.sn xcolumn.xcell3.sn xcolumn.xcell4.sn xcolumn.xcell5.sn xcolumn.xcell6.sn xcolumn.xcell7.sn xcolumn.xcell8.sn xcolumn.xcell9.sn xcolumn.xcell10.sn xcolumn.xcell11.sn xcolumn.xcell12.sn xcolumn.xcell13.sn xcolumn.xcell14.sn xcolumn.xcell15.sn )
-end
 
 * schedule
 let rows       = schedule_rows
@@ -167,44 +143,17 @@ let offset     = schedule_offset
 let half       = supply/2
 
 * search constants
-let rung       = 1.0095
-let max_trials = 6
-let probe_rungs = vector(4)
-let probe_rungs[0] = 0.02
-let probe_rungs[1] = 0.1
-let probe_rungs[2] = 0.5
-let probe_rungs[3] = 1.0
-let probe_slots = vector(4)
-let probe_slots[0] = 1
-let probe_slots[1] = 1
-let probe_slots[2] = 1
-let probe_slots[3] = schedule_rows
-let first_rungs = vector(4)
-let first_rungs[0] = 0.90
-let first_rungs[1] = 0.95
-let first_rungs[2] = 1.0
-let first_rungs[3] = 1.05
-
-* rounds of a trial that widens, as fractions of the longest pass or the
-* shortest fail: a fail that some rows passed lies just below that hold, and
-* one at the first read steps down by a decade
-let up_rungs = vector(4)
-let up_rungs[0] = 1.04
-let up_rungs[1] = 1.08
-let up_rungs[2] = 1.13
-let up_rungs[3] = 1.19
-let near_rungs = vector(4)
-let near_rungs[0] = 0.90
-let near_rungs[1] = 0.94
-let near_rungs[2] = 0.97
-let near_rungs[3] = 0.99
-let far_rungs = vector(4)
-let far_rungs[0] = 0.1
-let far_rungs[1] = 0.18
-let far_rungs[2] = 0.32
-let far_rungs[3] = 0.56
-* margin at which a read is first taken to fail, until a fail is seen
-let default_threshold = -0.03
+let rung             = 1.0099
+let max_trials       = 6
+let most_candidates  = 4
+let scout_low        = 0.1
+let scout_first      = 0.9
+let threshold_prior  = -0.03
+let slope_prior      = 1.8
+let slope_low        = 0.2
+let slope_high       = 20
+let informative_high = 0.45
+let informative_low  = -0.15
 
 * state, declared before the first analysis so that it outlives each trial
 let celsius = 0
@@ -214,57 +163,37 @@ let floor_current = 0
 let charge_tolerance = 0
 let guess = 0
 let corner_guess = 0
-let probing = 1
-let seeded = 0
-let full_pass = 0
-let reads = 0
-let from_probe = 0
-let probe_reads = 0
-let probe_level = vector(4)*0
-let probe_swing = vector(4)*0
-let probe_pass = vector(4)*0
-let needed = 0
-let fail_level = 0
-let clock_rise = 0
-let node_level = 0
-let early = 0
-let early_level = 0
-let late = 0
-let late_level = 0
-let rate = 0
-let p = 0
-let f = 0
+let scout = 1
+let scout_hold = 0
+let low_failed = 0
 let trials = 0
 let settled = 0
-let tried = 0
-let round_hold = vector(24)*0
-let round_result = vector(24)*0
-let round_passes = vector(24)*0
-let fail_passes = 0
+let reads = 0
+let best_pass = vector(16)*0
+let pass_hold = 0
+let fail_hold = 0
+let seen_pass = 0
 let seen_fail = 0
-let pass_margin = 1
-let fail_margin = -1
-let order = vector(16)
+let min_pass_margin = 1e3
+let max_fail_margin = -1e3
 let last_hold = vector(16)*0
 let last_margin = vector(16)*0
 let prior_hold = vector(16)*0
 let prior_margin = vector(16)*0
-let row_reads = vector(16)*0
 let predicted = vector(16)*0
+let order = vector(16)
 let taken = vector(16)*0
-let holds = vector(4)*0
-let slots = vector(4)*0
-let pass_hold = 0
-let fail_hold = 0
+let holds = vector(8)*0
+let slots = vector(8)*0
+let masks = vector(8)*0
+let candidates = 0
 let threshold = 0
-let slope_sum = 0
-let slope_count = 0
-let mean_slope = 0
 let slope = 0
+let ratio = 0
+let center = 0
+let weakest_margin = 0
 let best = 0
 let best_row = 0
-let target = 0
-let start = 0
 let used = 0
 let tmax = 0
 let tstop = 0
@@ -274,21 +203,17 @@ let reached = 0
 let round_reads = 0
 let round_fails = 0
 let read_margin = 0
-let read_level = 0
-let read_time = 0
 let expected = 0
 let crossing = 0
+let level = 0
 let vref_at = 0
 let rbl_at = 0
-let level = 0
+let value = 0
 let j = 0
 let k = 0
 let n = 0
 let row = 0
-let value = 0
-let above = 0
 
-* ----------------------------------------------------------------------------
 * Corner: leakage floor, tolerances and first guess
 * ----------------------------------------------------------------------------
 tran 1p 2p 0 1p uic
@@ -319,6 +244,7 @@ end
 let charge_tolerance = floor_current*guess/1e-3
 let corner_guess = guess
 echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
+let scout_hold = scout_first*guess
 
 * ----------------------------------------------------------------------------
 * Trials
@@ -329,85 +255,43 @@ while settled = 0
   end
 
   * threshold margin, kept between the failing and the passing reads
-  let threshold = default_threshold
-  if seen_fail = 1
-    if fail_margin < pass_margin
-      if default_threshold <= fail_margin
-        let threshold = (fail_margin + pass_margin)/2
-      end
-      if default_threshold >= pass_margin
-        let threshold = (fail_margin + pass_margin)/2
-      end
-    else
-      let threshold = fail_margin
-    end
+  let threshold = threshold_prior
+  if seen_pass = 1 and threshold > min_pass_margin - 0.01
+    let threshold = min_pass_margin - 0.01
+  end
+  if seen_fail = 1 and threshold < max_fail_margin + 0.01
+    let threshold = max_fail_margin + 0.01
+  end
+  if seen_pass = 1 and seen_fail = 1
+    let threshold = (min_pass_margin + max_fail_margin)/2
   end
 
-  * fail hold predicted for each row, on its own slope or the mean one,
-  * except where the probe has just predicted it from the storage nodes
-  let seeded = 0
-  if probing = 0
-    if from_probe = 1
-      let seeded = 1
-    end
-  end
-  let from_probe = 0
-  let slope_sum = 0
-  let slope_count = 0
+  * fail hold predicted for each row, on its own slope where its last two
+  * margins lie in the linear range
   let row = 0
   while row < rows
-    if row_reads[row] > 1 and prior_hold[row] > 0 and last_hold[row] <> prior_hold[row]
-      let slope = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
-      if slope < 0
-        let slope_sum = slope_sum + slope
-        let slope_count = slope_count + 1
-      end
-    end
-    let row = row + 1
-  end
-  let mean_slope = 0
-  if slope_count > 0
-    let mean_slope = slope_sum/slope_count
-  end
-  let row = 0
-  while row < rows
-    if seeded = 0
-      let predicted[row] = 1e30
-    end
-    if row_reads[row] > 0 and seeded = 0
-      if mean_slope < 0
-        let slope = mean_slope
-        if row_reads[row] > 1 and prior_hold[row] > 0 and last_hold[row] <> prior_hold[row]
-          let value = (last_margin[row] - prior_margin[row])/(last_hold[row] - prior_hold[row])
-          if value < 0
-            let slope = value
-          end
+    let predicted[row] = 1e30
+    if last_hold[row] > 0
+      let slope = slope_prior
+      if prior_hold[row] > 0 and last_margin[row] < informative_high and last_margin[row] > informative_low
+        let value = (prior_margin[row] - last_margin[row])/ln(last_hold[row]/prior_hold[row])
+        if value > slope_low and value < slope_high
+          let slope = value
         end
-        let predicted[row] = last_hold[row] + (threshold - last_margin[row])/slope
       end
+      let ratio = exp((last_margin[row] - threshold)/slope)
+      if ratio > 2
+        let ratio = 2
+      end
+      if ratio < 0.5
+        let ratio = 0.5
+      end
+      let predicted[row] = last_hold[row]*ratio
     end
     let row = row + 1
   end
 
-  * bracket so far
-  let pass_hold = 0
-  let fail_hold = 0
-  let n = 0
-  while n < tried
-    if round_result[n] < 0
-      if fail_hold = 0
-        let fail_hold = round_hold[n]
-        let fail_passes = round_passes[n]
-      end
-      if round_hold[n] < fail_hold
-        let fail_hold = round_hold[n]
-        let fail_passes = round_passes[n]
-      end
-    end
-    let n = n + 1
-  end
-
-  * write order, weakest predicted row first
+  * rows by predicted fail, weakest first
   let taken = vector(16)*0
   let k = 0
   while k < rows
@@ -415,11 +299,9 @@ while settled = 0
     let best_row = 0
     let row = 0
     while row < rows
-      if taken[row] = 0
-        if predicted[row] < best
-          let best = predicted[row]
-          let best_row = row
-        end
+      if taken[row] = 0 and predicted[row] < best
+        let best = predicted[row]
+        let best_row = row
       end
       let row = row + 1
     end
@@ -427,100 +309,76 @@ while settled = 0
     let taken[best_row] = 1
     let k = k + 1
   end
-  let target = predicted[order[0]]
 
   * holds of the rounds
-  let slots = vector(4)*0 + rows
-  if probing = 1
-    let holds = guess*probe_rungs
-    let slots = probe_slots
-  end
-  if seeded = 1
-    let holds = guess*first_rungs
-  end
-  if probing + seeded = 0
-    let n = 0
-    while n < tried
-      if round_result[n] > 0
-        if fail_hold = 0
-          if round_hold[n] > pass_hold
-            let pass_hold = round_hold[n]
-          end
-        else
-          if round_hold[n] < fail_hold
-            if round_hold[n] > pass_hold
-              let pass_hold = round_hold[n]
-            end
-          end
-        end
-      end
-      let n = n + 1
-    end
-    * a prediction far outside what is known is not trusted
-    if pass_hold > 0
-      if fail_hold = 0
-        if target > 3*pass_hold
-          let target = 1e30
-        end
+  let slots = vector(8)*0
+  let masks = vector(8)*0
+  if scout = 1
+    let holds[0] = scout_low*scout_hold
+    let slots[0] = 1
+    let masks[0] = 1
+    let holds[1] = scout_hold
+    let slots[1] = rows
+    let masks[1] = 2^rows - 1
+    let used = 2
+  else
+    if pass_hold > 0 and fail_hold > 0 and fail_hold <= pass_hold*rung^8
+      * rungs split the bracket at equal ratios below 1%
+      let ratio = (fail_hold/pass_hold)^(1/8)
+      let k = 0
+      while k < 7
+        let holds[k] = pass_hold*ratio^(k + 1)
+        let k = k + 1
       end
     else
-      if target < 0.3*fail_hold
-        let target = 1e30
+      let center = predicted[order[0]]
+      if pass_hold > 0 and center < pass_hold*rung^4.5
+        let center = pass_hold*rung^4.5
+      end
+      if fail_hold > 0 and center > fail_hold/rung^2.5
+        let center = fail_hold/rung^2.5
+      end
+      * the fifth hold sits at the prediction, so that the read of all rows
+      * comes only 2% after it
+      let k = 0
+      while k < 7
+        let holds[k] = center*rung^(k - 4)
+        let k = k + 1
       end
     end
-    if target > 1e29
-      * no slope yet: widen away from what is known
-      if pass_hold > 0
-        let holds = pass_hold*up_rungs
-      else
-        let holds = fail_hold*far_rungs
-        if fail_passes > 0
-          let holds = fail_hold*near_rungs
+    * candidates are the rows predicted to fail below the last round, two
+    * to four of them, and the rounds span the slots up to the latest
+    let holds[7] = holds[6]*1.002
+    let candidates = 0
+    let value = 0
+    let ratio = 0
+    let k = 0
+    while k < most_candidates
+      if k < 2 or predicted[order[k]] < holds[7]*1.01
+        let candidates = candidates + 1
+        let ratio = ratio + 2^order[k]
+        if order[k] > value
+          let value = order[k]
         end
       end
-      if holds[0] <= 0
-        echo trial $&trials has neither a pass nor a fail to start from
-        break
-      end
-    else
-      let start = target/sqrt(rung)
-      if pass_hold > 0
-        if start < pass_hold*1.0005
-          let start = pass_hold*1.0005
-        end
-      end
-      if fail_hold > 0
-        if start > fail_hold/rung
-          let start = fail_hold/rung
-        end
-      end
-      * without a fail the threshold is a guess, so the rounds step twice
-      * as far
-      let value = rung
-      if fail_hold = 0
-        let value = rung*rung
-        let start = target/rung
-      end
-      let holds[0] = start
-      let holds[1] = start*value
-      let holds[2] = start*value^2
-      let holds[3] = start*value^3
+      let k = k + 1
     end
-    * A bracket within 5.1% is split into equal ratios below 1%, so that
-    * this trial ends the search whatever the prediction. A full round that
-    * passes costs 16 reads and a failing one few, so no more are taken.
-    if pass_hold > 0 and fail_hold > 0
-      let value = fail_hold/pass_hold
-      if value <= 1.051
-        let n = ceil(ln(value)/ln(1.0099))
-        let holds = fail_hold*(1 + 0.01*vector(4))
-        let k = 1
-        while k < n
-          let holds[k - 1] = pass_hold*value^(k/n)
-          let k = k + 1
-        end
-      end
+    let k = 0
+    while k < 7
+      let slots[k] = value + 1
+      let masks[k] = ratio
+      let k = k + 1
     end
+    let slots[7] = rows
+    let masks[7] = 2^rows - 1
+    let used = 8
+  end
+
+  * rounds left out lie beyond the end of the transient
+  let j = used
+  while j < rounds
+    let holds[j] = holds[j - 1]*1.01
+    let j = j + 1
   end
 
   * ngspice passes numbers on at six digits, so each hold is rounded here
@@ -532,25 +390,7 @@ while settled = 0
     let j = j + 1
   end
 
-  * rounds past a known fail are left out
-  let used = rounds
-  if fail_hold > 0
-    let j = rounds - 1
-    while j > 0
-      if holds[j] >= fail_hold
-        let used = j
-      end
-      let j = j - 1
-    end
-  end
-
   * set up the trial
-  let k = 0
-  while k < rows
-    let value = order[k]
-    alterparam row$&k = $&value
-    let k = k + 1
-  end
   let j = 0
   while j < rounds
     let n = j + 1
@@ -558,13 +398,15 @@ while settled = 0
     alterparam hold$&n = $&value
     let value = slots[j]
     alterparam slots$&n = $&value
+    let value = masks[j]
+    alterparam mask$&n = $&value
     let j = j + 1
   end
 
   * the step grows with the hold, and the reads are paced by the stimulus
-  let tmax = holds[0]/200
-  if probing = 1
-    let tmax = holds[2]/200
+  let tmax = holds[used - 1]/200
+  if scout = 0
+    let tmax = holds[0]/200
   end
   * ngspice's smallest step is 1e-11 of the largest, and with 50 ms a
   * trial at -40 C aborted near the end of a round below it
@@ -575,296 +417,145 @@ while settled = 0
   reset
   option gmin=$&floor_current abstol=$&floor_current chgtol=$&charge_tolerance
   save v(sae) v(vref) v(dout0) v($rbl)
-  if probing = 1
-    save v(clk)
-    let row = 0
-    while row < rows
-      let n = row + 1
-      set node = $sn_nodes[$&n]
-      save v($node)
-      let row = row + 1
-    end
-  end
-
-  let tstop = holds[used - 1]*1.00001 + first_read + rows*period
-  stop when time > 2e-7 when v(dout0) < $&half
+  let tstop = holds[used - 1]*1.00001 + first_read + slots[used - 1]*period
   tran 100p $&tstop 0 $&tmax uic
-  delete all
 
-  * a transient that did not run leaves tend below zero and ends the search
+  * a transient that stopped short ends the search without a figure
   let tend = -1
   let tend = time[length(time) - 1]
-  if tend < 0
-    echo trial $&trials did not simulate
+  if tend < tstop*(1 - 1e-6)
+    echo trial $&trials ended at $&tend s before its last read
     break
-  end
-
-  * a fail stops the transient: finish that read
-  if tend < tstop - period
-    stop when v(sae) < $&half
-    resume
-    delete all
   end
 
   * reads, counted by the rises of SAE after the priming read
   let sae_count = 1
   let reached = 1
+  let low_failed = 0
   let j = 0
   while j < used
     let round_reads = 0
     let round_fails = 0
     let k = 0
     while k < slots[j]
-      let sae_count = sae_count + 1
-      let crossing = -1
-      let level = -1
-      let vref_at = -1
-      let rbl_at = -1
-      meas tran crossing when v(sae)=$&half rise=$&sae_count
-      if crossing < 0
-        let reached = 0
-        break
-      end
-      meas tran level find v(dout0) when v(sae)=$&half fall=$&sae_count
-      meas tran vref_at find v(vref) when v(sae)=$&half rise=$&sae_count
-      meas tran rbl_at find v($rbl) when v(sae)=$&half rise=$&sae_count
-      * meas gives times to seven digits, so a read is only checked to
-      * fall within its own round
-      let expected = holds[j] + first_read + rows*period
-      if crossing < holds[j]*(1 - 1e-6)
-        echo read $&sae_count of trial $&trials comes before its round
-        let reached = 0
-        break
-      end
-      if crossing > expected*(1 + 1e-6)
-        echo read $&sae_count of trial $&trials comes after its round
-        let reached = 0
-        break
-      end
-      if level < 0
-        let level = v(dout0)[length(time) - 1]
-      end
-      let row = order[k]
-      let read_margin = vref_at - rbl_at
-      if probing = 1 and k = 0
-        * storage node of the first row at the CLK rise, before RWL lifts it
-        let clock_rise = sae_count + 16
-        let node_level = -1
-        set node = $sn_nodes[1]
-        meas tran node_level find v($node) when v(clk)=$&half rise=$&clock_rise
-        let probe_level[probe_reads] = node_level
-        let probe_swing[probe_reads] = supply - rbl_at
-        let probe_pass[probe_reads] = 0
-        if level > half
-          let probe_pass[probe_reads] = 1
+      * a continue here restarted the trial loop in ngspice, so the mask bit
+      * guards the whole read instead
+      if floor(masks[j]/2^k) - 2*floor(masks[j]/2^(k + 1)) = 1
+        let sae_count = sae_count + 1
+        let crossing = -1
+        let level = -1
+        let vref_at = -1
+        let rbl_at = -1
+        meas tran crossing when v(sae)=$&half rise=$&sae_count
+        meas tran level find v(dout0) when v(sae)=$&half fall=$&sae_count
+        meas tran vref_at find v(vref) when v(sae)=$&half rise=$&sae_count
+        meas tran rbl_at find v($rbl) when v(sae)=$&half rise=$&sae_count
+        * meas gives times to seven digits, so a read is only checked to
+        * fall within its own round
+        let expected = holds[j] + first_read + rows*period
+        if crossing < holds[j]*(1 - 1e-6) or crossing > expected*(1 + 1e-6) or level < 0 or vref_at < 0 or rbl_at < -0.5
+          echo read $&sae_count of trial $&trials is missing or outside its round
+          let reached = 0
+          break
         end
-        let probe_reads = probe_reads + 1
-      end
-      * margins far below the fail would bend the slopes, so only full
-      * rounds keep them, and a read close to the last one replaces it
-      if slots[j] = rows
-        if abs(holds[j] - last_hold[row]) > 0.003*holds[j]
-          let prior_hold[row] = last_hold[row]
-          let prior_margin[row] = last_margin[row]
+        let row = k
+        let value = holds[j]
+        let read_margin = vref_at - rbl_at
+
+        * the last two distinct holds of each row give its slope
+        if abs(value - last_hold[row]) > 0.003*value
+          if last_margin[row] < informative_high and last_margin[row] > informative_low
+            let prior_hold[row] = last_hold[row]
+            let prior_margin[row] = last_margin[row]
+          end
         end
-        let last_hold[row] = holds[j]
+        let last_hold[row] = value
         let last_margin[row] = read_margin
-        let row_reads[row] = row_reads[row] + 1
-      end
-      let round_reads = round_reads + 1
-      let reads = reads + 1
-      if level > half
-        if read_margin < pass_margin
-          let pass_margin = read_margin
-        end
-      else
-        let round_fails = round_fails + 1
-        let seen_fail = 1
-        if read_margin > fail_margin
-          let fail_margin = read_margin
+
+        let reads = reads + 1
+        let round_reads = round_reads + 1
+        if level > half
+          let seen_pass = 1
+          if value > best_pass[row]
+            let best_pass[row] = value
+          end
+          if read_margin < min_pass_margin
+            let min_pass_margin = read_margin
+          end
+        else
+          let seen_fail = 1
+          let round_fails = round_fails + 1
+          if j = 0
+            let low_failed = 1
+          end
+          if read_margin > max_fail_margin
+            let max_fail_margin = read_margin
+          end
+          if fail_hold = 0 or value < fail_hold
+            let fail_hold = value
+          end
         end
       end
       let k = k + 1
     end
-
-    let round_hold[tried] = holds[j]
-    let round_passes[tried] = round_reads - round_fails
-    let round_result[tried] = 0
-    if round_fails > 0
-      let round_result[tried] = -1
-    else
-      if round_reads = rows
-        let round_result[tried] = 1
-      end
-    end
-    let value = round_hold[tried]
-    let level = round_result[tried]
     let n = j + 1
-    echo trial $&trials round $&n hold $&value reads $&round_reads fails $&round_fails result $&level
-    let tried = tried + 1
-    if round_fails > 0
-      break
-    end
+    let value = holds[j]
+    echo trial $&trials round $&n hold $&value reads $&round_reads fails $&round_fails
     if reached = 0
       break
     end
     let j = j + 1
   end
+  if reached = 0
+    break
+  end
 
-  * --------------------------------------------------------------------------
-  * Probe: fail level of the storage node and each row's decay to it
-  * --------------------------------------------------------------------------
-  * Where the first trial passed a full round and saw a fail, its margins
-  * place the next trial as usual. Otherwise the RBL swing at SAE, which
-  * grows about exponentially with the storage node near the fail, gives
-  * the level at which the swing just reaches VREF less the threshold
-  * margin, interpolated in ln(swing) between the last pass and the fail of
-  * the first row, or extrapolated from its last two passes. Each row's fail
-  * is then where its own storage node crosses that level, on the recorded
-  * decay or on the straight line through its second half.
-  let full_pass = 0
-  let n = 0
-  while n < tried
-    if round_result[n] = 1
-      let full_pass = 1
+  * every row passed at its own longest passing hold, so all pass at the
+  * shortest of those
+  let pass_hold = best_pass[0]
+  let row = 1
+  while row < rows
+    if best_pass[row] < pass_hold
+      let pass_hold = best_pass[row]
     end
-    let n = n + 1
+    let row = row + 1
   end
-  if probing = 1 and full_pass = 1 and seen_fail = 1
-    let probing = 0
+  if fail_hold > 0 and pass_hold >= fail_hold
+    echo trial $&trials: a row passed at or beyond the shortest fail, $&fail_hold s
+    let pass_hold = 0
   end
-  if probing = 1
-    let probing = 0
-    let fail_level = 0
-    if probe_reads = 0
-      echo probe of trial $&trials read nothing
-      break
+
+  * scouting goes on until the weakest margin is in the linear range
+  if scout = 1
+    let weakest_margin = 1e3
+    let row = 0
+    while row < rows
+      if last_margin[row] < weakest_margin
+        let weakest_margin = last_margin[row]
+      end
+      let row = row + 1
     end
-    if probe_pass[0] = 0
-      * first read already failed: probe again two decades lower
-      let guess = guess*probe_rungs[0]/probe_rungs[1]/10
-      let probing = 1
+    let scout = 0
+    if low_failed = 1
+      let scout = 1
+      let scout_hold = scout_hold/20
     else
-      let needed = supply - vref_at + default_threshold
-      let f = probe_reads - 1
-      let p = f - 1
-      if probe_reads < 2
-        let p = 0
+      if weakest_margin > informative_high
+        let scout = 1
+        let scout_hold = scout_hold*2
       end
-      if p < f
-        if probe_swing[p] > 1e-3 and probe_swing[f] > 1e-3
-          if abs(ln(probe_swing[p]) - ln(probe_swing[f])) > 1e-6
-            * a read can pass below the default threshold, so the threshold
-            * is kept between the two reads
-            if probe_pass[f] = 0
-              if needed > probe_swing[p]
-                let needed = probe_swing[p]
-              end
-              if needed < probe_swing[f]
-                let needed = probe_swing[f]
-              end
-            end
-            let fail_level = probe_level[f] + (probe_level[p] - probe_level[f])*(ln(needed) - ln(probe_swing[f]))/(ln(probe_swing[p]) - ln(probe_swing[f]))
-          end
-        end
+      if weakest_margin < informative_low
+        let scout = 1
+        let scout_hold = scout_hold*0.6
       end
-      if fail_level >= probe_level[f] and probe_pass[f] = 1
-        let fail_level = 0
-      end
-      if fail_level > probe_level[p]
-        let fail_level = 0
-      end
-      if fail_level <= 0
-        * no usable fail level: widen above the longest probe read
-        let guess = holds[used - 1]*2
-        let from_probe = 1
-        let row = 0
-        while row < rows
-          let predicted[row] = guess
-          let row = row + 1
-        end
-      else
-        let tend = time[length(time) - 1]
-        let early = tend/2
-        set text = "$&early"
-        let early = $text
-        let guess = 1e30
-        let row = 0
-        while row < rows
-          let n = row + 1
-          set node = $sn_nodes[$&n]
-          * a row that never reaches the level fails this measure
-          let crossing = -1
-          meas tran crossing when v($node)=$&fail_level fall=1 td=200n
-          if crossing > 0
-            let predicted[row] = crossing - first_read - row*period
-          else
-            let early_level = -1
-            meas tran early_level find v($node) at=$&early
-            let late_level = v($node)[length(time) - 1]
-            let rate = (early_level - late_level)/(tend - early)
-            let predicted[row] = 1e30
-            if rate > 0
-              let predicted[row] = tend + (late_level - fail_level)/rate - first_read - row*period
-            end
-          end
-          if predicted[row] < guess
-            let guess = predicted[row]
-          end
-          let row = row + 1
-        end
-        let from_probe = 1
-        if guess > 1e29 or guess <= 0
-          let from_probe = 0
-        end
-      end
-      echo probe of trial $&trials: fail level $&fail_level V, earliest predicted fail $&guess s
     end
+    echo scout of trial $&trials: weakest margin $&weakest_margin V, threshold $&threshold V
   end
+
   destroy all
   let trials = trials + 1
-
-  * settled when a fail lies within 1% of the longest pass below it
-  let pass_hold = 0
-  let fail_hold = 0
-  let n = 0
-  while n < tried
-    if round_result[n] < 0
-      if fail_hold = 0
-        let fail_hold = round_hold[n]
-      end
-      if round_hold[n] < fail_hold
-        let fail_hold = round_hold[n]
-      end
-    end
-    let n = n + 1
-  end
-  let above = 0
-  let n = 0
-  while n < tried
-    if round_result[n] > 0
-      if fail_hold > 0
-        if round_hold[n] < fail_hold
-          if round_hold[n] > pass_hold
-            let pass_hold = round_hold[n]
-          end
-        else
-          let above = above + 1
-        end
-      else
-        if round_hold[n] > pass_hold
-          let pass_hold = round_hold[n]
-        end
-      end
-    end
-    let n = n + 1
-  end
-  if pass_hold > 0
-    if fail_hold > 0
-      if fail_hold <= 1.01*pass_hold
-        let settled = 1
-      end
-    end
+  if pass_hold > 0 and fail_hold > 0 and fail_hold <= 1.01*pass_hold
+    let settled = 1
   end
 end
 
@@ -880,10 +571,9 @@ if settled = 1
   let value = (fail_hold + offset)*1e6
   echo "retention_fail_us = $&value"
   echo "retention_trials = $&trials"
-  echo "retention_passes_above_fail = $&above"
   echo "retention_reads = $&reads"
 else
-  echo no 1% bracket after $&trials trials: longest pass $&pass_hold s, shortest fail $&fail_hold s
+  echo no 1% bracket after $&trials trials: all rows pass at $&pass_hold s, shortest fail $&fail_hold s
 end
 .endc
 

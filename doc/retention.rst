@@ -18,12 +18,16 @@ retention of the worst of the 16 cells of one mismatch sample, from the WWL
 fall of a write of one to the RWL rise of the first read that gives zero on
 DOUT.
 
-A trial writes ones into the 16 rows in 16 cycles. Cycle 16 reads the row
-written last, which drops WBL and leaves DOUT at one, and the clock then stops
-low with precharge on and WWL, RWL and WBL at 0 V. Up to four rounds of reads
-follow, each after its own hold. A round reads the rows in the order in which
-they were written, one a cycle, so that every cell of a round waits exactly
-its hold plus 165 ns from its WWL fall to its RWL rise. The trial's
+A trial writes ones into rows 0 to 15 in 16 cycles. Cycle 16 reads row 15
+back, which drops WBL and leaves DOUT at one, and the clock then stops low
+with precharge on and WWL, RWL and WBL at 0 V. Up to eight rounds of reads
+follow, each after its own hold. A round reads the chosen rows in the order
+in which they were written, one a cycle, so that every cell of a round waits
+exactly its hold plus 165 ns from its WWL fall to its RWL rise. The read-back
+right after its write costs row 15 about 25 mV of read margin, or about 1.5%
+of retention (sample 1 at ff_hot, read at five holds with the write order
+reversed and not), so the figure covers a read-back after a write. The write
+order is fixed, so no choice of the search moves a cell's figure. The trial's
 parameters are given in the following table.
 
 .. list-table::
@@ -32,15 +36,16 @@ parameters are given in the following table.
 
    * - Parameter
      - Meaning
-   * - row0 to row15
-     - Row written and read in each slot, set so that the weakest predicted
-       row comes first
-   * - hold1 to hold4
+   * - hold1 to hold8
      - Hold of each round, from the end of the write phase
-   * - slots1 to slots4
-     - Number of slots of a round that pulse the clock
-   * - fine1 to fine4
+   * - slots1 to slots8
+     - Number of slots that a round spans
+   * - mask1 to mask8
+     - Rows read in a round, one bit a row (65535 reads all)
+   * - fine1 to fine8
      - 1 where a round's reads run with the fine step
+   * - row0 to row15
+     - Row written and read in each slot, 0 to 15 in every trial
    * - written, prime_write
      - Level written, and a write in cycle 16 that keeps WBL high; both are
        for the stored-zero record only
@@ -48,9 +53,6 @@ parameters are given in the following table.
      - Corner's guess of the hold; 0 takes the deck's own estimate
    * - tolerance_scale
      - Factor on gmin, abstol and chgtol, for the tolerance record
-   * - extracted
-     - 1 for the extracted column, whose storage nodes have flat names
-       (xcolumn.xcell0_sn), 0 for its schematic (xcolumn.xcell0.sn)
 
 A read passes when DOUT is one at the fall of its SAE, and fails on zero.
 Nothing but DOUT decides it, so every fail goes through the real precharge,
@@ -60,37 +62,34 @@ SAE timing and sense amplifier.
 --------
 
 The whole search runs in one ngspice run, with alterparam and reset between
-trials, so every trial sees the same mismatch sample. A round passes when all
-16 rows read one, and a trial stops at its first zero. Each read also gives
-the margin VREF - RBL at the SAE rise, which falls almost linearly with the
-hold near the fail. The steps are the following.
+trials, so every trial sees the same mismatch sample. A trial always runs to
+the end of its last round. A stored level only falls, so a row that reads one
+after a hold also reads one after any shorter hold. All 16 rows therefore
+pass at the shortest of the rows' longest passing holds, and the worst cell's
+retention lies between that hold and the shortest hold at which any row read
+zero. Each read also gives the margin VREF - RBL at the SAE rise, which falls
+almost linearly with ln(hold) near the fail, by about 1.8 V per unit of
+ln(hold) at ff_hot. The steps are the following.
 
-1. The first trial reads the first row alone after 0.02, 0.1 and 0.5 of the
-   corner's guess, and all 16 rows after the guess itself. It records every
-   storage node through the whole trial.
-2. Where it passes a full round and also sees a fail, the margins place the
-   next trial as in step 4. Otherwise the probe gives the fail level of the
-   storage node. The RBL swing at SAE grows about exponentially with the
-   storage node near the fail, so the level at which the swing reaches
-   VREF less a 30 mV margin is interpolated in ln(swing) between the last
-   pass and the fail of the first row, or extrapolated from its last two
-   passes. Each row's fail hold is where its own recorded storage node
-   crosses that level. The next trial reads all rows at 0.90, 0.95, 1.00 and
-   1.05 of the earliest one, weakest row first.
-3. A first trial whose first read fails starts again 50 times lower.
-4. Each later trial predicts the fail hold of every row by extending its last
-   two margins, at least 0.3% apart, to a threshold. The threshold is
-   -30 mV where that lies between the highest margin that failed and the
-   lowest that passed, and their midpoint otherwise. Its rounds start 0.47%
-   below the earliest predicted fail and step by 0.95%. Before any fail is
-   seen they start 0.95% below it and step by 1.9%.
-5. Without any slope, the rounds widen to 1.04 to 1.19 of the longest pass,
-   to 0.90 to 0.99 of a fail that some rows passed, or to 0.1 to 0.56 of a
-   fail at the first read, a decade down.
-6. Once a full pass and a fail lie within 5.1%, the next trial splits their
-   ratio into equal parts below 1%, so that it ends the search.
-7. The search ends when a failing round lies within 1% of the longest full
-   round that passed below it, after at most six trials.
+1. The scout trial reads row 0 after 0.1 of the corner's guess and all rows
+   after 0.9 of it. Where row 0 fails, the scout is repeated 20 times lower.
+   Where the weakest margin is above 0.45 V, RBL is still discharged too far
+   to predict from, and the scout is repeated at twice the hold, and below
+   -0.15 V at 0.6 of it.
+2. Each row's fail is predicted from its last margin, extended to the
+   threshold on its own slope where its last two margins lie in the linear
+   range, and on 1.8 V per unit of ln(hold) otherwise, by at most a factor
+   of two. The threshold is -30 mV until reads have passed and failed, and
+   then the midpoint between the highest margin that failed and the lowest
+   that passed.
+3. A ladder trial reads the rows predicted to fail first (two, and up to four
+   where they are predicted to fail below its last round) after seven holds
+   0.99% apart, the fifth of them at the earliest predicted fail, all kept
+   beyond a known pass and below a known fail. Once a pass and a fail lie within 8%,
+   the seven holds split them instead at equal ratios below 1%. The trial
+   then reads all 16 rows once, 0.2% after the last of the seven.
+4. The search ends when the shortest fail lies within 1% of the hold at which
+   all rows pass, after at most six trials.
 
 The bench prints the figures given in the following table. Without a 1%
 bracket it prints none of them, so the row fails rather than take a bound.
@@ -102,22 +101,13 @@ bracket it prints none of them, so the row fails rather than take a bound.
    * - Figure
      - Meaning
    * - worst_retention_us
-     - Longest passing hold plus 165 ns, in us
+     - Hold at which all rows pass plus 165 ns, in us
    * - retention_fail_us
      - Shortest failing hold plus 165 ns, in us, at most 1% above
    * - retention_trials
      - Trials (write phases) that the search took
-   * - retention_passes_above_fail
-     - Passing rounds above the failing hold, 0 where the reads are monotonic
    * - retention_reads
      - Reads over all trials, which set most of the cost
-
-The probe is what makes the cold corners bracket. Its guess was within 1% of
-the answer at ss_cold and 14% short at sf_cold, where a guess from
-temperature alone is 2.7 and 12.5 times too long (design failure note,
-Retention search lost at the cold corners). Extrapolated from two passes, as
-at tt and ff_hot where the corner's guess is short, it came out 28% and 17%
-long, and the following trials walked down to the fail.
 
 3 Numerics
 ----------
@@ -163,8 +153,8 @@ Every trial starts from a 2 ns supply ramp with uic, so no operating point is
 solved at any corner. With gmin at 4e-20 S the operating point at ss_cold
 fails even with source stepping, while the ramp costs 2 ns of transient.
 
-The largest step is the first hold over 200 (the third in the first trial),
-capped at 5 ms. A source that changes nothing sets breakpoints at a tenth, a
+The largest step is the first hold over 200 (the scout's second in a scout
+trial), capped at 5 ms. A source that changes nothing sets breakpoints at a tenth, a
 hundredth and so on down to 1e-6 of the hold before each round, so the step
 comes down in decades rather than in one cut at the round's first edge. Each
 ideal input source also feeds 1 Mohm to -1 V, so that its branch current
@@ -179,9 +169,8 @@ the time step). The options are set after every reset, which would otherwise
 restore the netlist's gmin (Corner tolerances lost at reset), and no time is
 passed into a measure that decides a read (Read times rounded at long holds).
 
-The inner nets of the column that the search reads are RBL at the sense
-amplifier and the 16 storage nodes, named once at the top of the control
-section.
+The only inner net of the column that the search reads is RBL at the sense
+amplifier, named once at the top of the control section.
 
 4 Cost
 ------

@@ -221,14 +221,14 @@ def schedule_text(cycles):
 # Write slot k writes {written} into row {row<k>} in cycle k. Cycle 16 reads
 # the last row written, which drops WBL and leaves DOUT at one, and the clock
 # stops. With {prime_write} at 1 it writes a one there instead, which leaves
-# WBL at VDD through the first hold. Read
-# round j then reads slot k at the same offset from its write, shifted by
-# {hold<j>}, so every cell of a round waits exactly as long. Only the first
-# {slots<j>} slots of a round pulse the clock. The deck picks the holds, the
-# slot counts and the write order between trials.
+# WBL at VDD through the first hold. Read round j then reads slot k at the
+# same offset from its write, shifted by {hold<j>}, so every cell of a round
+# waits exactly as long. Round j spans its first {slots<j>} slots, and of
+# those only the slots whose bit is set in {mask<j>} pulse the clock. The deck
+# picks the holds, the spans and the masks between trials.
 
 RETENTION_ROWS = 16
-RETENTION_ROUNDS = 4
+RETENTION_ROUNDS = 8
 PRIME_CYCLE = RETENTION_ROWS
 FIRST_READ_CYCLE = RETENTION_ROWS + 1
 PACE_PERIOD_NS = 5.0
@@ -246,6 +246,13 @@ def read_rise_ns(slot):
 def address_level(slot, bit):
     row = "row%d" % slot
     return "{vdd*(floor(%s/%d)-2*floor(%s/%d))}" % (row, 1 << bit, row, 2 << bit)
+
+
+def read_enable(round_index, slot):
+    """1 where slot lies in the span of its round and its mask bit is set."""
+    mask = "mask%d" % round_index
+    return "(slots%d>%d)*(floor(%s/%d)-2*floor(%s/%d))" % (round_index, slot, mask, 1 << slot,
+                                                          mask, 2 << slot)
 
 
 def retention_launches():
@@ -295,12 +302,33 @@ def sense_gate():
         for slot in range(RETENTION_ROWS):
             rise = read_rise_ns(slot)
             start, stop = rise + SENSE_START * PERIOD_NS, rise + SENSE_STOP * PERIOD_NS
-            level = "{fine%d*(slots%d>%d)}" % (round_index, round_index, slot)
+            level = "{fine%d*%s}" % (round_index, read_enable(round_index, slot))
             points += [("{%gn+%s}" % (start - 0.2, hold), "0"),
                        ("{%gn+%s}" % (start, hold), level),
                        ("{%gn+%s}" % (stop, hold), level),
                        ("{%gn+%s}" % (stop + 0.2, hold), "0")]
     return points
+
+
+# ngspice takes 1e-11 of the largest step as its smallest and merges input
+# edges closer than 5e-5 of it, so after a hold of seconds the first edges of
+# a round cut the step in one go, and at -40 C that cut went below the
+# smallest step and aborted the transient. This source changes nothing but
+# sets breakpoints at a tenth, a hundredth and so on of the gap before each
+# round, and after each breakpoint ngspice starts again at a tenth of the gap
+# to it, so the step comes down in decades.
+def approach_source():
+    """A source that only sets breakpoints, in decades before each round."""
+    points = ["0 0"]
+    for round_index in range(1, RETENTION_ROUNDS + 1):
+        hold = "hold%d" % round_index
+        before = "hold%d" % (round_index - 1) if round_index > 1 else "0"
+        for decade in range(1, 7):
+            points.append("{%gn+%s-(%s-%s)*1e-%d} 0"
+                          % (read_rise_ns(0) - PERIOD_NS / 2 - 2, hold, hold, before, decade))
+    body = "\n".join("+ %s" % " ".join(points[index:index + 3])
+                     for index in range(0, len(points), 3))
+    return "Vapproach approach 0 PWL(\n%s)" % body
 
 
 def retention_sources():
@@ -321,8 +349,9 @@ def retention_sources():
                                       for slot in range(RETENTION_ROWS)))
     lines.append(".param written=1 prime_write=0")
     for round_index in range(1, RETENTION_ROUNDS + 1):
-        lines.append(".param hold%d=%gu slots%d=%d fine%d=1"
-                     % (round_index, 250 * round_index, round_index, RETENTION_ROWS, round_index))
+        lines.append(".param hold%d=%gu slots%d=%d mask%d=%d fine%d=1"
+                     % (round_index, 250 * round_index, round_index, RETENTION_ROWS,
+                        round_index, (1 << RETENTION_ROWS) - 1, round_index))
     lines.append("")
 
     # clock, stopped low between the idle cycle and each round
@@ -331,7 +360,7 @@ def retention_sources():
         points += clock_pulse(rise_ns(cycle))
     for round_index in range(1, RETENTION_ROUNDS + 1):
         for slot in range(RETENTION_ROWS):
-            level = "{vdd*(slots%d>%d)}" % (round_index, slot)
+            level = "{vdd*%s}" % read_enable(round_index, slot)
             points += clock_pulse(read_rise_ns(slot), "hold%d" % round_index, level)
     lines.append(pwl_source("clk", points))
     lines.append("Xbuf_clk src_clk 0 0 VBUF VBUF clk sky130_fd_sc_hd__clkbuf_16")
@@ -353,6 +382,9 @@ def retention_sources():
     # step is near 20 ps from RWL rise on. Each pair is in quadrature and
     # offset from zero, so that the truncation error stays nearly constant
     # and few steps are rejected.
+    lines.append(approach_source())
+    lines.append("")
+
     for name, gate, period in (("pace", pace_gate(), PACE_PERIOD_NS),
                                ("sense", sense_gate(), SENSE_PERIOD_NS)):
         window = ", ".join("%s, %s" % point for point in gate)

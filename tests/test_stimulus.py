@@ -83,21 +83,30 @@ def test_every_cell_of_a_round_waits_the_same():
     clock = [time for time, level in points(text, "clk")]
     rises = [time for time, level in points(text, "clk") if "slots2>" in level][0::2]
     assert len(rises) == stimulus.RETENTION_ROWS
-    holds = {"hold%d" % index: index * 1e-3 for index in range(1, 5)}
+    holds = {"hold%d" % index: index * 1e-3
+             for index in range(1, stimulus.RETENTION_ROUNDS + 1)}
     for slot, time in enumerate(rises):
         write = 15e-9 + slot * 10e-9 + 0.05e-9
         # 170 ns from write to read plus the hold of round 2
         assert abs(evaluate(time, **holds) - write - 170e-9 - 2e-3) < 1e-15
     assert ".csparam schedule_offset     = 165n" in text
-    assert len(clock) == 1 + 4 * (17 + 4 * stimulus.RETENTION_ROWS)
+    assert len(clock) == 1 + 4 * (17 + stimulus.RETENTION_ROUNDS * stimulus.RETENTION_ROWS)
 
 
 def test_only_the_first_slots_of_a_round_pulse():
     text = stimulus.retention_sources()
     levels = [level for time, level in points(text, "clk") if "slots3>" in level]
-    highs = [evaluate(level, vdd=1.8, slots3=2) for level in levels]
+    highs = [evaluate(level, vdd=1.8, slots3=2, mask3=65535) for level in levels]
     # two pulses of two high points each, then nothing
     assert highs[:4] == [1.8, 1.8, 1.8, 1.8] and set(highs[4:]) == {0}
+
+
+def test_only_the_masked_slots_of_a_round_pulse():
+    text = stimulus.retention_sources()
+    levels = [level for time, level in points(text, "clk") if "slots4>" in level]
+    highs = [evaluate(level, vdd=1.0, slots4=16, mask4=0b1000000000100) for level in levels]
+    pulsed = [index // 2 for index, high in enumerate(highs) if high and index % 2 == 0]
+    assert pulsed == [2, 12]
 
 
 def test_address_follows_the_row_of_each_slot():
@@ -112,9 +121,11 @@ def test_address_follows_the_row_of_each_slot():
 
 
 def test_gates_rise_in_time_for_spaced_holds():
-    holds = {"hold1": 400e-6, "hold2": 404e-6, "hold3": 408e-6, "hold4": 412e-6,
-             "slots1": 16, "slots2": 1, "slots3": 16, "slots4": 16,
-             "fine1": 1, "fine2": 1, "fine3": 1, "fine4": 1}
+    holds = {}
+    for index in range(1, stimulus.RETENTION_ROUNDS + 1):
+        holds.update({"hold%d" % index: 396e-6 + 4e-6 * index, "slots%d" % index: 16,
+                      "fine%d" % index: 1})
+    holds["slots2"] = 1
     for gate in (stimulus.pace_gate(), stimulus.sense_gate()):
         times = [evaluate(time, **holds) for time, level in gate]
         assert all(later > earlier for earlier, later in zip(times, times[1:]))
@@ -122,6 +133,19 @@ def test_gates_rise_in_time_for_spaced_holds():
     sense = [(evaluate(time, **holds), level) for time, level in stimulus.sense_gate()]
     starts = [time for time, level in sense if level.startswith("{fine1")][::2]
     assert abs(starts[0] - (400e-6 + 186e-9)) < 1e-15
+
+
+def test_approach_steps_down_in_decades_before_each_round():
+    text = stimulus.retention_sources()
+    holds = {"hold%d" % index: 1e-3 * 1.01 ** index
+             for index in range(1, stimulus.RETENTION_ROUNDS + 1)}
+    body = text.split("Vapproach approach 0 PWL(", 1)[1].split(")\n", 1)[0]
+    times = [evaluate(time, **holds) for time in re.findall(r"\{[^}]*\}", body)]
+    assert len(times) == 6 * stimulus.RETENTION_ROUNDS
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    # the last breakpoint of round 3 sits a millionth of the gap before it
+    gap = holds["hold3"] - holds["hold2"]
+    assert abs(times[17] - (178e-9 + holds["hold3"] - gap * 1e-6)) < 1e-15
 
 
 def test_prime_cycle_reads_unless_told_to_write():
