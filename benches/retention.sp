@@ -117,16 +117,19 @@ Rbias_vref  vref_source bias_sources 1meg
 * A trial writes ones into rows 0 to 15 in that order and reads chosen rows
 * in up to eight rounds, each after its own hold, through to the end of the
 * last round. Row 15 is read back right after its write, which costs it about
-* 25 mV of read margin, so the figure covers a read-back after a write. A stored level only falls, so a row that reads one after a hold also
-* reads one after any shorter hold. All rows therefore pass at the shortest of
-* the rows' longest passing holds, and the worst cell's retention lies between
+* 25 mV of read margin, so the figure covers a read-back after a write.
+*
+* A stored level only falls, so a row that reads one after a hold also reads
+* one after any shorter hold. All rows therefore pass at the shortest of the
+* rows' longest passing holds, and the worst cell's retention lies between
 * that hold and the shortest hold at which any row read zero.
 *
 * The margin VREF - RBL at SAE falls almost linearly with ln(hold) near the
 * fail, so each row's fail is predicted from its last two margins (or one and
 * a typical slope) and the sense amplifier's threshold, which lies between
-* the failing and the passing margins seen so far. A scout trial reads one row
-* after a tenth of the corner's guess and all rows after 0.9 of it. Each
+* the failing and the passing margins seen so far. A scout trial reads row 0
+* after 0.03, 0.1 and 0.3 of a hold and all rows after the hold, first 0.9 of
+* the corner's guess, until the weakest margin is in the linear range. Each
 * ladder trial after it reads the rows predicted to fail first (two to four)
 * after seven holds 0.99% apart, the fifth at the earliest predicted fail, or at
 * equal ratios inside a bracket within 8%, and then all rows once just after
@@ -146,7 +149,10 @@ let half       = supply/2
 let rung             = 1.0099
 let max_trials       = 6
 let most_candidates  = 4
-let scout_low        = 0.1
+let scout_lows       = vector(3)
+let scout_lows[0]    = 0.03
+let scout_lows[1]    = 0.1
+let scout_lows[2]    = 0.3
 let scout_first      = 0.9
 let threshold_prior  = -0.03
 let slope_prior      = 1.8
@@ -165,7 +171,10 @@ let guess = 0
 let corner_guess = 0
 let scout = 1
 let scout_hold = 0
-let low_failed = 0
+let low_pass = 0
+let low_fail = 0
+let scout_below = 0
+let scout_above = 0
 let trials = 0
 let settled = 0
 let reads = 0
@@ -254,15 +263,16 @@ while settled = 0
     break
   end
 
-  * threshold margin, kept between the failing and the passing reads
+  * threshold margin, kept between the failing and the passing reads, and
+  * their midpoint once they lie within 60 mV
   let threshold = threshold_prior
-  if seen_pass = 1 and threshold > min_pass_margin - 0.01
-    let threshold = min_pass_margin - 0.01
+  if seen_pass = 1 and threshold > min_pass_margin - 0.005
+    let threshold = min_pass_margin - 0.005
   end
-  if seen_fail = 1 and threshold < max_fail_margin + 0.01
-    let threshold = max_fail_margin + 0.01
+  if seen_fail = 1 and threshold < max_fail_margin + 0.005
+    let threshold = max_fail_margin + 0.005
   end
-  if seen_pass = 1 and seen_fail = 1
+  if seen_pass = 1 and seen_fail = 1 and min_pass_margin - max_fail_margin < 0.06
     let threshold = (min_pass_margin + max_fail_margin)/2
   end
 
@@ -314,13 +324,19 @@ while settled = 0
   let slots = vector(8)*0
   let masks = vector(8)*0
   if scout = 1
-    let holds[0] = scout_low*scout_hold
+    let holds[0] = scout_lows[0]*scout_hold
+    let holds[1] = scout_lows[1]*scout_hold
+    let holds[2] = scout_lows[2]*scout_hold
     let slots[0] = 1
+    let slots[1] = 1
+    let slots[2] = 1
     let masks[0] = 1
-    let holds[1] = scout_hold
-    let slots[1] = rows
-    let masks[1] = 2^rows - 1
-    let used = 2
+    let masks[1] = 1
+    let masks[2] = 1
+    let holds[3] = scout_hold
+    let slots[3] = rows
+    let masks[3] = 2^rows - 1
+    let used = 4
   else
     if pass_hold > 0 and fail_hold > 0 and fail_hold <= pass_hold*rung^8
       * rungs split the bracket at equal ratios below 1%
@@ -418,6 +434,8 @@ while settled = 0
   option gmin=$&floor_current abstol=$&floor_current chgtol=$&charge_tolerance
   save v(sae) v(vref) v(dout0) v($rbl)
   let tstop = holds[used - 1]*1.00001 + first_read + slots[used - 1]*period
+  set text = "$&tstop"
+  let tstop = $text
   tran 100p $&tstop 0 $&tmax uic
 
   * a transient that stopped short ends the search without a figure
@@ -431,7 +449,8 @@ while settled = 0
   * reads, counted by the rises of SAE after the priming read
   let sae_count = 1
   let reached = 1
-  let low_failed = 0
+  let low_pass = 0
+  let low_fail = 0
   let j = 0
   while j < used
     let round_reads = 0
@@ -453,7 +472,7 @@ while settled = 0
         * meas gives times to seven digits, so a read is only checked to
         * fall within its own round
         let expected = holds[j] + first_read + rows*period
-        if crossing < holds[j]*(1 - 1e-6) or crossing > expected*(1 + 1e-6) or level < 0 or vref_at < 0 or rbl_at < -0.5
+        if crossing < holds[j]*(1 - 1e-6) or crossing > expected*(1 + 1e-6) or level < -0.5 or vref_at < 0 or rbl_at < -0.5
           echo read $&sae_count of trial $&trials is missing or outside its round
           let reached = 0
           break
@@ -479,14 +498,17 @@ while settled = 0
           if value > best_pass[row]
             let best_pass[row] = value
           end
+          if scout = 1 and j < 3
+            let low_pass = value
+          end
           if read_margin < min_pass_margin
             let min_pass_margin = read_margin
           end
         else
           let seen_fail = 1
           let round_fails = round_fails + 1
-          if j = 0
-            let low_failed = 1
+          if scout = 1 and j < 3 and low_fail = 0
+            let low_fail = value
           end
           if read_margin > max_fail_margin
             let max_fail_margin = read_margin
@@ -535,18 +557,31 @@ while settled = 0
       end
       let row = row + 1
     end
+    * the scout's hold is halved or doubled until it is bracketed, and then
+    * split in ln(hold); a row 0 that failed early cuts it further
     let scout = 0
-    if low_failed = 1
+    if weakest_margin > informative_high
       let scout = 1
-      let scout_hold = scout_hold/20
-    else
-      if weakest_margin > informative_high
-        let scout = 1
+      let scout_below = scout_hold
+      if scout_above > 0
+        let scout_hold = sqrt(scout_below*scout_above)
+      else
         let scout_hold = scout_hold*2
       end
-      if weakest_margin < informative_low
-        let scout = 1
-        let scout_hold = scout_hold*0.6
+    end
+    if weakest_margin < informative_low
+      let scout = 1
+      let scout_above = scout_hold
+      if scout_below > 0
+        let scout_hold = sqrt(scout_below*scout_above)
+      else
+        let scout_hold = scout_hold*0.5
+        if low_fail > 0
+          let scout_hold = low_fail*0.1
+          if low_pass > 0
+            let scout_hold = sqrt(low_pass*low_fail)
+          end
+        end
       end
     end
     echo scout of trial $&trials: weakest margin $&weakest_margin V, threshold $&threshold V

@@ -71,17 +71,19 @@ zero. Each read also gives the margin VREF - RBL at the SAE rise, which falls
 almost linearly with ln(hold) near the fail, by about 1.8 V per unit of
 ln(hold) at ff_hot. The steps are the following.
 
-1. The scout trial reads row 0 after 0.1 of the corner's guess and all rows
-   after 0.9 of it. Where row 0 fails, the scout is repeated 20 times lower.
-   Where the weakest margin is above 0.45 V, RBL is still discharged too far
-   to predict from, and the scout is repeated at twice the hold, and below
-   -0.15 V at 0.6 of it.
+1. The scout trial reads row 0 after 0.03, 0.1 and 0.3 of a hold, and all
+   rows after the hold itself, first 0.9 of the corner's guess. Where the
+   weakest margin is above 0.45 V, RBL is still discharged too far to predict
+   from, and where it is below -0.15 V the cells have failed too far. The
+   scout is then repeated at twice or half the hold until it is bracketed,
+   and then at the geometric mean of the bracket. Where row 0 already failed
+   in an early round, the next hold goes below that round instead.
 2. Each row's fail is predicted from its last margin, extended to the
    threshold on its own slope where its last two margins lie in the linear
    range, and on 1.8 V per unit of ln(hold) otherwise, by at most a factor
-   of two. The threshold is -30 mV until reads have passed and failed, and
-   then the midpoint between the highest margin that failed and the lowest
-   that passed.
+   of two. The threshold is -30 mV, kept 5 mV above the highest margin that
+   failed and 5 mV below the lowest that passed, and their midpoint once
+   those lie within 60 mV.
 3. A ladder trial reads the rows predicted to fail first (two, and up to four
    where they are predicted to fail below its last round) after seven holds
    0.99% apart, the fifth of them at the earliest predicted fail, all kept

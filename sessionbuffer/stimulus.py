@@ -277,6 +277,16 @@ def retention_launches():
     return launches
 
 
+def flat_tail(points):
+    """A last point 1 ns after the gate's own, at its final level."""
+    # pwl() extends its last segment beyond its last point, so a gate that
+    # ended on its falling edge kept falling after the last round and the
+    # pace sine grew with it, holding the step near 40 ps to the end of the
+    # transient. A flat last segment keeps the gate at zero.
+    time, level = points[-1]
+    return ("{%s+1n}" % time.strip("{}"), level)
+
+
 def pace_gate():
     """pwl() points of a gate that is 1 while the column is active."""
     end = read_rise_ns(0)
@@ -291,7 +301,7 @@ def pace_gate():
                    ("{%gn+%s}" % (start, hold), "1"),
                    ("{%gn+%gn*max(%s,1)+%s}" % (end, PERIOD_NS, slots, hold), "1"),
                    ("{%gn+%gn*max(%s,1)+%s}" % (end + 1, PERIOD_NS, slots, hold), "0")]
-    return points
+    return points + [flat_tail(points)]
 
 
 def sense_gate():
@@ -307,7 +317,7 @@ def sense_gate():
                        ("{%gn+%s}" % (start, hold), level),
                        ("{%gn+%s}" % (stop, hold), level),
                        ("{%gn+%s}" % (stop + 0.2, hold), "0")]
-    return points
+    return points + [flat_tail(points)]
 
 
 # ngspice takes 1e-11 of the largest step as its smallest and merges input

@@ -148,6 +148,26 @@ def test_approach_steps_down_in_decades_before_each_round():
     assert abs(times[17] - (178e-9 + holds["hold3"] - gap * 1e-6)) < 1e-15
 
 
+def test_gates_end_flat_after_the_last_round():
+    holds = {}
+    for index in range(1, stimulus.RETENTION_ROUNDS + 1):
+        holds.update({"hold%d" % index: 7.9 + 0.2 * index, "slots%d" % index: 16,
+                      "mask%d" % index: 65535, "fine%d" % index: 1})
+    holds["slots%d" % stimulus.RETENTION_ROUNDS] = 3
+    for gate in (stimulus.pace_gate(), stimulus.sense_gate()):
+        (before, level_before), (last, level_last) = gate[-2:]
+        assert evaluate(level_before, **holds) == evaluate(level_last, **holds) == 0
+        gap = evaluate(last, **holds) - evaluate(before, **holds)
+        assert abs(gap - 1e-9) < 1e-15
+
+
+def test_flat_tail_repeats_the_level_1_ns_later():
+    assert stimulus.flat_tail([("0", "0"), ("{346n+hold4}", "0")]) == ("{346n+hold4+1n}", "0")
+    assert stimulus.flat_tail([("2n", "1")]) == ("{2n+1n}", "1")
+    with pytest.raises(IndexError):
+        stimulus.flat_tail([])
+
+
 def test_prime_cycle_reads_unless_told_to_write():
     text = stimulus.retention_sources()
     assert ("170.05n", "{vdd*prime_write}") in points(text, "we")
