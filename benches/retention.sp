@@ -147,7 +147,7 @@ let half       = supply/2
 
 * search constants
 let rung             = 1.0099
-let max_trials       = 6
+let max_trials       = 10
 let most_candidates  = 4
 let scout_lows       = vector(3)
 let scout_lows[0]    = 0.03
@@ -175,6 +175,8 @@ let low_pass = 0
 let low_fail = 0
 let scout_below = 0
 let scout_above = 0
+let below_margin = 0
+let above_margin = 0
 let trials = 0
 let settled = 0
 let reads = 0
@@ -558,29 +560,39 @@ while settled = 0
       let row = row + 1
     end
     * the scout's hold is halved or doubled until it is bracketed, and then
-    * split in ln(hold); a row 0 that failed early cuts it further
+    * placed where the weakest margin, interpolated in ln(hold), meets the
+    * threshold, within the middle 80% of the bracket; a row 0 that failed
+    * early cuts it further
     let scout = 0
     if weakest_margin > informative_high
       let scout = 1
       let scout_below = scout_hold
-      if scout_above > 0
-        let scout_hold = sqrt(scout_below*scout_above)
-      else
-        let scout_hold = scout_hold*2
-      end
+      let below_margin = weakest_margin
     end
     if weakest_margin < informative_low
       let scout = 1
       let scout_above = scout_hold
-      if scout_below > 0
-        let scout_hold = sqrt(scout_below*scout_above)
-      else
-        let scout_hold = scout_hold*0.5
-        if low_fail > 0
-          let scout_hold = low_fail*0.1
-          if low_pass > 0
-            let scout_hold = sqrt(low_pass*low_fail)
-          end
+      let above_margin = weakest_margin
+    end
+    if scout = 1 and scout_below > 0 and scout_above > 0
+      let value = (below_margin - threshold)/(below_margin - above_margin)
+      if value < 0.1
+        let value = 0.1
+      end
+      if value > 0.9
+        let value = 0.9
+      end
+      let scout_hold = scout_below*(scout_above/scout_below)^value
+    end
+    if scout = 1 and scout_above = 0
+      let scout_hold = scout_hold*2
+    end
+    if scout = 1 and scout_below = 0
+      let scout_hold = scout_hold*0.5
+      if low_fail > 0
+        let scout_hold = low_fail*0.1
+        if low_pass > 0
+          let scout_hold = sqrt(low_pass*low_fail)
         end
       end
     end

@@ -167,11 +167,13 @@ the run that now covers it.
    * - 1
      - Every retention sample printed 400.165 us, the hold where the search
        started, because sign-off stopped after two trials.
-     - The retention bench reads all 16 rows in up to four rounds per trial,
-       each after its own hold, and places the next trial's holds from the
-       read margins. A sample's figure is its longest passing hold, with a
-       failing hold of the same run less than 1% above it. A run that cannot
-       bracket prints no figure.
+     - The retention bench writes the 16 rows in a fixed order and reads
+       chosen rows in up to eight rounds per trial, each after its own hold.
+       A scout trial reads all rows near the corner's guess, and ladder
+       trials read the rows predicted to fail first at holds 0.99% apart and
+       then all rows once. A sample's figure is the hold at which every row
+       passes, with a failing hold of the same run less than 1% above it. A
+       run that cannot bracket prints no figure.
      - retention, 16 samples at ff_hot on the extracted column. The method
        and the records are in the retention document.
    * - 2

@@ -76,8 +76,10 @@ ln(hold) at ff_hot. The steps are the following.
    weakest margin is above 0.45 V, RBL is still discharged too far to predict
    from, and where it is below -0.15 V the cells have failed too far. The
    scout is then repeated at twice or half the hold until it is bracketed,
-   and then at the geometric mean of the bracket. Where row 0 already failed
-   in an early round, the next hold goes below that round instead.
+   and then where the weakest margin, interpolated in ln(hold) between the
+   two ends, meets the threshold, within the middle 80% of the bracket.
+   Where row 0 already failed in an early round, the next hold goes below
+   that round instead.
 2. Each row's fail is predicted from its last margin, extended to the
    threshold on its own slope where its last two margins lie in the linear
    range, and on 1.8 V per unit of ln(hold) otherwise, by at most a factor
@@ -91,7 +93,7 @@ ln(hold) at ff_hot. The steps are the following.
    the seven holds split them instead at equal ratios below 1%. The trial
    then reads all 16 rows once, 0.2% after the last of the seven.
 4. The search ends when the shortest fail lies within 1% of the hold at which
-   all rows pass, after at most six trials.
+   all rows pass, after at most ten trials.
 
 The bench prints the figures given in the following table. Without a 1%
 bracket it prints none of them, so the row fails rather than take a bound.
