@@ -198,6 +198,7 @@ let holds = vector(8)*0
 let slots = vector(8)*0
 let masks = vector(8)*0
 let candidates = 0
+let split = 0
 let threshold = 0
 let slope = 0
 let ratio = 0
@@ -340,8 +341,17 @@ while settled = 0
     let masks[3] = 2^rows - 1
     let used = 4
   else
-    if pass_hold > 0 and fail_hold > 0 and fail_hold <= pass_hold*rung^8
-      * rungs split the bracket at equal ratios below 1%
+    * a bracket within 8%, or one whose weakest row has no margin in the
+    * linear range, is split at equal ratios
+    let value = last_margin[order[0]]
+    let split = 0
+    if pass_hold > 0 and fail_hold > 0
+      let split = 1
+      if fail_hold > pass_hold*rung^8 and value > informative_low and value < informative_high
+        let split = 0
+      end
+    end
+    if split = 1
       let ratio = (fail_hold/pass_hold)^(1/8)
       let k = 0
       while k < 7
@@ -559,10 +569,9 @@ while settled = 0
       end
       let row = row + 1
     end
-    * the scout's hold is halved or doubled until it is bracketed, and then
-    * placed where the weakest margin, interpolated in ln(hold), meets the
-    * threshold, within the middle 80% of the bracket; a row 0 that failed
-    * early cuts it further
+    * the scout's hold is halved or doubled until a pass and a fail bracket
+    * it, which the ladder then splits; a row 0 that failed early cuts it
+    * further
     let scout = 0
     if weakest_margin > informative_high
       let scout = 1
@@ -574,15 +583,8 @@ while settled = 0
       let scout_above = scout_hold
       let above_margin = weakest_margin
     end
-    if scout = 1 and scout_below > 0 and scout_above > 0
-      let value = (below_margin - threshold)/(below_margin - above_margin)
-      if value < 0.1
-        let value = 0.1
-      end
-      if value > 0.9
-        let value = 0.9
-      end
-      let scout_hold = scout_below*(scout_above/scout_below)^value
+    if scout_below > 0 and scout_above > 0
+      let scout = 0
     end
     if scout = 1 and scout_above = 0
       let scout_hold = scout_hold*2

@@ -16,7 +16,7 @@ import pathlib
 import re
 import sys
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+from sessionbuffer.record import NUMBER
 
 
 class CrossingsError(Exception):
