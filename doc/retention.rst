@@ -75,11 +75,9 @@ ln(hold) at ff_hot. The steps are the following.
    rows after the hold itself, first 0.9 of the corner's guess. Where the
    weakest margin is above 0.45 V, RBL is still discharged too far to predict
    from, and where it is below -0.15 V the cells have failed too far. The
-   scout is then repeated at twice or half the hold until it is bracketed,
-   and then where the weakest margin, interpolated in ln(hold) between the
-   two ends, meets the threshold, within the middle 80% of the bracket.
-   Where row 0 already failed in an early round, the next hold goes below
-   that round instead.
+   scout is then repeated at twice or half the hold until a pass and a fail
+   bracket it. Where row 0 already failed in an early round, the next hold
+   goes below that round instead.
 2. Each row's fail is predicted from its last margin, extended to the
    threshold on its own slope where its last two margins lie in the linear
    range, and on 1.8 V per unit of ln(hold) otherwise, by at most a factor
@@ -89,9 +87,10 @@ ln(hold) at ff_hot. The steps are the following.
 3. A ladder trial reads the rows predicted to fail first (two, and up to four
    where they are predicted to fail below its last round) after seven holds
    0.99% apart, the fifth of them at the earliest predicted fail, all kept
-   beyond a known pass and below a known fail. Once a pass and a fail lie within 8%,
-   the seven holds split them instead at equal ratios below 1%. The trial
-   then reads all 16 rows once, 0.2% after the last of the seven.
+   beyond a known pass and below a known fail. Once a pass and a fail lie
+   within 8%, or the weakest row's margin lies outside the linear range, the
+   seven holds split the bracket instead at equal ratios. The trial then
+   reads all 16 rows once, 0.2% after the last of the seven.
 4. The search ends when the shortest fail lies within 1% of the hold at which
    all rows pass, after at most ten trials.
 
