@@ -178,183 +178,99 @@ amplifier, named once at the top of the control section.
 4 Cost
 ------
 
-The CPU time was measured as the user time of each make target below. On the
-extracted column at ff_hot a write phase costs about 30 s (1,943 time
-points) and a round of 16 reads with the fine step about 54 s, so a read
-costs about 3.4 s. These parts were timed once on a copy of the deck of make
-record-nominal_ff_hot, cut after the write phase, after a 600 us hold and
-after one round. A trial that fails at its first read thus costs about 34 s,
-and every full round that passes costs 54 s more. The following table gives
-the CPU time of the records.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 14 12 18
-
-   * - Target
-     - Column and corner
-     - Trials
-     - Reads
-     - CPU
-   * - make record-nominal_tt
-     - extracted, tt
-     - 5
-     - 110
-     - 1,143 s
-   * - make record-nominal_ss_cold
-     - extracted, ss_cold
-     - 3
-     - 74
-     - 696 s
-   * - make record-nominal_ff_hot
-     - extracted, ff_hot
-     - 5
-     - 42
-     - 344 s
-   * - make record-nominal_sf_cold
-     - extracted, sf_cold
-     - 4
-     - 157
-     - 1,261 s, run voided
-   * - make record-nominal_fs_hot
-     - extracted, fs_hot
-     - 6
-     - 176
-     - 804 s
-   * - make record-gmin_ff_hot
-     - extracted, ff_hot
-     - 5
-     - 48
-     - 695 s
-   * - make record-gmin_ss_cold
-     - extracted, ss_cold
-     - 3
-     - 97
-     - 1,073 s
-   * - make record-spread_t1_min
-     - schematic, ff_hot, 16 samples
-     - 3 to 6
-     - 69 to 212 in the 6 that bracketed
-     - not measured, stopped after 35 min on 2 cores
-   * - make record-spread_t1_1um (previous revision)
-     - schematic, ff_hot, 16 samples
-     - 2 in 15 samples, 3 in one
-     - not counted
-     - 2,874 s
-
-The budget of 180 s a sample at ff_hot (architecture, Section 5) is not met
-on the extracted column. The nominal ff_hot record took 344 s in five trials,
-about 150 s of them in write phases, because the probe extrapolated its guess
-17% long. A bracket needs at least one full round that passes and one read
-that fails, about 20 reads with the probe, so most of the excess lies in the
-write phases. The remaining cuts are fewer trials and a shorter write phase,
-which is generated with the stimulus. The step through the reads and reltol
-were left as they are.
+On the extracted column at ff_hot a write phase costs about 19 s of CPU, a
+read with the fine step about 2.7 s, and a round of two reads that spans all
+16 slots about 7 s (a copy of the deck run up to each point, with rusage).
+A scout trial (one write, three reads of row 0 and one round of 16 reads)
+thus costs about 70 s, and a ladder trial (seven rounds of two to four reads
+and one of 16) about 100 s. A sample that brackets in one ladder costs about
+170 s, and one whose read of all rows catches a row outside its candidates
+needs a second ladder. In the clean-clone CI run of commit 156dc50 the 16
+samples at ff_hot under mismatch took 2 or 3 trials, 49 to 93 reads and 160
+to 309 CPU s each, 230 s on average (3,687 s in all). The search of the previous
+revision took 336 s a sample on average there (5,379 CPU s for 16 samples,
+3 to 5 trials and 37 to 170 reads each), because its full rounds of 16 reads
+walked up or down to the fail.
 
 5 Recorded runs
 ---------------
 
 The records below are simulated outside CI by the make targets named, each
-into build/record/NAME/. Unless a table says otherwise they simulate the
-drawn column extracted with capacitance (build/layout/column.gds) with the
-search of this revision. All but make record-gmin_ss_cold and make
-record-spread_t1_min ran before the input sources were biased, which moves no
-node of the circuit, and those at tt and ff_hot also before the 5 ms cap on
-the step, which does not bind there.
+into build/record/NAME/, with the search of Section 2 (commit 120e20b).
+Unless a table says otherwise they simulate the drawn column extracted with
+capacitance (build/layout/column.gds). The CPU times are the user time of
+each make target while up to eight simulations shared the machine.
 
 5.1 Nominal retention at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The following table gives the worst-cell retention without mismatch on the
-extracted column, with the failing end of its bracket. These records ran
-with the SAE driver that preceded the present one, whose SAE edge is faster
-at the cold corners. Only the ff_hot record was run again after that change,
-as the first step of make record-zero_wbl, and gave 634.48 us with a fail at
-640.51 us (Section 5.4).
+extracted column, with the failing end of its bracket.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 18 15 15 8 8 22
+   :widths: 12 18 16 16 8 8 22
 
    * - Corner
      - Condition
      - Retention (pass)
      - Fail
      - Trials
-     - Reads
+     - CPU
      - Target
    * - tt
      - tt, 1.80 V, 27 C
-     - 127.046 ms
-     - 128.253 ms
-     - 5
-     - 110
+     - 127.157 ms
+     - 127.614 ms
+     - 6
+     - 832 s
      - make record-nominal_tt
    * - ss_cold
      - ss, 1.62 V, -40 C
-     - 47.671 s
-     - 48.138 s
-     - 3
-     - 74
+     - no figure (47.234 s)
+     - 48.175 s
+     - 10
+     - 2,151 s
      - make record-nominal_ss_cold
    * - ff_hot
      - ff, 1.62 V, 100 C
-     - 636.514 us
-     - 642.559 us
-     - 5
-     - 42
+     - 637.863 us
+     - 639.139 us
+     - 6
+     - 723 s
      - make record-nominal_ff_hot
    * - sf_cold
      - sf, 1.62 V, -40 C
-     - 10.213 s (run voided)
-     - 10.310 s
-     - 4
-     - 157
+     - no figure
+     - 10.179 s
+     - 10
+     - 1,819 s
      - make record-nominal_sf_cold
    * - fs_hot
      - fs, 1.98 V, 100 C
-     - 1,837.99 us
-     - 1,855.45 us
-     - 6
-     - 176
+     - 1,839.87 us
+     - 1,841.50 us
+     - 8
+     - 1,079 s
      - make record-nominal_fs_hot
 
-Every corner brackets within six trials. At ss_cold the probe put the first
-full rounds within 1% of the answer, and at sf_cold 14% short, where the
-guess from temperature alone is 2.7 and 12.5 times too long. At tt and
-ff_hot the full round at the corner's guess passed, the probe extrapolated
-from two passes of the first row and came out 28% and 17% long, and the
-search walked down to the fail in five trials. At fs_hot the reads at 1.98 V
-still discharge RBL fully at the guess, the extrapolation gave no level, and
-the search widened from twice the guess and needed all six trials. The
-extracted column keeps a one longer than the schematic column of the
-previous revision did (tt 127.0 ms against 100.9 ms, ff_hot 636.5 us against
-504.1 us, fs_hot 1,838 us against 1,479 us).
-
-The sf_cold figure comes from a run that signoff voided on an ngspice error,
-Timestep too small at 9.2 s on the DIN source's branch current, after which
-the deck resumed the transient and finished its reads (design failure note,
-Transient aborted on an input source's current). The input sources are biased
-since. A first repeat of make record-nominal_sf_cold with them was stopped
-in its second trial after 17 minutes to leave the machine to the spread. A
-second repeat, with the present SAE driver, finished its probe (fail level
-0.545 V, earliest predicted fail 8.83 s) and then ran out of the bench's 60
-minutes in the transient of its second trial (3,441 CPU s), so signoff gave
-it no figure and no clean sf_cold record exists yet. Why that trial is so
-slow with the biased sources was not found. The ss_cold record ran before the bias was
-added and without any error.
-
-The ss_cold records of the previous revision ended with exit -15, the
-nominal one after about two minutes of wall time and 273 s of CPU, the
-tolerance one 4 s after it started. signoff's time-out for this bench is 60
-minutes and is reported as a time-out, not as an exit code, so both runs
-were ended by a termination signal from outside the run, not by the bench.
-Both ss_cold records of this revision ran to the end.
+At tt, ff_hot and fs_hot the figures lie within 0.3% of the records of the
+previous search (127.046 ms, 636.51 us with the former SAE driver and
+634.48 us with the present one, and 1,837.99 us). At ss_cold and sf_cold the
+search printed no figure in ten trials. Without mismatch the 16 cells fail
+within about 1% of each other, so the read of all rows at the end of every
+ladder caught rows that had not been read on its rungs, and no hold was
+proven for every row below a fail within 1%. At ss_cold all rows passed at
+47.234 s and a row failed at 48.175 s, a 2.0% bracket. The previous search,
+whose rounds read all rows, bracketed ss_cold at 47.671 s to 48.138 s, and
+sf_cold at 9.989 s to 10.084 s once the pace gates were made flat after the
+last round (design failure note, Step held at 40 ps after the last round;
+make record-nominal_sf_cold of commit 72cfc5e with that fix, 310 CPU s).
 
 5.2 Tolerances 100 times lower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The following table repeats two nominal runs with gmin, abstol and chgtol all
+The following table repeats a nominal run with gmin, abstol and chgtol all
 100 times lower (tolerance_scale = 0.01), which must move the retention by
 less than 2%.
 
@@ -368,20 +284,17 @@ less than 2%.
      - Change
      - Target
    * - ff_hot
-     - 636.514 us
-     - 634.920 us
-     - -0.25%
-     - make record-gmin_ff_hot
+     - 637.863 us
+     - 639.138 us
+     - +0.20%
+     - make record-gmin_ff_hot (1,165 CPU s)
    * - ss_cold
      - 47.671 s
      - 48.401 s
      - +1.53%
-     - make record-gmin_ss_cold
+     - make record-gmin_ss_cold, previous search
 
-Both records move the retention by less than 2%, so the corner's tolerances
-do not set the figure. At ss_cold the margin is small: the two brackets do
-not overlap, and the lower tolerances add 1.5% to a cell that leaks about
-1e-17 A.
+The ss_cold pair comes from the previous search and was not run again.
 
 5.3 Spread of the technique
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -390,10 +303,10 @@ The drawn column has room for only the chosen T1, because its cell places
 T1's gate contact, its drain strap and the storage node's metal at fixed
 positions for a 1 um by 1 um device. A T1 of minimum area at the same W/L
 (0.42 um by 0.42 um) would need a second layout, so both spreads are
-recorded on the column's schematic (signoff sim --schematic, extracted = 0),
-the minimum-area one on a copy of the project whose bit cell netlist is
-patched in build/. The following table gives the worst-cell retention over
-16 mismatch samples at ff_hot.
+recorded on the column's schematic (signoff sim --schematic) with the same
+deck, the minimum-area one on a copy of the project whose bit cell netlist is
+patched in build/ and whose search starts from 200 us. The following table
+gives the worst-cell retention over 16 mismatch samples at ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -407,57 +320,35 @@ patched in build/. The following table gives the worst-cell retention over
      - CPU
      - Target
    * - 1 um x 1 um
-     - 16
-     - 447.2 us
-     - 405.1 us
-     - 0.0448
-     - 2,874 s
-     - make record-spread_t1_1um, previous revision
-   * - 1 um x 1 um, extracted column
-     - 16
-     - 576.3 us
-     - 547.6 us
-     - 0.0296
-     - 6,437 s
-     - signoff sim retention -j 6, this revision (the run of make
-       record-spread_t1_1um_extracted)
+     - 16 of 16
+     - 548.2 us
+     - 513.2 us
+     - 0.040
+     - 4,685 s
+     - make record-spread_t1_1um
    * - 0.42 um x 0.42 um
-     - 6 of 9 run
-     - 187.0 us
-     - 136.1 us
-     - 0.244, 6 samples
-     - not measured, stopped after 35 min on 2 cores
+     - 16 of 16
+     - 181.6 us
+     - 133.1 us
+     - 0.20
+     - 6,453 s
      - make record-spread_t1_min
 
-The minimum-area record is incomplete. It was stopped in its tenth and
-eleventh samples for lack of time, and of the nine samples that ended, six
-bracketed (214.3, 136.1, 188.9, 151.8, 261.2 and 169.5 us, samples 1, 3, 5,
-7, 8 and 9). Samples 2, 4 and 6 gave no figure after six trials, with their
-longest pass and shortest fail at 103.2 and 392.7 us, 174.3 and 195.4 us,
-and 166.4 and 190.9 us. In each of them the probe's guess was short, the
-full rounds near it all passed, and the margins read there extended to a
-fail far above, so the remaining trials walked down from it one fail at a
-time. make record-spread_t1_min therefore prints no spread, and its
-sigma/mean of 0.244 over six samples is an estimate only. Even so it is
-about five times that of the chosen T1 (0.0448 over 16 samples of the
-previous revision's deck on the schematic column of that revision, whose
-values were 455.5, 444.9, 434.6, 422.6, 459.8, 405.1, 415.9, 458.7, 481.8,
-465.2, 443.5, 459.1, 461.5, 460.7, 447.0 and 438.8 us). The chosen gate is
-5.7 times larger, and the short channel of the 0.42 um device leaks more at
-the same W/L, so its mean is 2.4 times shorter.
-
-On the extracted column with this revision's deck, the chosen T1 gives
-547.6, 550.6, 558.2, 561.7, 565.7, 565.7, 566.3, 580.2, 581.6, 582.9, 587.2,
-588.5, 591.4, 593.4, 596.7 and 603.2 us over the 16 samples, every one
-bracketed to 1% (``signoff sim signoff/sessionbuffer.toml retention -j 6``,
-the command of make record-spread_t1_1um_extracted with more cores, 6,437 CPU
-seconds with seven simulations on eight cores). This is the figure that CI
-judges. Its sigma/mean of 0.030 is lower than on the schematic and its mean
-higher. The deck differs from the schematic record's as well, so the share
-of the drawn column in that change was not separated.
+The samples gave, in sample order, 569.4, 526.0, 513.2, 547.1, 547.1, 547.1,
+526.0, 588.4, 541.7, 566.4, 526.0, 579.2, 547.1, 526.0, 550.9 and 569.0 us
+for the chosen T1, and 213.8, 152.0, 133.1, 181.1, 186.5, 171.8, 149.1,
+259.8, 169.7, 205.1, 138.2, 225.2, 172.5, 140.9, 176.9 and 229.4 us for the
+minimum-area T1. Every figure is bracketed to 1%, and samples whose fails lie
+in the same 1% step of the same holds print the same figure, which is why
+547.1 and 526.0 us repeat. The minimum-area T1 spreads five times wider and
+keeps a one a third as long, because its gate is 5.7 times smaller and its
+short channel leaks more at the same W/L.
 
 5.4 Stored zero under a high write bitline
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This record was run with the deck and search of commit 72cfc5e and not
+repeated since, because it replaces the search with its own holds.
 
 Rows 0 to 14 store zeros and row 15 a one, written last so that WBL stays at
 1.62 V through the hold at ff_hot. The record runs on the deck of the nominal
@@ -503,23 +394,10 @@ at 640.51 us in five trials and 214 CPU seconds with the present SAE driver
 
 The items below were not met or not run, each with its reason.
 
-* The CPU time per sample at ff_hot is 344 s on the extracted column
-  (make record-nominal_ff_hot), against 180 s. Five write phases cost about
-  150 s of it, because the probe's guess extrapolated from two passes came
-  out 17% long.
-* No clean sf_cold record exists. Its figure comes from a run voided by a
-  time-step abort, and the repeat with the biased sources timed out after 60
-  minutes in its second trial (Section 5.1).
-* The 1 um spread on the schematic was not repeated with this revision's
-  deck (make record-spread_t1_1um was not run), so the schematic spreads of
-  Section 5.3 come from different decks. The extracted one was run with this
-  deck through signoff sim directly, not through its make target.
-* The minimum-area spread is incomplete (6 of 16 samples bracketed, 3 gave
-  no figure, 7 were not run), so it prints no sigma/mean. Where the probe's
-  guess is short, the margins read far below the fail extend to a fail far
-  above, and six trials then do not always reach 1%.
+* The CPU time per sample at ff_hot, 230 s on average, is above the 180 s
+  of architecture, Section 5, because a second ladder is often needed
+  (Section 4).
+* At ss_cold and sf_cold the present search prints no nominal figure, and
+  the ss_cold tolerance record was not run with it (Section 5.1).
 * A minimum-area T1 on the extracted column needs a second layout of the
-  bit cell, which was not drawn.
-* fs_hot needed all six trials, so a corner whose reads still discharge RBL
-  fully at the guess is one trial from printing no figure. A guess that
-  follows the supply as well would remove it.
+  bit cell, which was not drawn, so both spreads are on the schematic.

@@ -48,19 +48,20 @@ amplifier) comes from its extracted layout with capacitance only, and every
 other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
-The figures come from the `signoff run` of `.ci/run` on a clean clone made on
-2026-12-23, with an empty HOME and the shared documents beside it, which
-ended `SIGNOFF PASS` for the column and `SIGNOFF OPEN` for the macro, every
-failing item on the pending list (exit 0, 1,635 s of wall time on 8 cores,
-173 CPU minutes). Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+The figures come from the `signoff run` of `.ci/run` on a clean clone of
+commit 156dc50 made on 2026-12-23, with an empty HOME and the shared
+documents beside it, which ended `SIGNOFF PASS` for the column and
+`SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
+1,119 s of wall time on 8 cores, 131 CPU minutes). The commits after it
+change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
-| retention | at least 1.5 us | 547.6 us worst of 16 samples, 547.6 to 603.2 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
-| retention_stretch | at least 10 us | 547.6 us | ff_hot, 16 samples | retention | met |
+| retention | at least 1.5 us | 541.7 us worst of 16 samples, 541.7 to 601.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention_stretch | at least 10 us | 541.7 us | ff_hot, 16 samples | retention | met |
 | read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
@@ -114,48 +115,58 @@ the supply, temperature and passive ranges (crossings document,
 voltage is missed at every 1.98 V crossing, and read access is slowest at
 slow and hot (2.54 ns at ss_hot against 1.92 ns at ss_cold).
 
-The retention bench writes ones into the 16 rows, stops the clock for the
-hold and reads every row through the real precharge, SAE timing and sense
-amplifier. Its first trial probes one row at short holds and all rows at the
-corner's guess, and the read margins of each trial place the holds of the
-next. A sample's figure is its longest passing hold, with a failing hold of
-the same run less than 1% above it. gmin, abstol and chgtol follow the run's
-temperature. A sample costs 336 CPU seconds on average at ff_hot on the extracted
-column under mismatch in the CI run above, against 180 budgeted.
+The retention bench writes ones into the 16 rows in a fixed order, stops the
+clock for the hold and reads chosen rows through the real precharge, SAE
+timing and sense amplifier. A scout trial reads every row near the corner's
+guess, and each ladder trial reads the rows predicted to fail first at seven
+holds 0.99% apart and then every row once. Because a stored one only decays,
+every row passes at the shortest of the rows' longest passing holds, and a
+sample's figure is that hold, with a failing hold of the same run less than
+1% above it. gmin, abstol and chgtol follow the run's temperature. In the CI
+run above each sample took 2 or 3 trials and 49 to 93 reads, and 160 to 309
+CPU seconds (230 s on average, 3,687 s for 16 samples, sigma/mean of the
+figures 0.031), against 180 budgeted. The search of the previous revision
+took 336 s on average. The retention document gives the search and its
+cost.
 
-The nominal retention, bracketed to 1% on the extracted column, is given in
-the following table (retention document, Section 5; make targets of
-section 4). Tolerances 100 times lower moved it by -0.25% at ff_hot and
-+1.5% at ss_cold.
+The nominal retention on the extracted column is given in the following
+table (retention document, Section 5; make targets of section 4, commit
+120e20b). Tolerances 100 times lower moved ff_hot by +0.20%.
 
 | Corner | Retention | Failing hold | Target |
 |---|---|---|---|
-| tt | 127.0 ms | 128.3 ms | `make record-nominal_tt` |
-| ss_cold | 47.67 s | 48.14 s | `make record-nominal_ss_cold` |
-| ff_hot | 634.5 us | 640.5 us | `make record-nominal_ff_hot` |
-| sf_cold | 10.21 s, from a voided run; the repeat timed out | 10.31 s | `make record-nominal_sf_cold` |
-| fs_hot | 1,838 us | 1,855 us | `make record-nominal_fs_hot` |
+| tt | 127.16 ms | 127.61 ms | `make record-nominal_tt` |
+| ss_cold | no figure in ten trials; all rows pass at 47.23 s | 48.18 s | `make record-nominal_ss_cold` |
+| ff_hot | 637.9 us | 639.1 us | `make record-nominal_ff_hot` |
+| sf_cold | no figure in ten trials | 10.18 s | `make record-nominal_sf_cold` |
+| fs_hot | 1,839.9 us | 1,841.5 us | `make record-nominal_fs_hot` |
 
-The ff_hot record ran with this revision's SAE driver (636.5 us with the
-former one). The others ran with the former driver, whose SAE edge was
-slower at the cold corners, and were not run again after that change. A
-stored zero under WBL held at 1.62 V rose only to 37 mV after 300 us at
-ff_hot and read correctly (`make record-zero_wbl`, extracted column).
+Without mismatch the 16 cells fail within about 1% of each other, and at the
+cold corners the present search did not prove a hold for every row within
+1% of a fail. The previous search bracketed ss_cold at 47.67 s and sf_cold at
+9.99 s (fail 10.08 s, after the pace-gate repair of the design failure note
+Step held at 40 ps after the last round). A stored zero under WBL held at
+1.62 V rose only to 37 mV after 300 us at ff_hot and read correctly
+(`make record-zero_wbl`, extracted column, previous search).
 
 The technique's figure is the spread of the worst-cell retention over 16
-mismatch samples at ff_hot. For the chosen 1 um by 1 um T1 on the extracted
-column the samples gave 547.6, 550.6, 558.2, 561.7, 565.7, 565.7, 566.3,
-580.2, 581.6, 582.9, 587.2, 588.5, 591.4, 593.4, 596.7 and 603.2 us, a
-sigma/mean of 0.030 (the retention row's own run). A minimum-area T1 of the
-same W/L (0.42 um by 0.42 um) does not fit the drawn cell, so it was run on
-the column's schematic: 6 of 16 samples bracketed, at 214.3, 136.1, 188.9,
-151.8, 261.2 and 169.5 us (sigma/mean about 0.24, an estimate), 3 gave no
-figure and 7 were not run, so that record stands in `signoff/pending`.
+mismatch samples at ff_hot, recorded on the column's schematic for both T1
+sizes with the same deck, because the drawn cell holds only the chosen T1.
+The chosen 1 um by 1 um T1 gave 569.4, 526.0, 513.2, 547.1, 547.1, 547.1,
+526.0, 588.4, 541.7, 566.4, 526.0, 579.2, 547.1, 526.0, 550.9 and 569.0 us,
+a mean of 548.2 us and a sigma/mean of 0.040 (`make record-spread_t1_1um`).
+A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
+133.1, 181.1, 186.5, 171.8, 149.1, 259.8, 169.7, 205.1, 138.2, 225.2, 172.5,
+140.9, 176.9 and 229.4 us, a mean of 181.6 us and a sigma/mean of 0.20
+(`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
+whose fails fall in the same 1% step print the same figure.
 
-The checkerboard costs 12.3 to 15.4 CPU minutes a corner on the extracted
-column with its largest step at 1 ns (CI run above), against 8 budgeted. A
-2e-3 reltol cut that to 9.4 minutes at tt but moved peak_device_v by 54 mV,
-so it was not taken.
+The checkerboard costs 10.9 CPU minutes a corner on average on the extracted
+column with its largest step at 1 ns (3,283 CPU s for five corners in the CI
+run above), against 8 budgeted. Device bypass cut
+tt to 495 CPU s with the same figures, but let a stored zero drift twice as
+far from a reltol 1e-4 reference, and a 2e-3 reltol moved peak_device_v by
+54 mV, so neither was taken.
 
 ## 3 Ports
 
