@@ -198,6 +198,7 @@ let holds = vector(8)*0
 let slots = vector(8)*0
 let masks = vector(8)*0
 let candidates = 0
+let candidate_mask = 0
 let split = 0
 let threshold = 0
 let slope = 0
@@ -378,13 +379,13 @@ while settled = 0
     * to four of them, and the rounds span the slots up to the latest
     let holds[7] = holds[6]*1.002
     let candidates = 0
+    let candidate_mask = 0
     let value = 0
-    let ratio = 0
     let k = 0
     while k < most_candidates
       if k < 2 or predicted[order[k]] < holds[7]*1.01
         let candidates = candidates + 1
-        let ratio = ratio + 2^order[k]
+        let candidate_mask = candidate_mask + 2^order[k]
         if order[k] > value
           let value = order[k]
         end
@@ -394,7 +395,7 @@ while settled = 0
     let k = 0
     while k < 7
       let slots[k] = value + 1
-      let masks[k] = ratio
+      let masks[k] = candidate_mask
       let k = k + 1
     end
     let slots[7] = rows

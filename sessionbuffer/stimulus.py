@@ -243,16 +243,18 @@ def read_rise_ns(slot):
     return rise_ns(FIRST_READ_CYCLE + slot)
 
 
+def bit_of(name, bit):
+    """Expression of one bit of an integer parameter."""
+    return "(floor(%s/%d)-2*floor(%s/%d))" % (name, 1 << bit, name, 2 << bit)
+
+
 def address_level(slot, bit):
-    row = "row%d" % slot
-    return "{vdd*(floor(%s/%d)-2*floor(%s/%d))}" % (row, 1 << bit, row, 2 << bit)
+    return "{vdd*%s}" % bit_of("row%d" % slot, bit)
 
 
 def read_enable(round_index, slot):
     """1 where slot lies in the span of its round and its mask bit is set."""
-    mask = "mask%d" % round_index
-    return "(slots%d>%d)*(floor(%s/%d)-2*floor(%s/%d))" % (round_index, slot, mask, 1 << slot,
-                                                          mask, 2 << slot)
+    return "(slots%d>%d)*%s" % (round_index, slot, bit_of("mask%d" % round_index, slot))
 
 
 def retention_launches():
