@@ -133,7 +133,10 @@ Rbias_vref  vref_source bias_sources 1meg
 * ladder trial after it reads the rows predicted to fail first (two to four)
 * after seven holds 0.99% apart, the fifth at the earliest predicted fail, or at
 * equal ratios inside a bracket within 8%, and then all rows once just after
-* the last of them. The search ends when the fail lies within 1% of the pass.
+* the last of them. Once that read of all rows has caught a row outside the
+* candidates, every later ladder also reads each row not yet seen to pass
+* within 1% below the shortest fail. The search ends when the fail lies
+* within 1% of the pass.
 
 set rbl = xcolumn.rbl
 
@@ -199,6 +202,7 @@ let slots = vector(8)*0
 let masks = vector(8)*0
 let candidates = 0
 let candidate_mask = 0
+let outsider = 0
 let split = 0
 let threshold = 0
 let slope = 0
@@ -392,6 +396,23 @@ while settled = 0
       end
       let k = k + 1
     end
+    * once a read of all rows has caught a row outside its candidates, every
+    * row not yet seen to pass within 1% below the shortest fail joins them.
+    * Without mismatch the cells fail within about 1% of each other, so that
+    * is every row.
+    if outsider = 1
+      let row = 0
+      while row < rows
+        if best_pass[row]*1.01 < fail_hold and floor(candidate_mask/2^row) - 2*floor(candidate_mask/2^(row + 1)) = 0
+          let candidates = candidates + 1
+          let candidate_mask = candidate_mask + 2^row
+          if row > value
+            let value = row
+          end
+        end
+        let row = row + 1
+      end
+    end
     let k = 0
     while k < 7
       let slots[k] = value + 1
@@ -528,6 +549,9 @@ while settled = 0
           end
           if fail_hold = 0 or value < fail_hold
             let fail_hold = value
+          end
+          if scout = 0 and j = used - 1 and floor(candidate_mask/2^k) - 2*floor(candidate_mask/2^(k + 1)) = 0
+            let outsider = 1
           end
         end
       end
