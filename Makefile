@@ -251,5 +251,27 @@ record-crossings-idle:
 	  test $$(grep -cE '^(read_energy_pj|idle_cycle_pj|leakage_10ns_pj) = ' build/record/crossings_idle/$$corner/run.log) = 3; \
 	done
 
+# ----------------------------------------------------------------------------
+# Calibration logic
+# ----------------------------------------------------------------------------
+
+# The logic benches run as signoff command benches, each in its own folder
+LOGIC_OUT ?= build/logic
+
+.PHONY: logic-reset logic-bench
+
+# The bench runs in Verilator, whose C++ is built in the run's own folder
+logic-bench:
+	@mkdir -p $(LOGIC_OUT)
+	verilator --binary --timing -O2 -Wno-fatal --top-module logic_bench \
+	  -Mdir $(LOGIC_OUT)/verilator -o logic_bench \
+	  rtl/calibrator.sv rtl/sessionbuffer_model.sv benches/logic_bench.sv > $(LOGIC_OUT)/verilator.log
+	$(LOGIC_OUT)/verilator/logic_bench +parameter_dir=benches/model
+
+logic-reset:
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/logic_reset.vvp rtl/calibrator.sv benches/logic_reset.sv
+	vvp -n $(LOGIC_OUT)/logic_reset.vvp
+
 clean:
 	rm -rf build

@@ -11,6 +11,8 @@
 // that captures its write to the one that captures its read, so the trial's
 // writes and its WBL-low cycle are counted.
 
+`timescale 1ns/1ps
+
 module calibrator #(
   parameter int TOP_EXPONENT = 31
 ) (
@@ -42,8 +44,8 @@ module calibrator #(
     TRIAL_READ,
     SAMPLE_LAST,   // last read of a check, trial or poll is sampled
     DECIDE,
-    POLL_READ,     // tracking: every cell read
-    POLL_WRITE,    // tracking: the oldest cell written again
+    POLL_READ,     // tracking: the oldest cell read
+    POLL_WRITE,    // tracking: a cell written again
     POLL_FLUSH,
     POLL_WAIT
   } state_t;
@@ -394,26 +396,25 @@ module calibrator #(
         end
 
         // ---------------------------------------------------------------
-        // Tracking: every cell read each poll, one cell written every four
-        // polls, so each is written again when it has waited the code
+        // Tracking
         // ---------------------------------------------------------------
-        // cells not yet written by the tracking are read but not judged
+        // Polls come every 1/32 of the code, and every fourth poll writes
+        // one cell again, so each cell is rewritten once a code. A poll
+        // reads the cell that is rewritten next, which has waited 28/32 to
+        // 31/32 of the code. Reading it no later keeps its few reads' loss
+        // from failing a cell that the search passed. A cell not yet
+        // written by the tracking is read but not judged.
         POLL_READ: begin
-          REP_ADDR <= slot;
-          REP_RE   <= 1'b1;
-          REP_CE   <= 1'b1;
-          sampling <= 1'b1;
-          judged   <= tracked[slot];
-          if (slot == 3'd0) begin
-            timer_clear <= 1'b1;
-            reads_ok    <= 1'b1;
-            expect_one  <= 1'b1;
-          end
-          slot <= slot + 3'd1;
-          if (slot == 3'd7) begin
-            last_kind <= 1'b1;
-            state     <= SAMPLE_LAST;
-          end
+          REP_ADDR    <= poll_count[4:2] + 3'd1;
+          REP_RE      <= 1'b1;
+          REP_CE      <= 1'b1;
+          sampling    <= 1'b1;
+          judged      <= tracked[poll_count[4:2] + 3'd1];
+          timer_clear <= 1'b1;
+          reads_ok    <= 1'b1;
+          expect_one  <= 1'b1;
+          last_kind   <= 1'b1;
+          state       <= SAMPLE_LAST;
         end
 
         POLL_WRITE: begin
