@@ -33,8 +33,9 @@ module sessionbuffer_model #(
   // 0 V and one a volt above them
   localparam int max_extended  = max_points + 2;
 
-  localparam real seconds_per_unit = 1.0e-9;
-  localparam int  newton_steps     = 60;
+  localparam real seconds_per_unit   = 1.0e-9;
+  localparam int  newton_steps       = 60;
+  localparam real newton_tolerance_v = 1.0e-13;
 
   // --------------------------------------------------------------------------
   // Parameters of the loaded file
@@ -61,6 +62,9 @@ module sessionbuffer_model #(
   real table_log_i  [0:max_extended-1];
   real table_c      [0:max_extended-1];
   real table_tau    [0:max_extended-1];
+  real slope_log_i  [0:max_extended-1];
+  real slope_c      [0:max_extended-1];
+  real inverse_i    [0:max_extended-1];
   real floor_tau;
 
   // The file's own values until every check has passed
@@ -107,38 +111,35 @@ module sessionbuffer_model #(
     return $realtime * seconds_per_unit;
   endfunction
 
-  // (1 - exp(-y)) / y and (1 - exp(-y) * (1 + y)) / y^2, by series near zero
-  // where the direct forms cancel
-  function automatic real exponential_mean(input real y);
+  // (1 - e) / y and (1 - e * (1 + y)) / y^2 with e = exp(-y), by series
+  // near zero where the direct forms cancel
+  function automatic real exponential_mean(input real y, input real e);
     if (y > -1.0e-3 && y < 1.0e-3)
       return 1.0 - y / 2.0 + y * y / 6.0 - y * y * y / 24.0;
-    return (1.0 - $exp(-y)) / y;
+    return (1.0 - e) / y;
   endfunction
 
-  function automatic real exponential_moment(input real y);
+  function automatic real exponential_moment(input real y, input real e);
     if (y > -1.0e-3 && y < 1.0e-3)
       return 0.5 - y / 3.0 + y * y / 8.0 - y * y * y / 30.0;
-    return (1.0 - $exp(-y) * (1.0 + y)) / (y * y);
+    return (1.0 - e * (1.0 + y)) / (y * y);
   endfunction
 
-  // On a segment ln I and C are linear in V, so C/I integrates in closed
-  // form and no sub-steps are needed
-  function automatic real segment_integral(input int segment, input real x);
-    real width, slope_log_i, slope_c, y;
-    width       = table_v[segment+1] - table_v[segment];
-    slope_log_i = (table_log_i[segment+1] - table_log_i[segment]) / width;
-    slope_c     = (table_c[segment+1] - table_c[segment]) / width;
-    y           = slope_log_i * x;
-    return x * $exp(-table_log_i[segment])
-             * (table_c[segment] * exponential_mean(y) + slope_c * x * exponential_moment(y));
+  // On a segment ln I and C are linear in V, so the integral of C/I from
+  // its start to x is closed, and no sub-steps are needed. Only the low
+  // bits of a segment index address the table.
+  /* verilator lint_off UNUSEDSIGNAL */
+  function automatic real segment_integral(input int segment, input real x, input real e);
+    real y;
+    y = slope_log_i[segment] * x;
+    return x * inverse_i[segment]
+             * (table_c[segment] * exponential_mean(y, e) + slope_c[segment] * x * exponential_moment(y, e));
   endfunction
 
-  function automatic real segment_ratio(input int segment, input real x);
-    real width;
-    width = table_v[segment+1] - table_v[segment];
-    return (table_c[segment] + (table_c[segment+1] - table_c[segment]) * x / width)
-         * $exp(-(table_log_i[segment] + (table_log_i[segment+1] - table_log_i[segment]) * x / width));
+  function automatic real segment_decay(input int segment, input real x);
+    return $exp(-slope_log_i[segment] * x);
   endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 
   // Last point at or below v, the top segment above the table
   function automatic int segment_of(input real v);
@@ -156,15 +157,18 @@ module sessionbuffer_model #(
   endfunction
 
   function automatic real tau_of(input real v);
-    int segment;
+    int  segment;
+    real x;
     segment = segment_of(v);
-    return table_tau[segment] - segment_integral(segment, v - table_v[segment]);
+    x       = v - table_v[segment];
+    return table_tau[segment] - segment_integral(segment, x, segment_decay(segment, x));
   endfunction
 
-  // Inverse of tau_of by Newton steps kept in_field the segment's bracket
-  function automatic real voltage_of(input real tau);
+  // Inverse of tau_of by Newton steps kept inside the segment's bracket,
+  // starting from the old level when it lies in the same segment
+  function automatic real voltage_of(input real tau, input real start_v);
     int  low, high, middle, segment;
-    real target, x, step, left, right, width, error;
+    real target, x, step, left, right, e, error;
     if (tau >= floor_tau) return 0.0;
     if (tau <= table_tau[extended-1]) return table_v[extended-1];
     low  = 0;
@@ -175,18 +179,21 @@ module sessionbuffer_model #(
       else high = middle;
     end
     segment = low;
-    width   = table_v[segment+1] - table_v[segment];
     target  = table_tau[segment] - tau;
     left    = 0.0;
-    right   = width;
-    x       = width * target / (table_tau[segment] - table_tau[segment+1]);
+    right   = table_v[segment+1] - table_v[segment];
+    if (start_v > table_v[segment] && start_v < table_v[segment+1])
+      x = start_v - table_v[segment];
+    else
+      x = right * target / (table_tau[segment] - table_tau[segment+1]);
     for (int iteration = 0; iteration < newton_steps; iteration++) begin
-      error = segment_integral(segment, x) - target;
+      e     = segment_decay(segment, x);
+      error = segment_integral(segment, x, e) - target;
       if (error > 0.0) right = x;
       else left = x;
-      step = x - error / segment_ratio(segment, x);
+      step = x - error / ((table_c[segment] + slope_c[segment] * x) * e * inverse_i[segment]);
       if (step <= left || step >= right) step = 0.5 * (left + right);
-      if (step - x < 1.0e-15 && x - step < 1.0e-15) begin
+      if (step - x < newton_tolerance_v && x - step < newton_tolerance_v) begin
         x = step;
         break;
       end
@@ -202,7 +209,8 @@ module sessionbuffer_model #(
       $fatal(1, "sessionbuffer_model: cell %0d is outside 0 to %0d", index, cells - 1);
     elapsed = now_s() - updated_s[index];
     if (storage_v[index] <= 0.0 || elapsed <= 0.0) return storage_v[index];
-    return voltage_of(tau_of(storage_v[index]) + leakage_scale * leak_factor[index] * elapsed);
+    return voltage_of(tau_of(storage_v[index]) + leakage_scale * leak_factor[index] * elapsed,
+                      storage_v[index]);
   endfunction
 
   // Retention of a freshly written one at the present scale, in seconds
@@ -522,7 +530,7 @@ module sessionbuffer_model #(
   // another file's table still decays
   task automatic build_table();
     int  offset;
-    real bottom_slope, top_slope;
+    real bottom_slope, top_slope, width;
     bottom_slope = ($ln(file_i[1]) - $ln(file_i[0])) / (file_v[1] - file_v[0]);
     top_slope    = ($ln(file_i[points-1]) - $ln(file_i[points-2])) / (file_v[points-1] - file_v[points-2]);
     offset       = (file_v[0] > 0.0) ? 1 : 0;
@@ -541,9 +549,17 @@ module sessionbuffer_model #(
     table_log_i[extended-1] = $ln(file_i[points-1]) + top_slope;
     table_c[extended-1]     = file_c[points-1];
 
+    for (int point = 0; point < extended - 1; point++) begin
+      slope_log_i[point] = (table_log_i[point+1] - table_log_i[point]) / (table_v[point+1] - table_v[point]);
+      slope_c[point]     = (table_c[point+1] - table_c[point]) / (table_v[point+1] - table_v[point]);
+      inverse_i[point]   = $exp(-table_log_i[point]);
+    end
+
     table_tau[extended-1] = 0.0;
-    for (int point = extended - 2; point >= 0; point--)
-      table_tau[point] = table_tau[point+1] + segment_integral(point, table_v[point+1] - table_v[point]);
+    for (int point = extended - 2; point >= 0; point--) begin
+      width            = table_v[point+1] - table_v[point];
+      table_tau[point] = table_tau[point+1] + segment_integral(point, width, segment_decay(point, width));
+    end
     floor_tau = (table_v[0] >= 0.0) ? table_tau[0] : tau_of(0.0);
   endtask
 
@@ -557,23 +573,23 @@ module sessionbuffer_model #(
              $realtime);
   endtask
 
-  task automatic write_cell(input int index, input logic data);
+  // One task for writes and reads keeps Verilator to a single inlined copy
+  // of the decay per port. A stored one loses read_loss_v to a read.
+  task automatic access_cell(input int index, input bit write, input logic data, output logic read);
     bring_up(index);
-    if (data === 1'b1) storage_v[index] = written_one_v;
-    else storage_v[index] = written_zero_v;
-    cell_known[index] = !$isunknown(data);
-  endtask
-
-  // A stored one loses read_loss_v to the read
-  task automatic read_cell(input int index, output logic data);
-    bring_up(index);
-    read_count[index]++;
-    if (!cell_known[index]) data = 1'bx;
-    else if (storage_v[index] > cell_fail_v[index]) begin
-      data = 1'b1;
-      storage_v[index] = storage_v[index] - read_loss_v;
+    read = 1'bx;
+    if (write) begin
+      storage_v[index]  = (data === 1'b1) ? written_one_v : written_zero_v;
+      cell_known[index] = !$isunknown(data);
     end
-    else data = 1'b0;
+    else begin
+      read_count[index]++;
+      if (cell_known[index] && storage_v[index] > cell_fail_v[index]) begin
+        read = 1'b1;
+        storage_v[index] = storage_v[index] - read_loss_v;
+      end
+      else if (cell_known[index]) read = 1'b0;
+    end
   endtask
 
   // --------------------------------------------------------------------------
@@ -581,9 +597,8 @@ module sessionbuffer_model #(
   // --------------------------------------------------------------------------
 
   // An unknown enable or address leaves the cells as they are and makes the
-  // port's output unknown, which only a four-state simulator shows
-  // Icarus 13 reports a concatenation as unknown, so each test is on a
-  // plain vector
+  // port's output unknown, which only a four-state simulator shows. Icarus 13
+  // reports a concatenation as unknown, so each test is on a plain vector.
   always @(posedge CLK) begin
     logic [15:0] word;
     logic [1:0]  enables;
@@ -592,16 +607,11 @@ module sessionbuffer_model #(
       $warning("sessionbuffer_model: unknown WE, RE or ADDR at %.3f ns, cycle ignored", $realtime);
       DOUT <= #(access_delay_ns) 'x;
     end
-    else if (WE && !RE) begin
+    else if (WE != RE) begin
       require_parameters();
       for (int column = 0; column < columns; column++)
-        write_cell(int'(ADDR) * columns + column, DIN[column]);
-    end
-    else if (RE && !WE) begin
-      require_parameters();
-      for (int column = 0; column < columns; column++)
-        read_cell(int'(ADDR) * columns + column, word[column]);
-      DOUT <= #(access_delay_ns) word;
+        access_cell(int'(ADDR) * columns + column, WE, DIN[column], word[column]);
+      if (RE) DOUT <= #(access_delay_ns) word;
     end
   end
 
@@ -617,14 +627,10 @@ module sessionbuffer_model #(
       $warning("sessionbuffer_model: unknown REP_WE, REP_RE or REP_ADDR at %.3f ns, cycle ignored", $realtime);
       REP_Q <= #(access_delay_ns) 1'bx;
     end
-    else if (REP_WE && !REP_RE) begin
+    else if (REP_WE != REP_RE) begin
       require_parameters();
-      write_cell(replica_first + int'(REP_ADDR), REP_D);
-    end
-    else if (REP_RE && !REP_WE) begin
-      require_parameters();
-      read_cell(replica_first + int'(REP_ADDR), bit_read);
-      REP_Q <= #(access_delay_ns) bit_read;
+      access_cell(replica_first + int'(REP_ADDR), REP_WE, REP_D, bit_read);
+      if (REP_RE) REP_Q <= #(access_delay_ns) bit_read;
     end
   end
 
