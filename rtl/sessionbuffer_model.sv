@@ -49,7 +49,7 @@ module sessionbuffer_model #(
   real   fail_level_v;
   real   read_loss_v;
   int    points;
-  bit    loaded;
+  bit    loaded = 1'b0;
 
   // --------------------------------------------------------------------------
   // Leakage table
@@ -67,7 +67,7 @@ module sessionbuffer_model #(
   real inverse_i    [0:max_extended-1];
   real floor_tau;
 
-  // The file's own values until every check has passed
+  // Points and cell lines of the file being read
   real file_v       [0:max_points-1];
   real file_i       [0:max_points-1];
   real file_c       [0:max_points-1];
@@ -79,26 +79,19 @@ module sessionbuffer_model #(
   // Cell state
   // --------------------------------------------------------------------------
 
+  // Every variable starts by its declaration, before any initial block, so
+  // that a bench may load parameters or set the scale at time 0. A cell never
+  // written holds 0 V and reads unknown, which Verilator shows as zero.
   real storage_v    [0:cells-1];
   real updated_s    [0:cells-1];
   real leak_factor  [0:cells-1];
   real cell_fail_v  [0:cells-1];
   bit  cell_known   [0:cells-1];
   int  read_count   [0:cells-1];
-  real leakage_scale;
+  real leakage_scale = 1.0;
 
   initial begin
     string path;
-    leakage_scale = 1.0;
-    loaded        = 1'b0;
-    for (int index = 0; index < cells; index++) begin
-      storage_v[index]   = 0.0;
-      updated_s[index]   = 0.0;
-      leak_factor[index] = 1.0;
-      cell_fail_v[index] = 0.0;
-      cell_known[index]  = 1'b0;
-      read_count[index]  = 0;
-    end
     if ($value$plusargs("model_parameters=%s", path))
       load_parameters(path);
   end
