@@ -321,9 +321,12 @@ def test_bad_parameters_stop(build, simulator, arguments, message):
 # Ports
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("loader", ["model_parameters", "bench_parameters"])
 @pytest.mark.parametrize("simulator", SIMULATORS)
-def test_ports(build, simulator):
-    output = simulate(build(simulator, "model_port_bench"), f"+model_parameters={CASES / 'model_warm.txt'}")
+def test_ports(build, simulator, loader):
+    """Parameters from the model's plusarg or from the bench's call at time 0."""
+    output = simulate(build(simulator, "model_port_bench"), f"+{loader}={CASES / 'model_warm.txt'}")
+    assert output.count("model_warm.txt loaded at 0.000 ns") == 1
     assert "FAIL" not in output
     assert re.search(r"^checks 21 failures 0$", output, re.M), output
 

@@ -42,7 +42,10 @@ module model_port_bench;
   initial begin
     logic [15:0] early_word, late_word;
     logic        early_bit, late_bit;
+    string       path;
     read_period();
+    if ($value$plusargs("bench_parameters=%s", path))
+      dut.load_parameters(path);
 
     // Writes and a first read
     set_write(4'd2, 16'ha5a5);

@@ -34,14 +34,15 @@ module model_step_bench;
     tick();
     $display("write_ns %.6f", last_rise_ns);
 
-    // Leakage step, then a table step with the scale back at one
+    // Leakage step, then a table step. The scale returns to one only after
+    // the new table is in, so that each step brings the cells up alone.
     #(step_ns - $realtime);
     print_voltages("step");
     dut.set_leakage_scale(scale);
     #(switch_ns - $realtime);
     print_voltages("switch");
-    dut.set_leakage_scale(1.0);
     dut.load_parameters(second_parameters);
+    dut.set_leakage_scale(1.0);
     print_voltages("loaded");
     #(end_ns - $realtime);
     print_voltages("end");
