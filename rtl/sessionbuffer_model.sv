@@ -255,7 +255,7 @@ module sessionbuffer_model #(
   function automatic int field_count(input string line);
     int count;
     bit in_field;
-    count  = 0;
+    count    = 0;
     in_field = 1'b0;
     for (int position = 0; position < line.len(); position++) begin
       if (is_space(line[position])) in_field = 1'b0;
@@ -270,8 +270,8 @@ module sessionbuffer_model #(
   function automatic string field(input string line, input int which);
     int count, start;
     bit in_field;
-    count  = -1;
-    start  = 0;
+    count    = -1;
+    start    = 0;
     in_field = 1'b0;
     for (int position = 0; position < line.len(); position++) begin
       if (is_space(line[position])) begin
