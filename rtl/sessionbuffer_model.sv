@@ -210,6 +210,8 @@ module sessionbuffer_model #(
   function automatic real retention_s(input int index);
     if (index < 0 || index >= cells)
       $fatal(1, "sessionbuffer_model: cell %0d is outside 0 to %0d", index, cells - 1);
+    if (!loaded)
+      $fatal(1, "sessionbuffer_model: retention asked with no parameters loaded");
     return (tau_of(cell_fail_v[index]) - tau_of(written_one_v))
          / (leakage_scale * leak_factor[index]);
   endfunction
