@@ -42,8 +42,10 @@ CLAMP_LEAD      = 120e-9
 CLAMP_RELEASE   = 40e-9
 CLAMP_EDGE      = 1e-9
 SWITCH_OHMS     = 1e5
-READ_CENTRE     = 0.50
-READ_SPACING    = 0.016
+READ_CENTRE     = 0.47
+READ_PER_KELVIN = -0.001
+READ_SPACING    = 0.02
+READ_TRIALS     = 3
 
 # stimulus
 WRITE_SETTLED   = 182e-9
@@ -321,8 +323,7 @@ def hold_deck(header, netlist, circuit, device, plan):
     # Gear damps the ringing that trapezoidal integration leaves on a
     # source that drives a capacitive node after each edge.
     control = (CORNER_CONTROL.format(device=device) + alter_holds(plan.beyond(plan.end))
-               + "option method=gear\n"
-               + WAVES_CONTROL.format(saved=saved, end=plan.end, largest=largest,
+               + WAVES_CONTROL.replace("chgtol=$&charge_tolerance", "chgtol=$&charge_tolerance method=gear").format(saved=saved, end=plan.end, largest=largest,
                                       device=device, waves="hold.txt"))
     return deck("characterisation: storage current and capacitance on a staircase",
                 header, netlist, with_storage_ports(circuit), staircase_elements(plan), control)
@@ -446,14 +447,16 @@ def typical_table(levels, current, capacitance, top):
     """Ascending V up to the first level at or above top, with the geometric
     mean current and the mean capacitance of the cells. The highest level's
     capacitance is that of the step below it."""
-    geometric = np.exp(np.mean(np.log(current), axis=0))
-    mean_c = np.nanmean(capacitance, axis=0)
     kept = [index for index, level in enumerate(levels)
             if level < top or index == len(levels) - 1 or levels[index + 1] < top]
     table = []
     for index in sorted(kept, key=lambda index: levels[index]):
-        value = mean_c[index] if np.isfinite(mean_c[index]) else mean_c[index + 1]
-        table.append((levels[index], float(geometric[index]), float(value)))
+        if np.any(current[:, index] <= 0):
+            geometric = -1.0
+        else:
+            geometric = float(np.exp(np.mean(np.log(current[:, index]))))
+        values = capacitance[:, index] if index else capacitance[:, index + 1]
+        table.append((levels[index], geometric, float(np.mean(values))))
     return table
 
 
@@ -619,9 +622,8 @@ def main(argv=None):
     return 0
 
 
-def read_targets(supply):
+def read_targets(centre):
     """Levels of the one read of each cell, spread about the expected fail."""
-    centre = READ_CENTRE * supply / 1.8
     return [centre + (row - (ROWS - 1) / 2) * READ_SPACING for row in range(ROWS)]
 
 
@@ -642,15 +644,29 @@ def characterise(retention):
 
     # T1's draw in the retention deck as it stands
     probe = run(folder, "probe", probe_deck(header, netlist_path, circuit, device))
-    retention_delvto = logged(probe, "t1_delvto_v")
     guess = logged(probe, "corner_guess_s")
 
     # written levels, reads at set levels and a stored zero
-    plan = Plan(targets=read_targets(supply),
-                levels=staircase(round(TOP_PER_SUPPLY * supply / STEP_V) * STEP_V),
-                step=min(guess * STEP_PER_GUESS, LONGEST_STEP))
-    reads_log = run(folder, "reads", read_deck(header, ported, circuit, device, plan))
+    # Where every read gives one or every read zero, the levels move by the
+    # whole spread and the reads run again.
+    centre = READ_CENTRE + READ_PER_KELVIN * (temperature - 27)
+    for trial in range(READ_TRIALS):
+        plan = Plan(targets=read_targets(centre),
+                    levels=staircase(round(TOP_PER_SUPPLY * supply / STEP_V) * STEP_V),
+                    step=min(guess * STEP_PER_GUESS, LONGEST_STEP))
+        reads_log = run(folder, "reads", read_deck(header, ported, circuit, device, plan))
+        ones = sum(one for _, _, one, _ in read_results(read_waves(folder / "reads.txt"), plan, supply / 2))
+        if 0 < ones < ROWS:
+            break
+        centre += READ_SPACING * ROWS * (-1 if ones else 1)
+        print("reads at %.3f V gave %d ones of %d; again about %.3f V" % (plan.targets[8], ones, ROWS, centre))
     hold_log = run(folder, "hold", hold_deck(header, ported, circuit, device, plan))
+    return analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log)
+
+
+def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log):
+    """Figures and the parameter file from the three runs' logs and waves."""
+    retention_delvto = logged(probe, "t1_delvto_v")
     delvto = []
     for name, log, count in (("reads", reads_log, 2), ("hold", hold_log, 1)):
         found = [float(value) for value in
@@ -667,11 +683,12 @@ def characterise(retention):
     read_loss = readback_loss(waves)
 
     current, change, capacitance = current_and_capacitance(read_waves(folder / "hold.txt"), plan)
-    if np.any(current <= 0):
-        row, index = np.argwhere(current <= 0)[0]
-        raise CharacteriseError("cell %d draws %g A at %.2f V, not out of the node"
-                                % (row, current[row, index], plan.levels[index]))
     table = typical_table(plan.levels, current, capacitance, max(written))
+    tabled = [index for index, level in enumerate(plan.levels) if level <= table[-1][0]]
+    if np.any(current[:, tabled] <= 0):
+        row, index = np.argwhere(current[:, tabled] <= 0)[0]
+        raise CharacteriseError("cell %d draws %g A at %.2f V, not out of the node"
+                                % (row, current[row, tabled[index]], plan.levels[tabled[index]]))
     check_table(table)
     if max(written) > table[-1][0]:
         raise CharacteriseError("the staircase tops out at %.2f V, below the written one %.3f V"
