@@ -320,10 +320,10 @@ echo "written_zero_v = $&level"
 def hold_deck(header, netlist, circuit, device, plan):
     saved = " ".join(["i(vforce%d)" % row for row in range(ROWS)] + ["v(sn0)", "v(clk)", "v(wwl0)", "v(rwl0)"])
     largest = min(plan.step / 20, LARGEST_STEP)
-    # Gear damps the ringing that trapezoidal integration leaves on a
-    # source that drives a capacitive node after each edge.
+    # Gear integration would damp the ringing of the sources' currents, but
+    # at ss_cold it stopped on too small a step during the write phase.
     control = (CORNER_CONTROL.format(device=device) + alter_holds(plan.beyond(plan.end))
-               + WAVES_CONTROL.replace("chgtol=$&charge_tolerance", "chgtol=$&charge_tolerance method=gear").format(saved=saved, end=plan.end, largest=largest,
+               + WAVES_CONTROL.format(saved=saved, end=plan.end, largest=largest,
                                       device=device, waves="hold.txt"))
     return deck("characterisation: storage current and capacitance on a staircase",
                 header, netlist, with_storage_ports(circuit), staircase_elements(plan), control)
@@ -404,13 +404,18 @@ def staircase(top):
 
 
 def mean_flow(time, flow, start, end):
-    """Mean of a current over a window, by the trapezoidal rule on the
-    solver's own points, which ngspice's trapezoidal integration keeps
-    exact even where a source's current rings from point to point."""
-    inside = (time > start) & (time < end)
-    span = np.concatenate([[start], time[inside], [end]])
-    values = np.interp(span, time, flow)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(span))) / (end - start)
+    """Mean of a current over a window, by the trapezoidal rule between the
+    solver's own points nearest its ends.
+
+    After each edge a source's current rings from point to point under
+    ngspice's trapezoidal integration, and only a sum over whole intervals
+    of the solver cancels the ringing exactly."""
+    first = int(np.argmin(np.abs(time - start)))
+    last = int(np.argmin(np.abs(time - end)))
+    if last <= first:
+        raise CharacteriseError("no solver step lies between %.6g s and %.6g s" % (start, end))
+    span, values = time[first:last + 1], flow[first:last + 1]
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(span))) / (span[-1] - span[0])
 
 
 def current_and_capacitance(waves, plan):
