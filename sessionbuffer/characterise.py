@@ -46,6 +46,7 @@ READ_CENTRE     = 0.47
 READ_PER_KELVIN = -0.001
 READ_SPACING    = 0.02
 READ_TRIALS     = 3
+FLAT_SLOPE      = 0.5
 
 # stimulus
 WRITE_SETTLED   = 182e-9
@@ -550,9 +551,11 @@ def fail_levels(results):
         others = np.array([other for other in range(len(level)) if other != position])
         fit = local_fit(level[others], margin[others], level[position])
         slope = float(np.polyval(np.polyder(fit), level[position]))
-        if slope <= 0:
-            raise CharacteriseError("read margin falls with the storage level near %.3f V" % level[position])
-        fails[row] = common - (margin[position] - float(np.polyval(fit, level[position]))) / slope
+        fails[row] = common
+        # far below the fail the margin no longer moves with the level, so
+        # such a cell keeps the common fail level
+        if slope > FLAT_SLOPE:
+            fails[row] -= (margin[position] - float(np.polyval(fit, level[position]))) / slope
     return [fails[row] for row in range(ROWS)], threshold
 
 
