@@ -87,15 +87,19 @@ module calibrator #(
   logic                 timer_clear;
   logic [4:0]           timer_exponent;
   logic [5:0]           timer_units;
-  logic [TICK_BITS:0]   ones_below;
+  logic [31:0]          ones_below;
   logic                 unit_done;
   logic                 expiring;
 
   // ones_below[b] is high when the b lowest tick bits are all ones, which
   // the incrementer needs as well
   assign ones_below[0] = 1'b1;
-  for (genvar b = 0; b < TICK_BITS; b++) begin : prefix
-    assign ones_below[b+1] = ones_below[b] & tick[b];
+  for (genvar b = 1; b < 32; b++) begin : prefix
+    if (b <= TICK_BITS) begin : counted
+      assign ones_below[b] = ones_below[b-1] & tick[b-1];
+    end else begin : beyond
+      assign ones_below[b] = 1'b0;
+    end
   end
 
   assign unit_done = ones_below[timer_exponent];
