@@ -222,3 +222,83 @@ the run that now covers it.
      - checkerboard at every corner. column_access with the former driver
        and the drawn columns' SAE load still read its zeros at ss_cold and
        sf_cold, so it does not cover this case.
+
+4 Review after the drawn column
+-------------------------------
+
+The landing with the drawn column was run on a clean clone, three cases that
+the benches do not contain were run on its extracted column, and the plan
+for the calibration loop was read against the measured retention and CI
+cost. The table gives each case with its fix and the run that covers it.
+Cases whose part is not built yet stand in signoff/pending with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 20
+     - A model_agreement search of two or three transistor trials a sample
+       would take CI to about 250 CPU minutes.
+     - One transistor trial a run, seven rungs from 0.86 to 1.16 of the
+       model's prediction on its weakest rows and one read of all rows, and
+       the whole of CI held at 190 CPU minutes.
+     - Not built yet (model_agreement). The CPU minutes of every bench are
+       recorded in each landing's closing note.
+   * - 21
+     - With the macro's clock held low while REP_CE is low, no CLK rise
+       would capture REP_WE low after the last replica write, so the
+       replica's WBL would stay high through the hold.
+     - The calibrator keeps REP_CE high for one cycle with REP_WE and REP_RE
+       low after every write phase, of a check, a trial or a tracking write.
+     - logic_bench fails whenever REP_CE is low while the last REP_WE
+       captured with REP_CE high was high. The recorded transistor
+       calibration run is not built yet.
+   * - 22
+     - A model that decays a cell only when it is accessed would apply a
+       leakage step to the time before it.
+     - On a change of leakage scale or of its table the model first brings
+       every cell up to that instant.
+     - The model's tests (a cell left untouched across a fourfold step lands
+       within 1% of the piecewise integral), and logic_bench's warming cases
+       at fs_hot and tt, with no array bit lost.
+   * - 23
+     - A pulse source and an adc_bridge for the calibrator's clock in the
+       transistor calibration run would force a time point through every
+       hold.
+     - The calibrator's clock lives in the event domain and reaches the
+       macro's CLK through one dac_bridge gated by REP_CE.
+     - Not built yet (the recorded transistor calibration run).
+   * - 24
+     - At the -40 C tolerances no operating point converges, so a
+       characterisation by .dc or .ac fails at both cold corners.
+     - The characterisation runs in transient from the retention deck's
+       supply ramp with uic, holding every storage node on a falling
+       staircase of forcing sources.
+     - The characterisation bench at the five corners (make
+       model-parameters), which prints i_1v_a beside T1's cold floor.
+   * - 25
+     - Without mismatch the 16 cells fail within about 1% of each other, so
+       the nominal retention search at ss_cold and sf_cold printed no
+       bracketed figure.
+     - A ladder whose read of all rows catches a row outside its candidates
+       puts every row not yet seen to pass within 1% below the shortest
+       fail on its next rungs, which without mismatch is every row.
+     - make record-nominal_ss_cold and make record-nominal_sf_cold, both
+       bracketed to 1% (retention document, Section 5.1).
+   * - 26
+     - A plain hold with no search on the extracted column at ff_hot read
+       every one after 560 and 610 us and every zero after 660 and 710 us.
+     - Held. The search's nominal figure (637.9 us, fail 639.1 us) lies
+       inside.
+     - Recorded in the review.
+   * - 27
+     - A seeded random pattern of 77 cycles on the extracted column at tt,
+       ss_cold and fs_hot gave no bit error and no DOUT change outside a
+       read, with the known peak device voltage of a stored zero's
+       undershoot.
+     - Held.
+     - Recorded in the review.

@@ -90,7 +90,11 @@ ln(hold) at ff_hot. The steps are the following.
    beyond a known pass and below a known fail. Once a pass and a fail lie
    within 8%, or the weakest row's margin lies outside the linear range, the
    seven holds split the bracket instead at equal ratios. The trial then
-   reads all 16 rows once, 0.2% after the last of the seven.
+   reads all 16 rows once, 0.2% after the last of the seven. Once such a read
+   of all rows has caught a row outside the ladder's candidates, every later
+   ladder also puts on its rungs each row not yet seen to pass within 1%
+   below the shortest fail. Without mismatch the 16 cells fail within about
+   1% of each other, so at a nominal cold corner that is every row.
 4. The search ends when the shortest fail lies within 1% of the hold at which
    all rows pass, after at most ten trials.
 
@@ -196,7 +200,8 @@ walked up or down to the fail.
 ---------------
 
 The records below are simulated outside CI by the make targets named, each
-into build/record/NAME/, with the search of Section 2 (commit 120e20b).
+into build/record/NAME/, with the search of Section 2 (commit 120e20b, and
+commit a21287f for the cold corners).
 Unless a table says otherwise they simulate the drawn column extracted with
 capacitance (build/layout/column.gds). The CPU times are the user time of
 each make target while up to eight simulations shared the machine.
@@ -227,10 +232,10 @@ extracted column, with the failing end of its bracket.
      - make record-nominal_tt
    * - ss_cold
      - ss, 1.62 V, -40 C
-     - no figure (47.234 s)
-     - 48.175 s
-     - 10
-     - 2,151 s
+     - 48.046 s
+     - 48.457 s
+     - 5
+     - 1,419 s
      - make record-nominal_ss_cold
    * - ff_hot
      - ff, 1.62 V, 100 C
@@ -241,10 +246,10 @@ extracted column, with the failing end of its bracket.
      - make record-nominal_ff_hot
    * - sf_cold
      - sf, 1.62 V, -40 C
-     - no figure
-     - 10.179 s
-     - 10
-     - 1,819 s
+     - 10.088 s
+     - 10.188 s
+     - 4
+     - 907 s
      - make record-nominal_sf_cold
    * - fs_hot
      - fs, 1.98 V, 100 C
@@ -256,16 +261,19 @@ extracted column, with the failing end of its bracket.
 
 At tt, ff_hot and fs_hot the figures lie within 0.3% of the records of the
 previous search (127.046 ms, 636.51 us with the former SAE driver and
-634.48 us with the present one, and 1,837.99 us). At ss_cold and sf_cold the
-search printed no figure in ten trials. Without mismatch the 16 cells fail
-within about 1% of each other, so the read of all rows at the end of every
-ladder caught rows that had not been read on its rungs, and no hold was
-proven for every row below a fail within 1%. At ss_cold all rows passed at
-47.234 s and a row failed at 48.175 s, a 2.0% bracket. The previous search,
-whose rounds read all rows, bracketed ss_cold at 47.671 s to 48.138 s, and
-sf_cold at 9.989 s to 10.084 s once the pace gates were made flat after the
-last round (design failure note, Step held at 40 ps after the last round;
-make record-nominal_sf_cold of commit 72cfc5e with that fix, 310 CPU s).
+634.48 us with the present one, and 1,837.99 us). The ss_cold and sf_cold
+rows were run again after the rule of Section 2, step 3, that puts every
+row not yet proven on the rungs once a read of all rows has caught a row
+outside the candidates (commit a21287f). Before it, ten trials at each cold
+corner printed no figure, because the 16 cells fail within about 1% of each
+other and every ladder's read of all rows caught rows that had not been
+read on its rungs (ss_cold ended with all rows passing at 47.234 s and a
+fail at 48.175 s, 2,151 CPU s). With the rule, the next ladder read 16
+(sf_cold) or 15 (ss_cold) rows on every rung and the search ended one or two trials
+later (210 reads at sf_cold, 310 at ss_cold). The earlier search, whose
+rounds read all rows in another write order, bracketed ss_cold at 47.671 s
+to 48.138 s and sf_cold at 9.989 s to 10.084 s. The ss_cold figure lies
+inside that bracket, and the sf_cold one 0.04% above its fail.
 
 5.2 Tolerances 100 times lower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
