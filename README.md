@@ -214,6 +214,7 @@ project's test command.
 | `xschem/` | leaf schematics |
 | `spice/` | column, decoder, replica_decoder, array, replica, sessionbuffer |
 | `layout/` | Magic Tcl script of the drawn column |
+| `flow/` | ORFS configuration, SDC and script that place and route the calibrator on sky130hd |
 | `benches/` | ngspice decks, watched device lists, and generated stimulus in `benches/stimulus/` |
 | `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, and the helpers of the recorded runs (retention, offset, crossings tables) |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
