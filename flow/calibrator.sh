@@ -54,10 +54,15 @@ done
 # Routing violations and cells
 # ----------------------------------------------------------------------------
 
-# DRC markers left by the detailed router, and antenna nets
+# The detailed router's DRC count, which must agree with its report's
+# markers, and antenna nets
+metrics=$work/logs/sky130hd/calibrator/base/5_2_route.json
 drc_report=$reports/5_route_drc.rpt
+drc=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' "$metrics") \
+  || { echo "no DRC count in $metrics"; exit 1; }
 test -f "$drc_report" || { echo "no $drc_report"; exit 1; }
-drc=$(grep -c '^violation type' "$drc_report" || true)
+markers=$(grep -c '^violation type' "$drc_report" || true)
+test "$markers" = "$drc" || { echo "$drc_report holds $markers markers, the router counted $drc"; exit 1; }
 antenna=$(sed -n 's/^antenna_nets = \([0-9]\+\)$/\1/p' "$work/figures_slow.log")
 test -n "$antenna" || { echo "no antenna count in $work/figures_slow.log"; exit 1; }
 echo "route_violations = $((drc + antenna))"
