@@ -315,6 +315,35 @@ module logic_bench;
       fail({"code moved while tracking at constant leakage, ", corner_names[corner]});
   endtask
 
+  // replica retention half a cycle above and below a code, by the leakage
+  // scale, so a trial one cycle longer or shorter than its code is seen
+  task automatic boundary(input int corner);
+    real        base, cycles;
+    logic [9:0] t_code, lower, expected_code;
+    logic       reached;
+    setup_corner(corner);
+    base   = replica_retention();
+    // mantissa 21 against 20 gives refresh mantissas 1 and 0
+    t_code = code_at_most($ceil(base / period_s()) - 1.0);
+    t_code = {t_code[9:5], 5'd21};
+    cycles = code_cycles(t_code);
+    lower  = code_at_most(cycles - 1.0);
+    for (int side = 0; side < 2; side++) begin
+      macro.set_leakage_scale(base / ((cycles + (side == 0 ? 0.5 : -0.5)) * period_s()));
+      expected_code = code_at_most(0.625 * code_cycles(side == 0 ? t_code : lower));
+      reset_calibrator();
+      write_pattern();
+      wait_done(40.0 * cycles + 10000.0, reached);
+      if (!reached || refresh_code !== expected_code)
+        fail($sformatf("retention %s a code by half a cycle: code %0d,%0d, expected %0d,%0d",
+                       side == 0 ? "above" : "below", refresh_code[9:5], refresh_code[4:0],
+                       expected_code[9:5], expected_code[4:0]));
+      $display("retention half a cycle %s %0d cycles: code %0d,%0d", side == 0 ? "above" : "below",
+               int'(cycles), refresh_code[9:5], refresh_code[4:0]);
+    end
+    macro.set_leakage_scale(1.0);
+  endtask
+
   // leakage raised fourfold after CAL_DONE, while tracking
   task automatic warm(input int corner);
     logic [9:0] code_before, expected_code;
@@ -420,6 +449,7 @@ module logic_bench;
     calibrate(0);
     warm(0);
 
+    boundary(2);
     reset_midway(2);
     stuck(2'd1);
     stuck(2'd2);

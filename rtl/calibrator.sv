@@ -111,8 +111,10 @@ module calibrator #(
       units   <= '0;
       elapsed <= 1'b0;
     end else if (timer_clear) begin
-      tick    <= '0;
-      units   <= '0;
+      // timer_clear is registered with the first launch, so the count
+      // restarts one cycle in
+      tick    <= (timer_exponent == 5'd0) ? '0 : TICK_BITS'(1);
+      units   <= (timer_exponent == 5'd0) ? 6'd1 : 6'd0;
       elapsed <= 1'b0;
     end else begin
       if (unit_done) begin

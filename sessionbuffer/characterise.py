@@ -585,6 +585,14 @@ def parameter_file(corner, temperature, supply, written_one, written_zero, fail,
         "written_one_v   %.4f" % written_one,
         "written_zero_v  %.4f" % written_zero,
         "fail_level_v    %.4f" % fail,
+    ]
+    # A read that seems to raise the stored level is numerical: at the
+    # default reltol a storage node read again and again gains charge that a
+    # tighter reltol does not show. It is written down and taken as no loss.
+    if read_loss < 0:
+        lines.append("# read-back measured %.3g V, a gain at the default reltol, taken as 0" % read_loss)
+        read_loss = 0.0
+    lines += [
         "read_loss_v     %.3g" % read_loss,
         "points          %d" % len(table),
     ]

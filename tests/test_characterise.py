@@ -234,6 +234,16 @@ def test_parameter_file_reads_back():
     assert text.startswith("#") and "generated" in text.splitlines()[0]
 
 
+def test_read_gain_is_written_down_and_taken_as_no_loss():
+    table = [(0.05, 1e-17, 9e-15), (0.10, 2e-17, 9.1e-15)]
+    gain = characterise.parameter_file("sf_cold", -40, 1.62, 0.79, -0.26, 0.50, -1.1e-4, table,
+                                       [1.0] * 16, [0.50] * 16, "a test")
+    loss = characterise.parameter_file("tt", 27, 1.8, 0.95, -0.26, 0.47, 4.4e-5, table,
+                                       [1.0] * 16, [0.47] * 16, "a test")
+    assert "read_loss_v     0\n" in gain and "-0.00011 V" in gain
+    assert "read_loss_v     4.4e-05\n" in loss and "taken as 0" not in loss
+
+
 def test_without_signoff_the_command_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert characterise.main([]) == 1
