@@ -32,6 +32,23 @@ module calibrator #(
   localparam int TICK_BITS = (TOP_EXPONENT > 0) ? TOP_EXPONENT : 1;
 
   // --------------------------------------------------------------------------
+  // Reset synchroniser
+  // --------------------------------------------------------------------------
+  // rst_n asserts at once and is released on the second clk rise after it,
+  // so no flop leaves reset on an edge of rst_n itself
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_n = reset_sync[1];
+
+  // --------------------------------------------------------------------------
   // States
   // --------------------------------------------------------------------------
   typedef enum logic [3:0] {
@@ -105,8 +122,8 @@ module calibrator #(
   assign unit_done = ones_below[timer_exponent];
   assign expiring  = unit_done && (units == timer_units - 6'd1);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       tick    <= '0;
       units   <= '0;
       elapsed <= 1'b0;
@@ -190,8 +207,8 @@ module calibrator #(
   assign result         = {exponent, final_mantissa};
   assign at_top         = (exponent == TOP_EXPONENT[4:0]) && (final_mantissa == 5'd31);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       state          <= CHECK_WRITE;
       slot           <= 3'd0;
       sampling       <= 1'b0;
