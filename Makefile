@@ -79,7 +79,7 @@ check: clean all test
 # room for only the chosen T1. The minimum-area T1 keeps a one about a third
 # as long, so its search starts from 200 us rather than the corner's guess.
 RECORDS := nominal_tt nominal_ss_cold nominal_ff_hot nominal_sf_cold nominal_fs_hot \
-           gmin_ff_hot gmin_ss_cold spread_t1_1um spread_t1_min spread_t1_1um_extracted
+           gmin_ff_hot gmin_ss_cold gmin4_ss_cold spread_t1_1um spread_t1_min spread_t1_1um_extracted
 
 RECORD_nominal_tt      := --corner tt --samples 0
 RECORD_nominal_ss_cold := --corner ss_cold --samples 0
@@ -88,6 +88,7 @@ RECORD_nominal_sf_cold := --corner sf_cold --samples 0
 RECORD_nominal_fs_hot  := --corner fs_hot --samples 0
 RECORD_gmin_ff_hot     := --corner ff_hot --samples 0 --at tolerance_scale=0.01
 RECORD_gmin_ss_cold    := --corner ss_cold --samples 0 --at tolerance_scale=0.01
+RECORD_gmin4_ss_cold   := --corner ss_cold --samples 0 --at tolerance_scale=1e-4
 RECORD_spread_t1_1um   := --corner ff_hot --schematic
 RECORD_spread_t1_min   := --corner ff_hot --schematic --at first_hold=200u
 RECORD_spread_t1_1um_extracted := --corner ff_hot

@@ -169,7 +169,6 @@ let celsius = 0
 let inverse = 0
 let lnleak = 0
 let floor_current = 0
-let floor_margin = 0
 let charge_tolerance = 0
 let guess = 0
 let corner_guess = 0
@@ -247,13 +246,7 @@ if inverse > 1/300.15
 else
   let lnleak = ln(2.7e-12) + (ln(1.4e-14) - ln(2.7e-12))*(inverse - 1/373.15)/(1/300.15 - 1/373.15)
 end
-* The floor is 1/100 of that at 100 C and falls to 1/10,000 at -40 C. With
-* 1/100 at ss_cold the row read back just before the hold ended 26 mV higher
-* after 43 s than with a floor 100 times lower, while every other row moved
-* by less than 1 mV (design failure note, Cold tolerances too coarse for the
-* read-back row).
-let floor_margin = 100*exp(ln(100)*(inverse - 1/373.15)/(1/233.15 - 1/373.15))
-let floor_current = exp(lnleak)/3/floor_margin*search_tolerance_scale
+let floor_current = exp(lnleak)/3/100*search_tolerance_scale
 
 * the worst of 16 cells of the extracted column keeps a one about 0.57 ms at
 * ff_hot; the search starts there and scales it with the leakage

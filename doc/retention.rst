@@ -123,13 +123,12 @@ gmin, abstol and chgtol follow the corner. T1 alone with 1 V across it leaks
 at least 1.2e-17 A at -40 C, 1.4e-14 A at 27 C and 2.7e-12 A at 100 C over
 the five process corners (tool notes, ngspice trap 8). The deck reads the
 circuit's temperature, interpolates ln(leakage) in 1/T between those points,
-takes a third of it for the end of a hold and sets gmin (in S) and abstol to
-1/100 of that. ngspice's truncation test uses reltol times chgtol as its floor
-of charge, so chgtol is set to the charge that this floor current moves over
-the corner's guess, divided by reltol (1e-3). The guess is 0.57 ms at 100 C,
-the worst of 16 cells of the extracted column in the clean-clone CI run,
-scaled by the same leakage elsewhere. The values are given in the following
-table.
+and sets gmin (in S) and abstol to 1/100 of that. ngspice's truncation test
+uses reltol times chgtol as its floor of charge, so chgtol is set to the
+charge that this floor current moves over the corner's guess, divided by
+reltol (1e-3). The guess is 0.57 ms at 100 C, the worst of 16 cells of the
+extracted column in the clean-clone CI run, scaled by the same leakage
+elsewhere. The values are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -259,21 +258,20 @@ extracted column, with the failing end of its bracket.
      - 1,079 s
      - make record-nominal_fs_hot
 
-At tt, ff_hot and fs_hot the figures lie within 0.3% of the records of the
-previous search (127.046 ms, 636.51 us with the former SAE driver and
-634.48 us with the present one, and 1,837.99 us). The ss_cold and sf_cold
-rows were run again after the rule of Section 2, step 3, that puts every
-row not yet proven on the rungs once a read of all rows has caught a row
-outside the candidates (commit a21287f). Before it, ten trials at each cold
-corner printed no figure, because the 16 cells fail within about 1% of each
-other and every ladder's read of all rows caught rows that had not been
-read on its rungs (ss_cold ended with all rows passing at 47.234 s and a
-fail at 48.175 s, 2,151 CPU s). With the rule, the next ladder read 16
-(sf_cold) or 15 (ss_cold) rows on every rung and the search ended one or two trials
-later (210 reads at sf_cold, 310 at ss_cold). The earlier search, whose
-rounds read all rows in another write order, bracketed ss_cold at 47.671 s
-to 48.138 s and sf_cold at 9.989 s to 10.084 s. The ss_cold figure lies
-inside that bracket, and the sf_cold one 0.04% above its fail.
+The ss_cold and sf_cold rows come from commit a21287f and the others from
+commit 120e20b, with the same tolerances. A floor falling to 1/10,000 of
+T1's leakage at -40 C was tried and taken back (Section 5.2). With it tt gave
+126.845 ms, sf_cold 9.930 s and ss_cold 42.793 s.
+
+The ss_cold and sf_cold figures need the rule of Section 2, step 3, that
+puts every row not yet proven on the rungs once a read of all rows has
+caught a row outside the candidates (design failure note, Nominal cold
+search without a figure). Before it, ten trials at each cold corner printed
+no figure, because the 16 cells fail within about 1% of each other and
+every ladder's read of all rows caught rows that had not been read on its
+rungs (ss_cold ended with all rows passing at 47.234 s and a fail at
+48.175 s, 2,151 CPU s). With the rule the next ladder read 15 or 16 rows on
+every rung and the search ended one or two trials later.
 
 5.2 Tolerances 100 times lower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,12 +295,27 @@ less than 2%.
      - +0.20%
      - make record-gmin_ff_hot (1,165 CPU s)
    * - ss_cold
-     - 47.671 s
-     - 48.401 s
-     - +1.53%
-     - make record-gmin_ss_cold, previous search
+     - 48.046 s
+     - 42.793 s
+     - -10.9%
+     - make record-gmin_ss_cold (2,471 CPU s)
+   * - ss_cold, 10,000 times lower
+     - 48.046 s
+     - 47.944 s
+     - -0.2%
+     - make record-gmin4_ss_cold (4,911 CPU s)
 
-The ss_cold pair comes from the previous search and was not run again.
+At ss_cold the record 100 times lower misses the 2% by one row, row 15,
+which is read back right after its write. A trial with a 43.5 s hold read
+it as one at the corner tolerances and as zero 100 times lower, its storage
+node 26 mV lower after the hold, while every other row moved by less than
+1 mV. 10,000 times lower the search gave 47.944 s, within 0.2% of the
+corner tolerances, so the read-back row's figure does not converge as the
+tolerances fall. A floor falling to 1/10,000 at -40 C was tried and taken
+back for that reason (design failure note, Cold tolerance record moved by
+the read-back row). The record stays open on the pending list. The earlier
+search's pair at ss_cold, 47.671 s and 48.401 s (+1.53%), read its rows in
+another order.
 
 5.3 Spread of the technique
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -405,7 +418,8 @@ The items below were not met or not run, each with its reason.
 * The CPU time per sample at ff_hot, 230 s on average, is above the 180 s
   of architecture, Section 5, because a second ladder is often needed
   (Section 4).
-* At ss_cold and sf_cold the present search prints no nominal figure, and
-  the ss_cold tolerance record was not run with it (Section 5.1).
+* At ss_cold the record with tolerances 100 times lower moves the figure by
+  -10.9%, against the 2% allowed, through the read-back row alone, while
+  10,000 times lower moves it by -0.2% (Section 5.2).
 * A minimum-area T1 on the extracted column needs a second layout of the
   bit cell, which was not drawn, so both spreads are on the schematic.

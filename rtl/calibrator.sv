@@ -54,7 +54,6 @@ module calibrator #(
   typedef enum logic [3:0] {
     CHECK_WRITE,   // zeros into the eight cells
     CHECK_FLUSH,
-    CHECK_READ,
     TRIAL_WRITE,   // ones into the eight cells
     TRIAL_FLUSH,
     TRIAL_WAIT,
@@ -268,23 +267,12 @@ module calibrator #(
             state <= CHECK_FLUSH;
         end
 
+        // the zeros are read back by the trial's own read phase
         CHECK_FLUSH: begin
           REP_CE     <= 1'b1;
           reads_ok   <= 1'b1;
           expect_one <= 1'b0;
-          state      <= CHECK_READ;
-        end
-
-        CHECK_READ: begin
-          REP_ADDR <= slot;
-          REP_RE   <= 1'b1;
-          REP_CE   <= 1'b1;
-          sampling <= 1'b1;
-          slot     <= slot + 3'd1;
-          if (slot == 3'd7) begin
-            last_kind <= 1'b0;
-            state     <= SAMPLE_LAST;
-          end
+          state      <= TRIAL_READ;
         end
 
         // ---------------------------------------------------------------

@@ -1,0 +1,245 @@
+.. ===========================================================================
+.. calibration.rst : calibrator, macro model and their benches
+.. ===========================================================================
+
+Calibration
+===========
+
+1 Function
+----------
+
+The calibrator (rtl/calibrator.sv) measures the retention of the replica
+column after reset and outputs a refresh interval for the chip's refresh
+controller. It repeats a trial: eight writes of one into the replica
+cells, a hold, and eight reads. A trial passes when all eight cells read
+one. The hold first doubles from 32 cycles until a trial fails, and a
+binary search on the five mantissa bits then finds the longest passing
+hold T_rep. The refresh code is 5/8 of T_rep, rounded down onto the code
+grid. Until the first search ends, REFRESH_CODE is the minimum (320 ns) and
+CAL_DONE is low.
+
+Codes are {E[4:0], M[4:0]} for (32 + M) * 2^E cycles of the 100 MHz clock,
+from 320 ns to 1,353 s in steps of 1/32 to 1/63. A trial holds every
+replica cell exactly its code, from the CLK rise that captures its write to
+the one that captures its read, so the trial's other writes and its WBL-low
+cycle are counted in T_rep.
+
+2 Ports
+-------
+
+The calibrator's ports are listed below. clk is the macro's CLK inverted, so
+every replica input is launched at CLK fall and captured at the next CLK
+rise. REP_Q is registered at the clk rise after the read's capture, 5 ns
+after the CLK rise that launched the read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Dir
+     - Description
+   * - clk
+     - in
+     - CLK inverted
+   * - rst_n
+     - in
+     - asserts at once, released through a two-flop synchroniser
+   * - REP_Q
+     - in
+     - replica read data
+   * - REP_ADDR[2:0], REP_WE, REP_RE, REP_D
+     - out
+     - replica port of the macro
+   * - REP_CE
+     - out
+     - high in every cycle that launches a replica access and in the
+       WBL-low cycle after each write phase; the replica's clock may stop
+       while it is low
+   * - REFRESH_CODE[9:0]
+     - out
+     - refresh interval {E, M}, the minimum until CAL_DONE and from a
+       failing poll until a new search ends
+   * - CAL_DONE
+     - out
+     - high from the end of the first search
+   * - CODE_TOP
+     - out
+     - the replica passed at the top of the range, and the code is 5/8 of
+       that top
+
+3 Search
+--------
+
+Each search starts with a check: zeros are written into the eight cells and
+read back at once. A replica that reads a one there, or that fails its
+first trial of 32 cycles, is taken as faulty, and the search starts again
+with the code left at the minimum, so a REP_Q stuck at either level never
+raises CAL_DONE. The doubling phase then runs trials at 32 * 2^E cycles.
+After the first fail at E, the mantissa is searched at E - 1 from its top
+bit down, five trials. A replica that still passes at E = 31, M = 31
+outputs 5/8 of the top of the range with CODE_TOP high. A search takes
+about eight replica retention times, a few milliseconds at ff_hot, about a
+second at tt and several minutes at -40 C (Section 6 gives each corner's
+code).
+
+4 Tracking
+----------
+
+After a search the calibrator tracks the die. A poll comes every 1/32 of
+T_rep and reads the replica cell that is rewritten next, and every fourth
+poll writes one cell again, so each cell is rewritten once every T_rep and
+is read at 28/32 to 31/32 of it. A cell therefore always nears the end of
+its hold, and the polls never judge a cell older than the searches did,
+which keeps the few polls' read loss from failing a cell that the search
+passed. A cell not yet rewritten since tracking began is read but not
+judged.
+
+The first failing poll sets REFRESH_CODE to the minimum and starts a new
+search. A result no longer than the code in force before the fail is
+applied at once. A longer one is applied only when the next search gives
+the same code, and the code stays the minimum until then.
+
+5 Model
+-------
+
+The macro model (rtl/sessionbuffer_model.sv) has the macro's logic ports.
+Each of its 256 array and 8 replica cells holds a storage voltage that
+decays between accesses as dV/dt = -s * m * I(V) / C(V), evaluated when the
+cell is accessed with the exact solution of the table (ln I and C linear in
+V between points). I(V) is the total current out of the storage node, C(V)
+its capacitance, s a leakage scale and m the cell's own factor. A cell
+reads one above its fail level, and each read of a one lowers it by the
+read loss. On a change of s or of the table, every cell is first brought up
+to that instant.
+
+The table of each corner comes from the characterisation bench
+(sessionbuffer/characterise.py), run on exactly the retention transient's
+instance list with the storage nodes of the extracted column held by
+forcing sources on a falling staircase, from the retention deck's supply
+ramp with uic. It prints one T1's threshold shift from its own deck and from
+the retention deck, which must agree. benches/model/ holds the five corner
+tables without mismatch, generated by make model-parameters, and the model
+reads them as they are. The following table gives what the
+characterisation printed (extracted column, nominal, make model-parameters,
+734 CPU s for the five corners), beside the retention that the model gives
+with that table and the transistor retention of the nominal records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 14 14 14 16 16
+
+   * - Corner
+     - I at 1 V
+     - C near the written one
+     - Written one
+     - Fail level
+     - Model retention
+     - Transistor retention
+   * - tt
+     - 2.99e-14 A
+     - 8.24 fF
+     - 0.950 V
+     - 0.472 V
+     - 128.5 ms
+     - 127.2 ms
+   * - ss_cold
+     - 2.21e-17 A
+     - 7.64 fF
+     - 0.734 V
+     - 0.579 V
+     - 49.65 s
+     - 48.05 s
+   * - ff_hot
+     - 5.37e-12 A
+     - 8.03 fF
+     - 0.853 V
+     - 0.398 V
+     - 644.9 us
+     - 637.9 us
+   * - sf_cold
+     - 2.14e-16 A
+     - 8.01 fF
+     - 0.788 V
+     - 0.499 V
+     - 10.52 s
+     - 10.09 s
+   * - fs_hot
+     - 2.80e-12 A
+     - 8.37 fF
+     - 1.103 V
+     - 0.439 V
+     - 1,843 us
+     - 1,840 us
+
+The transistor figures are the nominal records of the retention document,
+Section 5.1. This is not the model_agreement row, which compares each
+mismatch sample with its own transistor trial and is not built yet.
+
+6 Verification
+--------------
+
+The calibrator has three benches, each a command bench of signoff with no
+corners. Their figures, from runs of signoff sim on this revision, are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 48
+
+   * - Bench
+     - Run
+     - Figures
+   * - logic_bench
+     - Verilator, calibrator and model, about 60 CPU s with the build
+     - failures 0, lost_bits 0
+   * - logic_reset
+     - Icarus, calibrator and a replica stand-in, about 2 CPU s
+     - unknown_outputs 0 over 80,000 checks
+   * - logic_flow
+     - ORFS on sky130hd, slow ss_n40C_1v60, fast ff_n40C_1v95, 5% derate
+     - see the README's results table
+
+logic_bench runs the calibrator around the model at each corner's table,
+with its clock period scaled by a power of two so that the replica's
+retention is near 16,384 cycles, and prints the scale. Its refresh
+controller reads and writes back one row every 1/16 of the output interval
+and checks every read against the pattern. Its cases are the following.
+
+* Calibration at each corner. The code must equal the one computed in the
+  bench from the model's own retention, and three codes of tracking follow
+  with no code change and no bit lost.
+* Retention half a cycle above and half a cycle below a code, set by the
+  leakage scale, which must give the two codes either side (design failure
+  note, Replica trial one cycle too long).
+* Leakage raised fourfold after CAL_DONE at fs_hot and at tt, with no array
+  bit lost and the code of the fourfold leakage at the end.
+* Reset in the middle of a search, which must restart it and give the same
+  code.
+* REP_Q stuck at zero and at one for 60,000 cycles, with CAL_DONE low and
+  the minimum code throughout.
+* A retention beyond the range, on a second calibrator whose range ends at
+  E = 4, because the full range takes about 1e11 cycles to reach. It must
+  give 5/8 of the top with CODE_TOP high.
+
+Throughout, the bench fails if REP_CE is low while the last REP_WE captured
+with REP_CE high was high, if REP_WE and REP_RE are high together, or if a
+code other than the minimum comes before CAL_DONE. The planted fault
+tests/faults/tracking_never_judged.patch drops the line that marks a
+rewritten cell as tracked, so no poll is judged, and logic_bench must fail.
+
+The codes of the corner cases were, at tt 8,29 (interval 80.0 ms, ratio to
+the model's array retention 0.622), ss_cold 8,13 (30.2 s, 0.608), ff_hot 9,6
+(389 us, 0.603), sf_cold 9,6 (6.38 s, 0.606) and fs_hot 8,23 (1.13 ms,
+0.611). The tables carry no mismatch, so array and replica keep the same
+retention and these ratios are not the refresh_ratio row, which needs the
+calibration bench with cells drawn from a sample's characterisation.
+
+7 Not built yet
+---------------
+
+The calibration bench (refresh_ratio), model_agreement, the recorded
+transistor calibration run, the calibrator in the checkerboard, the two
+circuit faults and the datasheet are not built. They stand in
+signoff/pending. The calibrator routes to 965 cells against the 400 of the
+architecture.

@@ -12,8 +12,11 @@ read). T1 has a 1 um by 1 um gate, which tightens the retention spread that
 its threshold mismatch sets. A replica column of eight cells, with its own
 port and strobes, lets a calibrator measure retention after reset and hand a
 refresh-interval code to the chip's refresh controller. The column is drawn
-in Magic and every bench simulates its extraction. The calibrator is not
-built yet.
+in Magic and every bench simulates its extraction. The calibrator is
+synthesisable SystemVerilog, checked around a real-number model of the macro
+whose tables come from a characterisation of the extracted column. The
+calibration bench, the model's agreement with the transistors and the
+datasheet are not built yet.
 
 ## 1 Block diagram
 
@@ -68,7 +71,11 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | none | all, 2 samples | calibration | not built |
 | model_agreement | at most 15% | none | all, 3 samples | model_agreement | not built |
-| logic_bench, logic_reset, logic_routing and the four slack rows | 0 failures, 0 unknowns, 0 violations, no negative slack | none | | logic benches | not built |
+| logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
+| logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
+| logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
+| logic_setup_slow, logic_hold_slow | at least 0 ns | 0.340 ns, 0.402 ns | ss, 1.60 V, -40 C, 5% derate | logic_flow | met |
+| logic_setup_fast, logic_hold_fast | at least 0 ns | 0.808 ns, 0.192 ns | ff, 1.95 V, -40 C, 5% derate | logic_flow | met |
 
 The project adds rows of its own, given in the next table.
 
@@ -130,22 +137,28 @@ took 336 s on average. The retention document gives the search and its
 cost.
 
 The nominal retention on the extracted column is given in the following
-table (retention document, Section 5; make targets of section 4, commit
-120e20b). Tolerances 100 times lower moved ff_hot by +0.20%.
+table (retention document, Section 5.1; make targets of section 4, commits
+120e20b and, for the cold corners, a21287f). Tolerances 100 times lower
+moved ff_hot by +0.20% and ss_cold by -10.9%, and 10,000 times lower moved
+ss_cold by -0.2%.
 
 | Corner | Retention | Failing hold | Target |
 |---|---|---|---|
 | tt | 127.16 ms | 127.61 ms | `make record-nominal_tt` |
-| ss_cold | no figure in ten trials; all rows pass at 47.23 s | 48.18 s | `make record-nominal_ss_cold` |
+| ss_cold | 48.05 s | 48.46 s | `make record-nominal_ss_cold` |
 | ff_hot | 637.9 us | 639.1 us | `make record-nominal_ff_hot` |
-| sf_cold | no figure in ten trials | 10.18 s | `make record-nominal_sf_cold` |
+| sf_cold | 10.09 s | 10.19 s | `make record-nominal_sf_cold` |
 | fs_hot | 1,839.9 us | 1,841.5 us | `make record-nominal_fs_hot` |
 
-Without mismatch the 16 cells fail within about 1% of each other, and at the
-cold corners the present search did not prove a hold for every row within
-1% of a fail. The previous search bracketed ss_cold at 47.67 s and sf_cold at
-9.99 s (fail 10.08 s, after the pace-gate repair of the design failure note
-Step held at 40 ps after the last round). A stored zero under WBL held at
+Without mismatch the 16 cells fail within about 1% of each other, so the
+search puts every row not yet seen to pass within 1% of a fail on its rungs
+once a read of all rows has caught a row outside its candidates (design
+failure note, Nominal cold search without a figure). At ss_cold the row
+read back right after its write, row 15, does not converge as the
+tolerances fall. It alone moves the record 100 times lower by -10.9%, so
+that record stays on the pending list (design failure note, Cold tolerance
+record moved by the read-back row).
+A stored zero under WBL held at
 1.62 V rose only to 37 mV after 300 us at ff_hot and read correctly
 (`make record-zero_wbl`, extracted column, previous search).
 
@@ -187,7 +200,9 @@ The macro's ports are listed below. Setup and hold are against CLK rise.
 ## 4 Building and checking
 
 The project needs these tools, all installed on the build machine: ngspice,
-xschem, Magic, Netgen, KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, pytest and docutils, and
+xschem, Magic, Netgen, KLayout, Icarus Verilog, Verilator, Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 PDK
+under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest and docutils, and
 `signoff`, the project's sign-off tool. signoff runs the benches at the
 specification's corners and mismatch samples and holds each figure to its
 limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
@@ -203,6 +218,8 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 | `make record-offset` | the sense amplifier's offset on the drawn column, 30 samples at every corner, outside CI |
 | `make record-crossings` | the short benches at the crossings of `benches/crossings.toml` and at the five corners, outside CI, with their tables (`make record-crossings-idle` splits the read energy at 1.98 V) |
 | `make build/layout/column.gds` | draws the column with Magic from `layout/column.tcl` |
+| `make model-parameters` | runs the characterisation at the five corners without mismatch and writes the logic bench's tables into `benches/model/` |
+| `make logic-bench`, `make logic-reset` | the calibrator's bench in Verilator and its reset test in Icarus, as the command benches run them |
 
 `.ci/run` installs what the checks use and calls `make check`, which is the
 project's test command.
@@ -214,12 +231,13 @@ project's test command.
 | `xschem/` | leaf schematics |
 | `spice/` | column, decoder, replica_decoder, array, replica, sessionbuffer |
 | `layout/` | Magic Tcl script of the drawn column |
+| `rtl/` | calibrator and the real-number model of the macro (SystemVerilog) |
 | `flow/` | ORFS configuration, SDC and script that place and route the calibrator on sky130hd |
-| `benches/` | ngspice decks, watched device lists, and generated stimulus in `benches/stimulus/` |
-| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, and the helpers of the recorded runs (retention, offset, crossings tables) |
+| `benches/` | ngspice decks, watched device lists, the logic benches, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
+| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, and the helpers of the recorded runs (retention, offset, crossings tables), and the characterisation that gives the model its tables |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, layout, retention and crossings documents, design failure notes |
+| `doc/` | design review, layout, retention, crossings and calibration documents, design failure notes |
 | `tests/faults/` | planted faults, each a patch that a check must catch |
 
 The files in `benches/stimulus/` are generated by
