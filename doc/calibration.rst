@@ -198,7 +198,9 @@ given in the following table.
      - unknown_outputs 0 over 80,000 checks
    * - logic_flow
      - ORFS on sky130hd, slow ss_n40C_1v60, fast ff_n40C_1v95, 5% derate
-     - see the README's results table
+     - route_violations 0, setup and hold slack 0.328 and 0.135 ns slow,
+       0.803 and 0.113 ns fast, 908 cells of 8,597 um2 (clean-clone CI run
+       of commit 4d09d71)
 
 logic_bench runs the calibrator around the model at each corner's table,
 with its clock period scaled by a power of two so that the replica's
@@ -241,5 +243,5 @@ calibration bench with cells drawn from a sample's characterisation.
 The calibration bench (refresh_ratio), model_agreement, the recorded
 transistor calibration run, the calibrator in the checkerboard, the two
 circuit faults and the datasheet are not built. They stand in
-signoff/pending. The calibrator routes to 965 cells against the 400 of the
+signoff/pending. The calibrator routes to 908 cells against the 400 of the
 architecture.

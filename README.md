@@ -52,18 +52,18 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 156dc50 made on 2026-12-23, with an empty HOME and the shared
+commit 4d09d71 made on 2026-12-23, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-1,119 s of wall time on 8 cores, 131 CPU minutes). The commits after it
-change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+138 tests passed, 1,468 s of wall time on 8 cores, 176 CPU minutes). The
+commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
-| retention | at least 1.5 us | 541.7 us worst of 16 samples, 541.7 to 601.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention | at least 1.5 us | 541.7 us worst of 16 samples, 541.7 to 598.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
 | retention_stretch | at least 10 us | 541.7 us | ff_hot, 16 samples | retention | met |
 | read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
@@ -74,8 +74,8 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
 | logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
-| logic_setup_slow, logic_hold_slow | at least 0 ns | 0.340 ns, 0.402 ns | ss, 1.60 V, -40 C, 5% derate | logic_flow | met |
-| logic_setup_fast, logic_hold_fast | at least 0 ns | 0.808 ns, 0.192 ns | ff, 1.95 V, -40 C, 5% derate | logic_flow | met |
+| logic_setup_slow, logic_hold_slow | at least 0 ns | 0.328 ns, 0.135 ns | ss, 1.60 V, -40 C, 5% derate | logic_flow | met |
+| logic_setup_fast, logic_hold_fast | at least 0 ns | 0.803 ns, 0.113 ns | ff, 1.95 V, -40 C, 5% derate | logic_flow | met |
 
 The project adds rows of its own, given in the next table.
 
@@ -130,10 +130,11 @@ holds 0.99% apart and then every row once. Because a stored one only decays,
 every row passes at the shortest of the rows' longest passing holds, and a
 sample's figure is that hold, with a failing hold of the same run less than
 1% above it. gmin, abstol and chgtol follow the run's temperature. In the CI
-run above each sample took 2 or 3 trials and 49 to 93 reads, and 160 to 309
-CPU seconds (230 s on average, 3,687 s for 16 samples, sigma/mean of the
-figures 0.031), against 180 budgeted. The search of the previous revision
-took 336 s on average. The retention document gives the search and its
+run above each sample took 2 or 3 trials and 49 to 107 reads, and 199 to 464
+CPU seconds (312 s on average, 4,990 s for 16 samples, sigma/mean of the
+figures 0.030), against 180 budgeted. The run of commit 156dc50, before a
+ladder put every unproven row on its rungs, took 230 s on average with 49 to
+93 reads. The retention document gives the search and its
 cost.
 
 The nominal retention on the extracted column is given in the following
@@ -174,9 +175,12 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-The checkerboard costs 10.9 CPU minutes a corner on average on the extracted
-column with its largest step at 1 ns (3,283 CPU s for five corners in the CI
-run above), against 8 budgeted. Device bypass cut
+The checkerboard costs 12.8 CPU minutes a corner on average on the extracted
+column with its largest step at 1 ns (3,827 CPU s for five corners in the CI
+run above, 3,283 s in the run of commit 156dc50), against 8 budgeted. The
+whole CI run took 10,532 CPU s: retention 4,990, checkerboard 3,827,
+column_access 827, read_energy 273, and the tests, logic benches, flow,
+column configuration and faults the rest. Device bypass cut
 tt to 495 CPU s with the same figures, but let a stored zero drift twice as
 far from a reltol 1e-4 reference, and a 2e-3 reltol moved peak_device_v by
 54 mV, so neither was taken.
