@@ -203,18 +203,20 @@ module logic_bench;
   // --------------------------------------------------------------------------
   // Helpers
   // --------------------------------------------------------------------------
+  // shortest retention of the model's cells first to last
+  function automatic real worst_retention(input int first, input int last);
+    worst_retention = 1e30;
+    for (int index = first; index <= last; index++)
+      if (macro.retention_s(index) < worst_retention)
+        worst_retention = macro.retention_s(index);
+  endfunction
+
   function automatic real replica_retention();
-    replica_retention = 1e30;
-    for (int index = 256; index < 264; index++)
-      if (macro.retention_s(index) < replica_retention)
-        replica_retention = macro.retention_s(index);
+    replica_retention = worst_retention(256, 263);
   endfunction
 
   function automatic real array_retention();
-    array_retention = 1e30;
-    for (int index = 0; index < 256; index++)
-      if (macro.retention_s(index) < array_retention)
-        array_retention = macro.retention_s(index);
+    array_retention = worst_retention(0, 255);
   endfunction
 
   // the power of two that brings the replica's retention near TARGET_CYCLES

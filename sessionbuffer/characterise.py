@@ -145,27 +145,24 @@ let floor_current = 0
 let guess = 0
 let charge_tolerance = 0
 
-* corner tolerances, exactly as the retention deck sets them
+* corner tolerances, the retention deck's own lines
 tran 1p 2p 0 1p uic
 let celsius = v(corner_temp)[0]
 let delvto = {device}
 destroy all
-let inverse = 1/(celsius + 273.15)
-if inverse > 1/300.15
-  let lnleak = ln(1.4e-14) + (ln(1.2e-17) - ln(1.4e-14))*(inverse - 1/300.15)/(1/233.15 - 1/300.15)
-else
-  let lnleak = ln(2.7e-12) + (ln(1.4e-14) - ln(2.7e-12))*(inverse - 1/373.15)/(1/300.15 - 1/373.15)
-end
-let floor_current = exp(lnleak)/3/100*search_tolerance_scale
-let guess = 0.57e-3*exp(ln(2.7e-12) - lnleak)
-if search_first_hold > 0
-  let guess = search_first_hold
-end
-let charge_tolerance = floor_current*guess/1e-3
-echo "corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C"
+{tolerances}echo "corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C"
 echo "t1_delvto_v = $&delvto"
 echo "corner_guess_s = $&guess"
 """
+
+
+def corner_tolerances(text):
+    """The retention deck's control lines from the leakage interpolation to
+    chgtol, so that both decks set gmin, abstol and chgtol alike."""
+    found = re.search(r"(?ms)^let inverse = 1/\(celsius.*?^let charge_tolerance = [^\n]*\n", text)
+    if not found:
+        raise CharacteriseError("retention deck has no corner tolerance lines")
+    return found[0]
 
 
 def deck(title, header, netlist, circuit, extra, control):
@@ -179,10 +176,10 @@ def deck(title, header, netlist, circuit, extra, control):
     ])
 
 
-def probe_deck(header, netlist, circuit, device):
+def probe_deck(header, netlist, circuit, tolerances, device):
     """The retention deck as it stands, printing T1's mismatch draw only."""
     return deck("retention probe: T1 mismatch draw of the retention transient",
-                header, netlist, circuit, "", CORNER_CONTROL.format(device=device))
+                header, netlist, circuit, "", CORNER_CONTROL.format(device=device, tolerances=tolerances))
 
 
 def alter_holds(holds, slots=ROWS, mask=2 ** ROWS - 1):
@@ -297,10 +294,10 @@ destroy all
 """
 
 
-def read_deck(header, netlist, circuit, device, plan):
+def read_deck(header, netlist, circuit, tolerances, device, plan):
     saved = " ".join(["v(sn%d)" % row for row in range(ROWS)]
                      + ["v(sae)", "v(dout0)", "v(vref)", "v(xcolumn.rbl)", "v(clk)"])
-    control = (CORNER_CONTROL.format(device=device) + alter_holds(plan.read_holds)
+    control = (CORNER_CONTROL.format(device=device, tolerances=tolerances) + alter_holds(plan.read_holds)
                + WAVES_CONTROL.format(saved=saved, end=plan.read_end, largest=1e-9,
                                       device=device, waves="reads.txt") + """\
 * a stored zero, read shortly after row 0's write
@@ -318,12 +315,12 @@ echo "written_zero_v = $&level"
                 header, netlist, with_storage_ports(circuit), clamp_elements(plan), control)
 
 
-def hold_deck(header, netlist, circuit, device, plan):
+def hold_deck(header, netlist, circuit, tolerances, device, plan):
     saved = " ".join(["i(vforce%d)" % row for row in range(ROWS)] + ["v(sn0)", "v(clk)", "v(wwl0)", "v(rwl0)"])
     largest = min(plan.step / 20, LARGEST_STEP)
     # Gear integration would damp the ringing of the sources' currents, but
     # at ss_cold it stopped on too small a step during the write phase.
-    control = (CORNER_CONTROL.format(device=device) + alter_holds(plan.beyond(plan.end))
+    control = (CORNER_CONTROL.format(device=device, tolerances=tolerances) + alter_holds(plan.beyond(plan.end))
                + WAVES_CONTROL.format(saved=saved, end=plan.end, largest=largest,
                                       device=device, waves="hold.txt"))
     return deck("characterisation: storage current and capacitance on a staircase",
@@ -653,13 +650,15 @@ def characterise(retention):
     temperature = float(environment("SIGNOFF_TEMP"))
 
     netlist = netlist_path.read_text()
-    circuit = retention_circuit(retention.read_text(), root)
+    text = retention.read_text()
+    circuit = retention_circuit(text, root)
+    tolerances = corner_tolerances(text)
     device = t1_device(netlist)
     ported = folder / "cells_storage_ports.spice"
     ported.write_text(netlist_with_ports(netlist))
 
     # T1's draw in the retention deck as it stands
-    probe = run(folder, "probe", probe_deck(header, netlist_path, circuit, device))
+    probe = run(folder, "probe", probe_deck(header, netlist_path, circuit, tolerances, device))
     guess = logged(probe, "corner_guess_s")
 
     # written levels, reads at set levels and a stored zero
@@ -670,13 +669,13 @@ def characterise(retention):
         plan = Plan(targets=read_targets(centre),
                     levels=staircase(round(TOP_PER_SUPPLY * supply / STEP_V) * STEP_V),
                     step=min(guess * STEP_PER_GUESS, LONGEST_STEP))
-        reads_log = run(folder, "reads", read_deck(header, ported, circuit, device, plan))
+        reads_log = run(folder, "reads", read_deck(header, ported, circuit, tolerances, device, plan))
         ones = sum(one for _, _, one, _ in read_results(read_waves(folder / "reads.txt"), plan, supply / 2))
         if 0 < ones < ROWS:
             break
         centre += READ_SPACING * ROWS * (-1 if ones else 1)
         print("reads at %.3f V gave %d ones of %d; again about %.3f V" % (plan.targets[8], ones, ROWS, centre))
-    hold_log = run(folder, "hold", hold_deck(header, ported, circuit, device, plan))
+    hold_log = run(folder, "hold", hold_deck(header, ported, circuit, tolerances, device, plan))
     return analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log)
 
 

@@ -244,6 +244,16 @@ def test_read_gain_is_written_down_and_taken_as_no_loss():
     assert "read_loss_v     4.4e-05\n" in loss and "taken as 0" not in loss
 
 
+def test_tolerances_are_the_retention_decks_own():
+    text = (pathlib.Path(__file__).resolve().parents[1] / "benches" / "retention.sp").read_text()
+    lines = characterise.corner_tolerances(text)
+    assert lines.startswith("let inverse = 1/(celsius")
+    assert "let floor_current = exp(lnleak)/3/100*search_tolerance_scale" in lines
+    assert lines.rstrip().endswith("let charge_tolerance = floor_current*guess/1e-3")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.corner_tolerances(text.replace("let charge_tolerance = floor", "let charge = floor"))
+
+
 def test_without_signoff_the_command_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert characterise.main([]) == 1
