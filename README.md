@@ -52,10 +52,11 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 4d09d71 made on 2026-12-23, with an empty HOME and the shared
+commit bb3290a made on 2026-12-23, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-138 tests passed, 1,468 s of wall time on 8 cores, 176 CPU minutes). The
+139 tests passed, 1,673 s of wall time on 8 cores, 198 CPU minutes). The run
+of commit 4d09d71 before it printed the same figures in 176 CPU minutes. The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -130,8 +131,8 @@ holds 0.99% apart and then every row once. Because a stored one only decays,
 every row passes at the shortest of the rows' longest passing holds, and a
 sample's figure is that hold, with a failing hold of the same run less than
 1% above it. gmin, abstol and chgtol follow the run's temperature. In the CI
-run above each sample took 2 or 3 trials and 49 to 107 reads, and 199 to 464
-CPU seconds (312 s on average, 4,990 s for 16 samples, sigma/mean of the
+run above each sample took 2 or 3 trials and 49 to 107 reads, and 220 to 493
+CPU seconds (355 s on average, 5,675 s for 16 samples, sigma/mean of the
 figures 0.030), against 180 budgeted. The run of commit 156dc50, before a
 ladder put every unproven row on its rungs, took 230 s on average with 49 to
 93 reads. The retention document gives the search and its
@@ -175,12 +176,14 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-The checkerboard costs 12.8 CPU minutes a corner on average on the extracted
-column with its largest step at 1 ns (3,827 CPU s for five corners in the CI
-run above, 3,283 s in the run of commit 156dc50), against 8 budgeted. The
-whole CI run took 10,532 CPU s: retention 4,990, checkerboard 3,827,
-column_access 827, read_energy 273, and the tests, logic benches, flow,
-column configuration and faults the rest. Device bypass cut
+The checkerboard costs 14.3 CPU minutes a corner on average on the extracted
+column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
+run above, 3,827 s in the run of 4d09d71 and 3,283 s in that of 156dc50),
+against 8 budgeted. The whole CI run took 11,869 CPU s: retention 5,675,
+checkerboard 4,281, column_access 946, read_energy 308, and the tests,
+logic benches, flow, column configuration and faults the rest. The same decks
+took 10,532 CPU s in the run of 4d09d71, so runs on this machine differ by
+about 12%, and the sum lies at or above the 190 CPU minutes that CI may take. Device bypass cut
 tt to 495 CPU s with the same figures, but let a stored zero drift twice as
 far from a reltol 1e-4 reference, and a 2e-3 reltol moved peak_device_v by
 54 mV, so neither was taken.
