@@ -278,6 +278,24 @@ model-parameters: netlists build/layout/column.gds
 	    grep -v '^cell ' $$table; } > benches/model/$$corner.txt; \
 	done
 
+# The model's refresh ratio and array yield over 1,000 dies at every corner.
+# The calibration bench characterises two samples a corner, and every die
+# draws its cells from the corner's pooled rows. signoff sim exits 1 when a
+# row is missed, which is a result here.
+DIES_RUN := build/record/dies
+
+.PHONY: record-dies
+
+record-dies: netlists build/layout/column.gds
+	rm -rf $(DIES_RUN) && mkdir -p $(DIES_RUN)
+	/usr/bin/time -f "cpu_s = %U" -o $(DIES_RUN)/signoff.time signoff sim $(CONFIG) calibration \
+	  --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 2 -j 2 \
+	  --out $(CURDIR)/$(DIES_RUN)/signoff > $(DIES_RUN)/signoff.log 2>&1; test $$? -le 1
+	cat $(DIES_RUN)/signoff.log $(DIES_RUN)/signoff.time
+	/usr/bin/time -f "cpu_s = %U" $(PYTHON) -m sessionbuffer.dies \
+	  $(DIES_RUN)/signoff/spec/calibration $(DIES_RUN)/dies > $(DIES_RUN)/summary.txt 2>&1; \
+	  status=$$?; cat $(DIES_RUN)/summary.txt; exit $$status
+
 # The logic benches run as signoff command benches, each in its own folder
 LOGIC_OUT ?= build/logic
 

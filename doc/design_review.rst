@@ -243,11 +243,13 @@ Cases whose part is not built yet stand in signoff/pending with that part.
    * - 20
      - A model_agreement search of two or three transistor trials a sample
        would take CI to about 250 CPU minutes.
-     - One transistor trial a run, seven rungs from 0.86 to 1.16 of the
-       model's prediction on its weakest rows and one read of all rows, and
-       the whole of CI held at 190 CPU minutes.
-     - Not built yet (model_agreement). The CPU minutes of every bench are
-       recorded in each landing's closing note.
+     - One transistor trial a run, written as a plain deck: seven rungs
+       from 0.86 to 1.16 of the model's prediction on its two to four
+       weakest rows, and one round of every row at 0.952 of the prediction
+       (design failure note, Agreement round of every row at the top rung).
+     - model_agreement at the five corners with 3 samples, XXAGREE. The
+       CPU minutes of every bench are recorded in each landing's closing
+       note.
    * - 21
      - With the macro's clock held low while REP_CE is low, no CLK rise
        would capture REP_WE low after the last replica write, so the
@@ -279,7 +281,9 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        supply ramp with uic, holding every storage node on a falling
        staircase of forcing sources.
      - The characterisation bench at the five corners (make
-       model-parameters), which prints i_1v_a beside T1's cold floor.
+       model-parameters), and model_agreement and calibration at every
+       corner and sample, which print i_1v_a beside floor_current_a, the
+       floor that sets gmin and abstol (XXFLOOR).
    * - 25
      - Without mismatch the 16 cells fail within about 1% of each other, so
        the nominal retention search at ss_cold and sf_cold printed no
@@ -288,7 +292,10 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        puts every row not yet seen to pass within 1% below the shortest
        fail on its next rungs, which without mismatch is every row.
      - make record-nominal_ss_cold and make record-nominal_sf_cold, both
-       bracketed to 1% (retention document, Section 5.1).
+       bracketed to 1% (retention document, Section 5.1). model_agreement
+       reads every row once at 0.952 of the model's prediction, so every
+       row has a passing read however tight the spread, and its cold
+       samples gave a bracket in every run (XXCOLD).
    * - 26
      - A plain hold with no search on the extracted column at ff_hot read
        every one after 560 and 610 us and every zero after 660 and 710 us.

@@ -73,6 +73,7 @@ module sessionbuffer_model #(
   real file_c       [0:max_points-1];
   real file_leak    [0:cells-1];
   real file_fail    [0:cells-1];
+  real file_written [0:cells-1];
   bit  file_cell    [0:cells-1];
 
   // --------------------------------------------------------------------------
@@ -86,6 +87,7 @@ module sessionbuffer_model #(
   real updated_s    [0:cells-1];
   real leak_factor  [0:cells-1];
   real cell_fail_v  [0:cells-1];
+  real cell_one_v   [0:cells-1];
   bit  cell_known   [0:cells-1];
   int  read_count   [0:cells-1];
   real leakage_scale = 1.0;
@@ -212,8 +214,18 @@ module sessionbuffer_model #(
       $fatal(1, "sessionbuffer_model: cell %0d is outside 0 to %0d", index, cells - 1);
     if (!loaded)
       $fatal(1, "sessionbuffer_model: retention asked with no parameters loaded");
-    return (tau_of(cell_fail_v[index]) - tau_of(written_one_v))
+    return (tau_of(cell_fail_v[index]) - tau_of(cell_one_v[index]))
          / (leakage_scale * leak_factor[index]);
+  endfunction
+
+  // Time left before a stored one falls to its fail level, at the present
+  // scale, and 0 for a cell that already reads zero or unknown
+  function automatic real remaining_s(input int index);
+    real level;
+    level = storage_voltage(index);
+    if (!loaded || !cell_known[index] || level <= cell_fail_v[index])
+      return 0.0;
+    return (tau_of(cell_fail_v[index]) - tau_of(level)) / (leakage_scale * leak_factor[index]);
   endfunction
 
   task automatic bring_up(input int index);
@@ -364,8 +376,8 @@ module sessionbuffer_model #(
   // failure anywhere stops the simulation, and nothing takes a default.
   task automatic load_parameters(input string path);
     int    file, line_number, found, index, count, seen_points;
-    string line, key, first, second, third;
-    real   voltage, current, capacitance, leak, level;
+    string line, key, first, second, third, fourth;
+    real   voltage, current, capacitance, leak, level, one;
     bit    seen_corner, seen_temperature, seen_supply, seen_one, seen_zero;
     bit    seen_fail, seen_loss, seen_count;
 
@@ -397,6 +409,7 @@ module sessionbuffer_model #(
       first  = field(line, 1);
       second = field(line, 2);
       third  = field(line, 3);
+      fourth = field(line, 4);
 
       if (key == "corner") begin
         expect_fields(path, line_number, key, found, 2);
@@ -460,8 +473,10 @@ module sessionbuffer_model #(
         file_c[seen_points] = capacitance;
         seen_points++;
       end
+      // A cell line may give the cell's own written level after its fail
+      // level
       else if (key == "cell") begin
-        expect_fields(path, line_number, key, found, 4);
+        if (found != 5) expect_fields(path, line_number, key, found, 4);
         parse_integer(path, line_number, key, first, index);
         if (index >= cells)
           $fatal(1, "sessionbuffer_model: %s line %0d: cell %0d is outside 0 to %0d", path, line_number, index, cells - 1);
@@ -472,9 +487,14 @@ module sessionbuffer_model #(
         if (leak <= 0.0)
           $fatal(1, "sessionbuffer_model: %s line %0d: leak factor %s of cell %0d is not positive",
                  path, line_number, second, index);
-        file_cell[index] = 1'b1;
-        file_leak[index] = leak;
-        file_fail[index] = level;
+        file_cell[index]    = 1'b1;
+        file_leak[index]    = leak;
+        file_fail[index]    = level;
+        file_written[index] = -1.0;
+        if (found == 5) begin
+          parse_number(path, line_number, key, fourth, one);
+          file_written[index] = one;
+        end
       end
       else
         $fatal(1, "sessionbuffer_model: %s line %0d: unknown key '%s'", path, line_number, key);
@@ -503,16 +523,21 @@ module sessionbuffer_model #(
       $fatal(1, "sessionbuffer_model: %s: written_one_v %g is above the table top %g",
              path, written_one_v, file_v[points-1]);
     for (index = 0; index < cells; index++) begin
+      if (!file_cell[index] || file_written[index] < 0.0) file_written[index] = written_one_v;
       level = file_cell[index] ? file_fail[index] : fail_level_v;
-      if (level < file_v[0] || level >= written_one_v)
-        $fatal(1, "sessionbuffer_model: %s: fail level %g of cell %0d is outside the table bottom %g to written_one_v %g",
-               path, level, index, file_v[0], written_one_v);
+      if (level < file_v[0] || level >= file_written[index])
+        $fatal(1, "sessionbuffer_model: %s: fail level %g of cell %0d is outside the table bottom %g to its written one %g",
+               path, level, index, file_v[0], file_written[index]);
+      if (file_written[index] > file_v[points-1])
+        $fatal(1, "sessionbuffer_model: %s: written one %g of cell %0d is above the table top %g",
+               path, file_written[index], index, file_v[points-1]);
     end
 
     // Commit
     for (index = 0; index < cells; index++) begin
       leak_factor[index] = file_cell[index] ? file_leak[index] : 1.0;
       cell_fail_v[index] = file_cell[index] ? file_fail[index] : fail_level_v;
+      cell_one_v[index]  = file_written[index];
     end
     build_table();
     loaded = 1'b1;
@@ -574,7 +599,7 @@ module sessionbuffer_model #(
     bring_up(index);
     read = 1'bx;
     if (write) begin
-      storage_v[index]  = (data === 1'b1) ? written_one_v : written_zero_v;
+      storage_v[index]  = (data === 1'b1) ? cell_one_v[index] : written_zero_v;
       cell_known[index] = !$isunknown(data);
     end
     else begin

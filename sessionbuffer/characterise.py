@@ -44,7 +44,8 @@ CLAMP_EDGE      = 1e-9
 SWITCH_OHMS     = 1e5
 READ_CENTRE     = 0.47
 READ_PER_KELVIN = -0.001
-READ_SPACING    = 0.02
+READ_LOWEST     = -0.04
+READ_SPACING    = 0.008
 READ_TRIALS     = 3
 FLAT_SLOPE      = 0.5
 
@@ -153,6 +154,7 @@ destroy all
 {tolerances}echo "corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C"
 echo "t1_delvto_v = $&delvto"
 echo "corner_guess_s = $&guess"
+echo "floor_current_a = $&floor_current"
 """
 
 
@@ -288,7 +290,7 @@ let delvto = {device}
 echo "t1_delvto_trial_v = $&delvto"
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+option numdgt={digits}
 wrdata {waves} {saved}
 destroy all
 """
@@ -299,7 +301,7 @@ def read_deck(header, netlist, circuit, tolerances, device, plan):
                      + ["v(sae)", "v(dout0)", "v(vref)", "v(xcolumn.rbl)", "v(clk)"])
     control = (CORNER_CONTROL.format(device=device, tolerances=tolerances) + alter_holds(plan.read_holds)
                + WAVES_CONTROL.format(saved=saved, end=plan.read_end, largest=1e-9,
-                                      device=device, waves="reads.txt") + """\
+                                      device=device, waves="reads.txt", digits=12) + """\
 * a stored zero, read shortly after row 0's write
 alterparam written = 0
 reset
@@ -322,7 +324,7 @@ def hold_deck(header, netlist, circuit, tolerances, device, plan):
     # at ss_cold it stopped on too small a step during the write phase.
     control = (CORNER_CONTROL.format(device=device, tolerances=tolerances) + alter_holds(plan.beyond(plan.end))
                + WAVES_CONTROL.format(saved=saved, end=plan.end, largest=largest,
-                                      device=device, waves="hold.txt"))
+                                      device=device, waves="hold.txt", digits=12))
     return deck("characterisation: storage current and capacitance on a staircase",
                 header, netlist, with_storage_ports(circuit), staircase_elements(plan), control)
 
@@ -446,12 +448,35 @@ def current_and_capacitance(waves, plan):
     return current, change, capacitance
 
 
-def typical_table(levels, current, capacitance, top):
-    """Ascending V up to the first level at or above top, with the geometric
-    mean current and the mean capacitance of the cells. The highest level's
-    capacitance is that of the step below it."""
+def table_bottom(levels, current, lowest_fail):
+    """Lowest level from which up every cell draws current out of its node.
+
+    Far below the fail level, at -40 C, a cell's few 1e-19 A can come out
+    into the node, which no decay table can hold. The levels below are left
+    out, and the model carries the lowest segment's slope down to 0 V, so
+    they must lie a whole step below every cell's fail level."""
+    inward = [index for index in range(len(levels)) if np.any(current[:, index] <= 0)]
+    if not inward:
+        return min(levels)
+    highest = max(inward, key=lambda index: levels[index])
+    bottom = round(levels[highest] + STEP_V, 6)
+    if bottom > lowest_fail - STEP_V + 1e-9:
+        row = int(np.argmin(current[:, highest]))
+        raise CharacteriseError("cell %d draws %g A at %.2f V, not out of the node, within a step of "
+                                "the lowest fail level %.3f V" % (row, current[row, highest], levels[highest],
+                                                                  lowest_fail))
+    return bottom
+
+
+def typical_table(levels, current, capacitance, top, bottom=0.0):
+    """Ascending V from bottom up to the second level at or above top, with
+    the geometric mean current and the mean capacitance of the cells. The
+    highest level's capacitance is that of the step below it. The level to
+    spare holds cells drawn from the characterised ones, whose written one
+    may lie above every characterised cell's."""
+    above = sorted(level for level in levels if level >= top)[:2]
     kept = [index for index, level in enumerate(levels)
-            if level < top or index == len(levels) - 1 or levels[index + 1] < top]
+            if level >= bottom - 1e-9 and (level < top or level in above)]
     table = []
     for index in sorted(kept, key=lambda index: levels[index]):
         if np.any(current[:, index] <= 0):
@@ -534,10 +559,14 @@ def fail_levels(results):
     margin = np.array([results[row][1] for row in order])
     if np.any(np.diff(level) <= 0):
         raise CharacteriseError("two cells were read at the same level")
-    below = [index for index in range(len(level) - 1) if margin[index] < threshold <= margin[index + 1]]
-    if len(below) != 1:
-        raise CharacteriseError("read margin crosses the sense threshold %d times over the levels" % len(below))
-    centre = (level[below[0]] + level[below[0] + 1]) / 2
+    # cells read close together in level may cross the threshold more than
+    # once, by their own mismatch, so the common crossing is taken between
+    # the mean of those crossings' midpoints
+    crossings = [index for index in range(len(level) - 1)
+                 if (margin[index] < threshold) != (margin[index + 1] < threshold)]
+    if not crossings:
+        raise CharacteriseError("read margin never crosses the sense threshold over the levels")
+    centre = float(np.mean([(level[index] + level[index + 1]) / 2 for index in crossings]))
     roots = np.roots(local_fit(level, margin, centre) - np.array([0, 0, threshold]))
     common = float(roots[np.argmin(np.abs(roots - centre))].real)
 
@@ -571,8 +600,10 @@ def readback_loss(waves):
 # Parameter file
 # ----------------------------------------------------------------------------
 
-def parameter_file(corner, temperature, supply, written_one, written_zero, fail,
-                   read_loss, table, factors, cell_fails, source):
+def parameter_file(corner, temperature, supply, written, written_zero, fail,
+                   read_loss, table, factors, cell_fails, notes, source):
+    """The model's parameter file. written holds each cell's written one."""
+    written_one = float(np.mean(written))
     lines = [
         "# sessionbuffer model parameters, generated by %s" % source,
         "# from block simulations of the retention transient's instance list",
@@ -589,13 +620,10 @@ def parameter_file(corner, temperature, supply, written_one, written_zero, fail,
     if read_loss < 0:
         lines.append("# read-back measured %.3g V, a gain at the default reltol, taken as 0" % read_loss)
         read_loss = 0.0
-    lines += [
-        "read_loss_v     %.3g" % read_loss,
-        "points          %d" % len(table),
-    ]
+    lines += ["read_loss_v     %.3g" % read_loss] + list(notes) + ["points          %d" % len(table)]
     lines += ["point %.3f %.4e %.4e" % point for point in table]
-    lines += ["cell %d %.4f %.4f" % (row, factor, level)
-              for row, (factor, level) in enumerate(zip(factors, cell_fails))]
+    lines += ["cell %d %.4f %.4f %.4f" % (row, factor, level, one)
+              for row, (factor, level, one) in enumerate(zip(factors, cell_fails, written))]
     return "\n".join(lines) + "\n"
 
 
@@ -624,9 +652,11 @@ def environment(name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--retention", type=pathlib.Path, default=pathlib.Path("benches/retention.sp"))
+    parser.add_argument("--tables", type=pathlib.Path,
+                        help="folder of nominal corner tables, whose fail level centres the reads")
     args = parser.parse_args(argv)
     try:
-        figures = characterise(args.retention)
+        figures = characterise(args.retention, tables=args.tables)
     except (OSError, ValueError, CharacteriseError) as error:
         print("characterise: %s" % error, file=sys.stderr)
         return 1
@@ -636,13 +666,29 @@ def main(argv=None):
 
 
 def read_targets(centre):
-    """Levels of the one read of each cell, spread about the expected fail."""
-    return [centre + (row - (ROWS - 1) / 2) * READ_SPACING for row in range(ROWS)]
+    """Levels of the one read of each cell, from a little below the expected
+    fail to well above it, because far below its fail a cell's read margin
+    no longer shows its own fail level."""
+    return [centre + READ_LOWEST + row * READ_SPACING for row in range(ROWS)]
 
 
-def characterise(retention):
+def expected_fail(corner, temperature, tables):
+    """The fail level of the corner's nominal table in tables, where there is
+    one, and otherwise a guess from the temperature."""
+    path = pathlib.Path(tables) / ("%s.txt" % corner) if tables else None
+    if path and path.is_file():
+        found = re.search(r"(?m)^fail_level_v\s+(%s)\s*$" % NUMBER, path.read_text())
+        if not found:
+            raise CharacteriseError("%s has no fail_level_v" % path)
+        return float(found[1])
+    return READ_CENTRE + READ_PER_KELVIN * (temperature - 27)
+
+
+def characterise(retention, folder=None, tables=None):
+    """Figures of one corner and sample, with model.txt written in folder
+    (by default the run's own)."""
     root = pathlib.Path.cwd()
-    folder = pathlib.Path(environment("SIGNOFF_DIR"))
+    folder = pathlib.Path(folder or environment("SIGNOFF_DIR"))
     header = pathlib.Path(environment("SIGNOFF_HEADER"))
     netlist_path = pathlib.Path(environment("SIGNOFF_NETLIST"))
     corner = environment("SIGNOFF_CORNER")
@@ -664,7 +710,7 @@ def characterise(retention):
     # written levels, reads at set levels and a stored zero
     # Where every read gives one or every read zero, the levels move by the
     # whole spread and the reads run again.
-    centre = READ_CENTRE + READ_PER_KELVIN * (temperature - 27)
+    centre = expected_fail(corner, temperature, tables)
     for trial in range(READ_TRIALS):
         plan = Plan(targets=read_targets(centre),
                     levels=staircase(round(TOP_PER_SUPPLY * supply / STEP_V) * STEP_V),
@@ -674,7 +720,8 @@ def characterise(retention):
         if 0 < ones < ROWS:
             break
         centre += READ_SPACING * ROWS * (-1 if ones else 1)
-        print("reads at %.3f V gave %d ones of %d; again about %.3f V" % (plan.targets[8], ones, ROWS, centre))
+        print("reads from %.3f to %.3f V gave %d ones of %d; again about %.3f V"
+              % (plan.targets[0], plan.targets[-1], ones, ROWS, centre))
     hold_log = run(folder, "hold", hold_deck(header, ported, circuit, tolerances, device, plan))
     return analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log)
 
@@ -698,8 +745,12 @@ def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_l
     read_loss = readback_loss(waves)
 
     current, change, capacitance = current_and_capacitance(read_waves(folder / "hold.txt"), plan)
-    table = typical_table(plan.levels, current, capacitance, max(written))
-    tabled = [index for index, level in enumerate(plan.levels) if level <= table[-1][0]]
+    bottom = table_bottom(plan.levels, current, min(cell_fails))
+    notes = []
+    if bottom > min(plan.levels):
+        notes.append("# levels below %.2f V left out, where a cell draws current into its node" % bottom)
+    table = typical_table(plan.levels, current, capacitance, max(written), bottom)
+    tabled = [index for index, level in enumerate(plan.levels) if bottom - 1e-9 <= level <= table[-1][0]]
     if np.any(current[:, tabled] <= 0):
         row, index = np.argwhere(current[:, tabled] <= 0)[0]
         raise CharacteriseError("cell %d draws %g A at %.2f V, not out of the node"
@@ -713,8 +764,8 @@ def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_l
     threshold_check = int(mismatch <= 1e-9 * max(abs(retention_delvto), 1e-3))
     fail = float(np.median(cell_fails))
     factors = leak_factors(plan.levels, current, table, written, cell_fails)
-    text = parameter_file(corner, temperature, supply, float(np.mean(written)), written_zero,
-                          fail, read_loss, table, factors, cell_fails,
+    text = parameter_file(corner, temperature, supply, written, written_zero,
+                          fail, read_loss, table, factors, cell_fails, notes,
                           "python3 -m sessionbuffer.characterise from %s" % retention)
     (folder / "model.txt").write_text(text)
 
@@ -725,6 +776,7 @@ def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_l
                if level <= max(written) + STEP_V]
     figures = [
         ("i_1v_a", i_1v),
+        ("floor_current_a", logged(probe, "floor_current_a")),
         ("c_sn_ff", c_sn * 1e15),
         ("written_one_v", float(np.mean(written))),
         ("written_zero_v", written_zero),

@@ -145,12 +145,13 @@ def test_table_is_geometric_mean_and_ascending():
     characterise.check_table(table)
 
 
-def test_table_stops_at_the_first_level_above_the_written_one():
+def test_table_stops_a_level_beyond_the_first_above_the_written_one():
     levels = characterise.staircase(1.35)
     current = np.ones((16, len(levels))) * 1e-15
     capacitance = np.ones((16, len(levels))) * 8e-15
     table = characterise.typical_table(levels, current, capacitance, 0.93)
-    assert table[-1][0] == pytest.approx(0.95)
+    assert table[-1][0] == pytest.approx(1.0)
+    assert table[-2][0] == pytest.approx(0.95)
     assert table[0][0] == pytest.approx(0.05)
 
 
@@ -222,8 +223,8 @@ def test_log_value_must_be_single():
 
 def test_parameter_file_reads_back():
     table = [(0.05, 1e-17, 9e-15), (0.10, 2e-17, 9.1e-15)]
-    text = characterise.parameter_file("tt", 27, 1.8, 0.95, -0.26, 0.47, 4e-5, table,
-                                       [1.0] * 16, [0.47] * 16, "a test")
+    text = characterise.parameter_file("tt", 27, 1.8, [0.95] * 16, -0.26, 0.47, 4e-5, table,
+                                       [1.0] * 16, [0.47] * 16, [], "a test")
     lines = [line.split() for line in text.splitlines() if line and not line.startswith("#")]
     keys = {words[0]: words[1:] for words in lines if words[0] not in ("point", "cell")}
     assert keys["corner"] == ["tt"]
@@ -234,12 +235,31 @@ def test_parameter_file_reads_back():
     assert text.startswith("#") and "generated" in text.splitlines()[0]
 
 
+def test_cells_drawing_into_the_node_far_below_the_fail_are_left_out():
+    levels = characterise.staircase(1.0)
+    current = np.tile(leakage(np.array(levels)), (16, 1))
+    low = levels.index(0.1)
+    current[3, low] = -4e-19
+    assert characterise.table_bottom(levels, current, 0.47) == pytest.approx(0.15)
+    table = characterise.typical_table(levels, current, np.full(current.shape, 8e-15), 0.95, 0.15)
+    assert table[0][0] == pytest.approx(0.15)
+    characterise.check_table(table)
+
+
+def test_cells_drawing_into_the_node_near_the_fail_fail():
+    levels = characterise.staircase(1.0)
+    current = np.tile(leakage(np.array(levels)), (16, 1))
+    current[3, levels.index(0.4)] = -4e-19
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.table_bottom(levels, current, 0.47)
+
+
 def test_read_gain_is_written_down_and_taken_as_no_loss():
     table = [(0.05, 1e-17, 9e-15), (0.10, 2e-17, 9.1e-15)]
-    gain = characterise.parameter_file("sf_cold", -40, 1.62, 0.79, -0.26, 0.50, -1.1e-4, table,
-                                       [1.0] * 16, [0.50] * 16, "a test")
-    loss = characterise.parameter_file("tt", 27, 1.8, 0.95, -0.26, 0.47, 4.4e-5, table,
-                                       [1.0] * 16, [0.47] * 16, "a test")
+    gain = characterise.parameter_file("sf_cold", -40, 1.62, [0.79] * 16, -0.26, 0.50, -1.1e-4, table,
+                                       [1.0] * 16, [0.50] * 16, [], "a test")
+    loss = characterise.parameter_file("tt", 27, 1.8, [0.95] * 16, -0.26, 0.47, 4.4e-5, table,
+                                       [1.0] * 16, [0.47] * 16, [], "a test")
     assert "read_loss_v     0\n" in gain and "-0.00011 V" in gain
     assert "read_loss_v     4.4e-05\n" in loss and "taken as 0" not in loss
 

@@ -38,7 +38,7 @@ class Parameters:
             if fields[0] == "point":
                 points.append([float(value) for value in fields[1:]])
             elif fields[0] == "cell":
-                self.cells[int(fields[1])] = (float(fields[2]), float(fields[3]))
+                self.cells[int(fields[1])] = tuple(float(value) for value in fields[2:])
             elif fields[0] != "corner":
                 setattr(self, fields[0], float(fields[1]))
         table = np.array(points)
@@ -52,6 +52,10 @@ class Parameters:
     def fail(self, cell):
         return self.cells.get(cell, (1.0, self.fail_level_v))[1]
 
+    def written(self, cell):
+        values = self.cells.get(cell, ())
+        return values[2] if len(values) > 2 else self.written_one_v
+
     def current(self, v):
         return np.exp(np.interp(v, self.voltage, self.log_current))
 
@@ -59,7 +63,7 @@ class Parameters:
         return np.interp(v, self.voltage, self.capacitance) / self.current(v)
 
     def retention(self, cell, scale=1.0):
-        low, high = self.fail(cell), self.written_one_v
+        low, high = self.fail(cell), self.written(cell)
         inside = self.voltage[(self.voltage > low) & (self.voltage < high)]
         hold, _ = quad(self.ratio, low, high, points=inside, epsabs=0.0,
                        epsrel=1e-11, limit=400)
@@ -228,7 +232,8 @@ def test_untouched_cell_across_steps(build, simulator):
 # Cells with unequal leak factors
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case, weakest", [("model_weak_first.txt", 5), ("model_weak_last.txt", 200)])
+@pytest.mark.parametrize("case, weakest", [("model_weak_first.txt", 5), ("model_weak_last.txt", 200),
+                                           ("model_cell_written.txt", 200)])
 @pytest.mark.parametrize("simulator", SIMULATORS)
 def test_weakest_cell_fails_first(build, simulator, case, weakest):
     reference = Parameters(CASES / case)
