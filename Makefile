@@ -11,7 +11,7 @@ CONFIG    := signoff/sessionbuffer.toml
 LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists stimulus demo test check clean record-step record-offset
+.PHONY: all netlists stimulus demo test check clean record-step record-levels record-offset
 
 all: netlists stimulus build/layout/column.gds
 
@@ -172,6 +172,24 @@ record-step: build/record/step_500/waves.txt build/record/step_2000/waves.txt
 	    | tee build/record/step_$$step/figures.txt; \
 	  grep -qx 'bit_errors = 0' build/record/step_$$step/figures.txt; \
 	done
+
+# The same tt deck runs again at reltol 1e-4, and the stored levels of the tt
+# run are held against it over each run of reads. A change to the deck's
+# solver settings may not raise stored_zero_drift_error_mv above what the deck
+# before it gives.
+LEVELS_RUN := build/record/levels_reference
+
+$(LEVELS_RUN)/waves.txt: $(CHECKERBOARD_RUN)/run.sp
+	rm -rf $(LEVELS_RUN) && mkdir -p $(LEVELS_RUN)
+	cp $(CHECKERBOARD_RUN)/cells.spice $(LEVELS_RUN)/
+	sed 's/^\.options klu$$/.options klu reltol=1e-4/' $< > $(LEVELS_RUN)/run.sp
+	grep -q '^\.options klu reltol=1e-4$$' $(LEVELS_RUN)/run.sp
+	printf '$(STEP_SPICEINIT)' > $(LEVELS_RUN)/.spiceinit
+	cd $(LEVELS_RUN) && ngspice -b run.sp > run.log 2>&1
+
+record-levels: $(LEVELS_RUN)/waves.txt
+	$(PYTHON) -m sessionbuffer.record levels benches/stimulus/checkerboard.schedule \
+	  $(LEVELS_RUN)/waves.txt $(CHECKERBOARD_RUN)/waves.txt
 
 # ----------------------------------------------------------------------------
 # Recorded runs, sense amplifier

@@ -1,12 +1,13 @@
 # ============================================================================
-# record.py : decks and figures of the recorded retention runs
+# record.py : decks and figures of the recorded runs
 # ============================================================================
-"""Helpers of the Makefile's recorded retention runs.
+"""Helpers of the Makefile's recorded runs.
 
     python3 -m sessionbuffer.record bitcell IN OUT --width W --length L
     python3 -m sessionbuffer.record zero RUN_SP RUN_LOG OUT --holds 100u,200u,300u
         [--node xcolumn.xcell0_sn --bitline xcolumn.wbl]
     python3 -m sessionbuffer.record spread LOG [LOG ...]
+    python3 -m sessionbuffer.record levels SCHEDULE REFERENCE WAVES
 """
 
 import argparse
@@ -14,6 +15,10 @@ import math
 import pathlib
 import re
 import sys
+
+import numpy as np
+
+from sessionbuffer import measure
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -152,6 +157,67 @@ def spread(values):
 
 
 # ----------------------------------------------------------------------------
+# Stored levels against a reference run
+# ----------------------------------------------------------------------------
+
+def read_runs(schedule):
+    """Runs of consecutive array reads, each as its first and last cycle."""
+    runs = []
+    for index, cycle in enumerate(schedule.cycles):
+        if cycle[0] != "R":
+            continue
+        if runs and runs[-1][1] == index - 1:
+            runs[-1][1] = index
+        else:
+            runs.append([index, index])
+    return [tuple(run) for run in runs if run[0] > 0]
+
+
+def level_drifts(schedule, waves):
+    """Level and drift of every watched storage node over each run of reads.
+
+    The level is sampled in the cycle ahead of the run, the drift runs from
+    there to the run's last read, both where DOUT is sampled.
+    """
+    nodes = sorted(name[2:-1] for name in waves if re.fullmatch(r"v\(.*_sn\)", name))
+    if not nodes:
+        raise RecordError("waves hold no storage node")
+    runs = read_runs(schedule)
+    if not runs:
+        raise RecordError("the schedule holds no run of reads")
+    drifts = {}
+    for node in nodes:
+        for first, last in runs:
+            before = measure.sample(waves, node, schedule.sample_ns(first - 1))
+            after = measure.sample(waves, node, schedule.sample_ns(last))
+            drifts[(node, first, last)] = (before, after - before)
+    return drifts
+
+
+def compare_levels(schedule, reference, waves):
+    """Rows of node, first and last read, reference level and both drifts.
+
+    Also returns the largest difference of drift, in volts, over the nodes
+    that hold a zero in the reference. A stored one can sit near half
+    supply, so a zero is taken below a quarter of it.
+    """
+    quarter = float(np.median(measure.column(reference, "vdd"))) / 4
+    expected = level_drifts(schedule, reference)
+    found = level_drifts(schedule, waves)
+    if set(expected) != set(found):
+        raise RecordError("reference and waves watch different storage nodes")
+    rows = []
+    worst_zero = 0.0
+    for key in sorted(expected):
+        level, reference_drift = expected[key]
+        drift = found[key][1]
+        rows.append(key + (level, reference_drift, drift))
+        if level < quarter:
+            worst_zero = max(worst_zero, abs(drift - reference_drift))
+    return rows, worst_zero
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -183,6 +249,11 @@ def main(argv=None):
     samples = commands.add_parser("spread")
     samples.add_argument("logs", nargs="+", type=pathlib.Path)
 
+    levels = commands.add_parser("levels")
+    levels.add_argument("schedule")
+    levels.add_argument("reference")
+    levels.add_argument("waves")
+
     args = parser.parse_args(argv)
     try:
         if args.command == "bitcell":
@@ -193,6 +264,14 @@ def main(argv=None):
             args.target.write_text(zero_deck(args.run_sp.read_text(),
                                              args.run_log.read_text(), holds,
                                              args.node, args.bitline))
+        elif args.command == "levels":
+            rows, worst_zero = compare_levels(measure.read_schedule(args.schedule),
+                                              measure.read_waves(args.reference),
+                                              measure.read_waves(args.waves))
+            for node, first, last, level, reference_drift, drift in rows:
+                print("%s, reads %d to %d, from %.4f V: drift %.2f mV, reference %.2f mV"
+                      % (node, first, last, level, 1e3 * drift, 1e3 * reference_drift))
+            print("stored_zero_drift_error_mv = %.2f" % (1e3 * worst_zero))
         else:
             values = [worst_retention(path.read_text()) for path in args.logs]
             mean, sigma, ratio = spread(values)
@@ -202,7 +281,7 @@ def main(argv=None):
             print("retention_mean_us = %.6g" % mean)
             print("retention_sigma_us = %.4g" % sigma)
             print("retention_sigma_over_mean = %.4g" % ratio)
-    except (OSError, ValueError, RecordError) as error:
+    except (OSError, ValueError, RecordError, measure.MeasureError) as error:
         print("record: %s" % error, file=sys.stderr)
         return 1
     return 0

@@ -1,10 +1,11 @@
 # ============================================================================
-# test_record.py : patched bit cell, stored-zero deck and sample spread
+# test_record.py : bit cell patch, stored-zero deck, spread and levels
 # ============================================================================
 
+import numpy as np
 import pytest
 
-from sessionbuffer import record
+from sessionbuffer import measure, record
 
 BITCELL = """.subckt bitcell WWL RWL WBL RBL VSS
 XT1 WBL WWL SN VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad='W*0.29'
@@ -123,3 +124,40 @@ def test_spread_command(tmp_path, capsys):
     assert "retention_mean_us = 450" in out
     assert "retention_sigma_over_mean = 0.03143" in out
     assert record.main(["spread", logs[0], str(tmp_path / "missing.log")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Stored levels against a reference run
+# ----------------------------------------------------------------------------
+
+def level_waves(zero_slope, one_slope):
+    time = np.linspace(0, 80e-9, 801)
+    return {"time": time, "v(vdd)": np.full_like(time, 1.8),
+            "v(x.cell0_sn)": -0.3 + zero_slope * time,
+            "v(x.cell1_sn)": 0.9 + one_slope * time}
+
+
+LEVEL_SCHEDULE = measure.Schedule(10, 5, [("W", 0, 0, "I", 0, 0), ("W", 1, 1, "I", 0, 0),
+                                          ("R", 0, 0, "I", 0, 0), ("R", 1, 0, "I", 0, 0),
+                                          ("I", 0, 0, "I", 0, 0), ("R", 0, 0, "I", 0, 0)])
+
+
+def test_read_runs_split_at_idle_cycles():
+    assert record.read_runs(LEVEL_SCHEDULE) == [(2, 3), (5, 5)]
+
+
+def test_levels_compare_drift_of_zeros_only():
+    reference = level_waves(1e6, -1e6)
+    waves = level_waves(1.2e6, -2e6)
+    rows, worst_zero = record.compare_levels(LEVEL_SCHEDULE, reference, waves)
+    drifts = {(row[0], row[1]): row[4:] for row in rows}
+    assert drifts[("x.cell0_sn", 2)] == pytest.approx((20e-3, 24e-3))
+    assert drifts[("x.cell1_sn", 2)] == pytest.approx((-20e-3, -40e-3))
+    assert worst_zero == pytest.approx(4e-3)
+
+
+def test_levels_need_storage_nodes():
+    waves = level_waves(0, 0)
+    del waves["v(x.cell0_sn)"], waves["v(x.cell1_sn)"]
+    with pytest.raises(record.RecordError):
+        record.level_drifts(LEVEL_SCHEDULE, waves)

@@ -186,7 +186,14 @@ took 10,532 CPU s in the run of 4d09d71, so runs on this machine differ by
 about 12%, and the sum lies at or above the 190 CPU minutes that CI may take. Device bypass cut
 tt to 495 CPU s with the same figures, but let a stored zero drift twice as
 far from a reltol 1e-4 reference, and a 2e-3 reltol moved peak_device_v by
-54 mV, so neither was taken.
+54 mV, so neither was taken. The steps follow the macro's own switching, and neither the
+kit buffers, bias loads on the sources, a shorter largest step nor a looser
+Newton test alone moves them by more than a few percent. trtol 14 read zeros
+as ones, and bypass at half the reltol still let the stored zeros drift
+further than the deck, so the deck stands as it is (the failure notes
+Checkerboard time points set by the macro, Zeros read as ones under a looser
+truncation test and Device bypass at half the reltol). `make record-levels`
+holds the stored levels of the tt run against the reltol 1e-4 run.
 
 ## 3 Ports
 
@@ -222,6 +229,7 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 | `make check` | builds everything from source, runs the project's tests, prints `signoff/pending` and runs `signoff run` whole on every configuration in `signoff/` |
 | `make records` | the recorded retention runs outside CI: nominal at the five corners, gmin 100 times lower at ff_hot and ss_cold, the spread for two T1 sizes, a stored zero under a high WBL |
 | `make record-step` | the tt checkerboard with its largest step halved and doubled, outside CI |
+| `make record-levels` | the tt checkerboard again at reltol 1e-4, and the drift of its stored levels over the reads against the tt run, outside CI |
 | `make record-offset` | the sense amplifier's offset on the drawn column, 30 samples at every corner, outside CI |
 | `make record-crossings` | the short benches at the crossings of `benches/crossings.toml` and at the five corners, outside CI, with their tables (`make record-crossings-idle` splits the read energy at 1.98 V) |
 | `make build/layout/column.gds` | draws the column with Magic from `layout/column.tcl` |
