@@ -309,3 +309,52 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        undershoot.
      - Held.
      - Recorded in the review.
+
+5 Cases from the review of the calibration plan
+-----------------------------------------------
+
+The plan for the calibration loop was read against the landed macro, and
+four cases came out of it. The table gives each case with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - The retention search starts at 400 us and widens by 1.25, so
+       model_agreement would need 25 to 60 transistor trials at tt and the
+       cold corners.
+     - One trial seeded from the model's prediction for the run's corner
+       and sample, with the retention deck's own lines for gmin, abstol
+       and chgtol.
+     - model_agreement at the five corners with 3 samples, each bracketed
+       by one trial (XXAGREE).
+   * - 2
+     - The kit's mismatch draws follow the order in which instances are
+       parsed, so a lone cell would draw other thresholds than the column
+       transient.
+     - The characterisation and the trial run on exactly the retention
+       deck's instance list, adding only forcing elements that draw
+       nothing, and print one T1's threshold shift.
+     - Every characterisation prints threshold_check = 1 against the
+       retention deck, and model_agreement fails where the trial's T1
+       differs from the characterisation's (XXTHRESHOLD).
+   * - 3
+     - The transistor calibration run at ff_hot can't scale its clock,
+       because T_rep is only about 45,000 cycles.
+     - The calibrator outputs REP_CE, and that run holds the macro's CLK
+       low while it is low.
+     - logic_bench checks REP_CE. The recorded transistor calibration run
+       is not built yet.
+   * - 4
+     - No CI run had the calibrator acting on transistors.
+     - The checkerboard's replica port is driven by the calibrator in
+       d_cosim (Icarus) at every corner through kit buffers, and
+       replica_reads counts the calibrator's reads, taken from the replica
+       pins in the waves.
+     - checkerboard at the five corners (XXCHECKER).

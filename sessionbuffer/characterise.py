@@ -48,6 +48,7 @@ READ_LOWEST     = -0.04
 READ_SPACING    = 0.008
 READ_TRIALS     = 3
 FLAT_SLOPE      = 0.5
+DECISION_SPREAD = 0.002
 
 # stimulus
 WRITE_SETTLED   = 182e-9
@@ -550,7 +551,10 @@ def fail_levels(results):
     if not passes or not failures:
         raise CharacteriseError("the reads gave %d ones and %d zeros, so no fail level is bracketed"
                                 % (len(passes), len(failures)))
-    if max(failures) >= min(passes):
+    # The sense amplifier's decision does not follow the margin at the SAE
+    # rise alone, so two reads within 2 mV of its threshold may decide
+    # either way. The threshold is then the middle of their overlap.
+    if max(failures) >= min(passes) + DECISION_SPREAD:
         raise CharacteriseError("a read gave zero at a margin of %.4f V, above a one at %.4f V"
                                 % (max(failures), min(passes)))
     threshold = (max(failures) + min(passes)) / 2

@@ -186,6 +186,15 @@ def test_fail_levels_need_a_zero():
         characterise.fail_levels(results)
 
 
+def test_reads_deciding_either_way_close_to_the_threshold_are_taken():
+    results = reads([0.0] * 16)
+    ones = sorted((margin, row) for row, (_, margin, one, _) in enumerate(results) if one)
+    zeros = sorted((margin, row) for row, (_, margin, one, _) in enumerate(results) if not one)
+    level, margin, _, after = results[zeros[-1][1]]
+    results[zeros[-1][1]] = (level, ones[0][0] + 0.001, False, after)
+    characterise.fail_levels(results)
+
+
 def test_fail_above_a_pass_is_refused():
     results = reads([0.0] * 16)
     level, margin, _, after = results[15]

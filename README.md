@@ -235,6 +235,7 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 | `make build/layout/column.gds` | draws the column with Magic from `layout/column.tcl` |
 | `make model-parameters` | runs the characterisation at the five corners without mismatch and writes the logic bench's tables into `benches/model/` |
 | `make logic-bench`, `make logic-reset` | the calibrator's bench in Verilator and its reset test in Icarus, as the command benches run them |
+| `make record-dies` | the calibration bench at every corner with two samples, then the model's refresh ratio and array yield over 1,000 dies a corner drawn from the pooled characterised rows, outside CI |
 
 `.ci/run` installs what the checks use and calls `make check`, which is the
 project's test command.
@@ -248,8 +249,8 @@ project's test command.
 | `layout/` | Magic Tcl script of the drawn column |
 | `rtl/` | calibrator and the real-number model of the macro (SystemVerilog) |
 | `flow/` | ORFS configuration, SDC and script that place and route the calibrator on sky130hd |
-| `benches/` | ngspice decks, watched device lists, the logic benches, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
-| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, and the helpers of the recorded runs (retention, offset, crossings tables), and the characterisation that gives the model its tables |
+| `benches/` | ngspice decks, watched device lists, the logic benches, the model benches of calibration and model_agreement, the calibrator's d_cosim wrapper, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
+| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, the helpers of the recorded runs (retention, offset, crossings tables, many dies), the characterisation that gives the model its tables, and the calibration and model_agreement command benches |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, layout, retention, crossings and calibration documents, design failure notes |
