@@ -127,16 +127,16 @@ Rbias_vref  vref_source bias_sources 1meg
 * The margin VREF - RBL at SAE falls almost linearly with ln(hold) near the
 * fail, so each row's fail is predicted from its last two margins (or one and
 * a typical slope) and the sense amplifier's threshold, which lies between
-* the failing and the passing margins seen so far. A scout trial reads row 0
-* after 0.03, 0.1 and 0.3 of a hold and all rows after the hold, first 0.9 of
-* the corner's guess, until the weakest margin is in the linear range. Each
-* ladder trial after it reads the rows predicted to fail first (two to four)
-* after seven holds 0.99% apart, the fifth at the earliest predicted fail, or at
-* equal ratios inside a bracket within 8%, and then all rows once just after
-* the last of them. Once that read of all rows has caught a row outside the
-* candidates, every later ladder also reads each row not yet seen to pass
-* within 1% below the shortest fail. The search ends when the fail lies
-* within 1% of the pass.
+* the failing and the passing margins seen so far. A scout trial reads all
+* rows after a hold, first 0.95 of the corner's guess, until the weakest
+* margin is in the linear range, and below 0 C also row 0 after 0.03, 0.1
+* and 0.3 of that hold. Each ladder trial after it reads the rows predicted
+* to fail first (two to four) after five holds 0.99% apart, the fourth at the
+* earliest predicted fail, or at equal ratios inside a bracket within 6%, and
+* then all rows once just after the last of them. Once that read of all rows
+* has caught a row outside the candidates, every later ladder also reads each
+* row not yet seen to pass within 1% below the shortest fail. The search
+* ends when the fail lies within 1% of the pass.
 
 set rbl = xcolumn.rbl
 
@@ -152,11 +152,13 @@ let half       = supply/2
 let rung             = 1.0099
 let max_trials       = 10
 let most_candidates  = 4
+let rungs            = 5
+let below            = 3
 let scout_lows       = vector(3)
 let scout_lows[0]    = 0.03
 let scout_lows[1]    = 0.1
 let scout_lows[2]    = 0.3
-let scout_first      = 0.9
+let scout_first      = 0.95
 let threshold_prior  = -0.03
 let slope_prior      = 1.8
 let slope_low        = 0.2
@@ -174,6 +176,7 @@ let guess = 0
 let corner_guess = 0
 let scout = 1
 let scout_hold = 0
+let early = 0
 let low_pass = 0
 let low_fail = 0
 let scout_below = 0
@@ -263,6 +266,13 @@ let corner_guess = guess
 echo corner $&celsius C: gmin $&floor_current S, abstol $&floor_current A, chgtol $&charge_tolerance C
 let scout_hold = scout_first*guess
 
+* The guess can be 13 times too long at -40 C, so there the scout also reads
+* row 0 early in its hold. At 27 C and above it lies within 20% of the figure
+* or below it, where those reads would find nothing.
+if celsius < 0
+  let early = 3
+end
+
 * ----------------------------------------------------------------------------
 * Trials
 * ----------------------------------------------------------------------------
@@ -332,62 +342,60 @@ while settled = 0
   let slots = vector(8)*0
   let masks = vector(8)*0
   if scout = 1
-    let holds[0] = scout_lows[0]*scout_hold
-    let holds[1] = scout_lows[1]*scout_hold
-    let holds[2] = scout_lows[2]*scout_hold
-    let slots[0] = 1
-    let slots[1] = 1
-    let slots[2] = 1
-    let masks[0] = 1
-    let masks[1] = 1
-    let masks[2] = 1
-    let holds[3] = scout_hold
-    let slots[3] = rows
-    let masks[3] = 2^rows - 1
-    let used = 4
+    let k = 0
+    while k < early
+      let holds[k] = scout_lows[k]*scout_hold
+      let slots[k] = 1
+      let masks[k] = 1
+      let k = k + 1
+    end
+    let holds[early] = scout_hold
+    let slots[early] = rows
+    let masks[early] = 2^rows - 1
+    let used = early + 1
   else
-    * a bracket within 8%, or one whose weakest row has no margin in the
+    * a bracket within 6%, or one whose weakest row has no margin in the
     * linear range, is split at equal ratios
     let value = last_margin[order[0]]
     let split = 0
     if pass_hold > 0 and fail_hold > 0
       let split = 1
-      if fail_hold > pass_hold*rung^8 and value > informative_low and value < informative_high
+      if fail_hold > pass_hold*rung^(rungs + 1) and value > informative_low and value < informative_high
         let split = 0
       end
     end
     if split = 1
-      let ratio = (fail_hold/pass_hold)^(1/8)
+      let ratio = (fail_hold/pass_hold)^(1/(rungs + 1))
       let k = 0
-      while k < 7
+      while k < rungs
         let holds[k] = pass_hold*ratio^(k + 1)
         let k = k + 1
       end
     else
       let center = predicted[order[0]]
-      if pass_hold > 0 and center < pass_hold*rung^4.5
-        let center = pass_hold*rung^4.5
+      if pass_hold > 0 and center < pass_hold*rung^(below + 0.5)
+        let center = pass_hold*rung^(below + 0.5)
       end
-      if fail_hold > 0 and center > fail_hold/rung^2.5
-        let center = fail_hold/rung^2.5
+      if fail_hold > 0 and center > fail_hold/rung^(rungs - below - 0.5)
+        let center = fail_hold/rung^(rungs - below - 0.5)
       end
-      * the fifth hold sits at the prediction, so that the read of all rows
-      * comes only 2% after it
+      * the fourth hold sits at the prediction, so that the read of all rows
+      * comes only 1.2% after it
       let k = 0
-      while k < 7
-        let holds[k] = center*rung^(k - 4)
+      while k < rungs
+        let holds[k] = center*rung^(k - below)
         let k = k + 1
       end
     end
     * candidates are the rows predicted to fail below the last round, two
     * to four of them, and the rounds span the slots up to the latest
-    let holds[7] = holds[6]*1.002
+    let holds[rungs] = holds[rungs - 1]*1.002
     let candidates = 0
     let candidate_mask = 0
     let value = 0
     let k = 0
     while k < most_candidates
-      if k < 2 or predicted[order[k]] < holds[7]*1.01
+      if k < 2 or predicted[order[k]] < holds[rungs]*1.01
         let candidates = candidates + 1
         let candidate_mask = candidate_mask + 2^order[k]
         if order[k] > value
@@ -414,14 +422,14 @@ while settled = 0
       end
     end
     let k = 0
-    while k < 7
+    while k < rungs
       let slots[k] = value + 1
       let masks[k] = candidate_mask
       let k = k + 1
     end
-    let slots[7] = rows
-    let masks[7] = 2^rows - 1
-    let used = 8
+    let slots[rungs] = rows
+    let masks[rungs] = 2^rows - 1
+    let used = rungs + 1
   end
 
   * rounds left out lie beyond the end of the transient
@@ -532,7 +540,7 @@ while settled = 0
           if value > best_pass[row]
             let best_pass[row] = value
           end
-          if scout = 1 and j < 3
+          if scout = 1 and j < early
             let low_pass = value
           end
           if read_margin < min_pass_margin
@@ -541,7 +549,7 @@ while settled = 0
         else
           let seen_fail = 1
           let round_fails = round_fails + 1
-          if scout = 1 and j < 3 and low_fail = 0
+          if scout = 1 and j < early and low_fail = 0
             let low_fail = value
           end
           if read_margin > max_fail_margin

@@ -71,13 +71,15 @@ zero. Each read also gives the margin VREF - RBL at the SAE rise, which falls
 almost linearly with ln(hold) near the fail, by about 1.8 V per unit of
 ln(hold) at ff_hot. The steps are the following.
 
-1. The scout trial reads row 0 after 0.03, 0.1 and 0.3 of a hold, and all
-   rows after the hold itself, first 0.9 of the corner's guess. Where the
-   weakest margin is above 0.45 V, RBL is still discharged too far to predict
-   from, and where it is below -0.15 V the cells have failed too far. The
-   scout is then repeated at twice or half the hold until a pass and a fail
-   bracket it. Where row 0 already failed in an early round, the next hold
-   goes below that round instead.
+1. The scout trial reads all rows after a hold, first 0.95 of the corner's
+   guess. Below 0 C, where the guess can be 13 times too long, it also reads
+   row 0 after 0.03, 0.1 and 0.3 of that hold. At 27 C and above the guess
+   lies within 20% of the figure or below it, where those early reads find
+   nothing. Where the weakest margin is above 0.45 V, RBL is still discharged
+   too far to predict from, and where it is below -0.15 V the cells have
+   failed too far. The scout is then repeated at twice or half the hold until
+   a pass and a fail bracket it. Where row 0 already failed in an early
+   round, the next hold goes below that round instead.
 2. Each row's fail is predicted from its last margin, extended to the
    threshold on its own slope where its last two margins lie in the linear
    range, and on 1.8 V per unit of ln(hold) otherwise, by at most a factor
@@ -85,12 +87,12 @@ ln(hold) at ff_hot. The steps are the following.
    failed and 5 mV below the lowest that passed, and their midpoint once
    those lie within 60 mV.
 3. A ladder trial reads the rows predicted to fail first (two, and up to four
-   where they are predicted to fail below its last round) after seven holds
-   0.99% apart, the fifth of them at the earliest predicted fail, all kept
+   where they are predicted to fail below its last round) after five holds
+   0.99% apart, the fourth of them at the earliest predicted fail, all kept
    beyond a known pass and below a known fail. Once a pass and a fail lie
-   within 8%, or the weakest row's margin lies outside the linear range, the
-   seven holds split the bracket instead at equal ratios. The trial then
-   reads all 16 rows once, 0.2% after the last of the seven. Once such a read
+   within 6%, or the weakest row's margin lies outside the linear range, the
+   five holds split the bracket instead at equal ratios. The trial then
+   reads all 16 rows once, 0.2% after the last of the five. Once such a read
    of all rows has caught a row outside the ladder's candidates, every later
    ladder also puts on its rungs each row not yet seen to pass within 1%
    below the shortest fail. Without mismatch the 16 cells fail within about
@@ -159,9 +161,10 @@ Every trial starts from a 2 ns supply ramp with uic, so no operating point is
 solved at any corner. With gmin at 4e-20 S the operating point at ss_cold
 fails even with source stepping, while the ramp costs 2 ns of transient.
 
-The largest step is the first hold over 200 (the scout's second in a scout
-trial), capped at 5 ms. A source that changes nothing sets breakpoints at a tenth, a
-hundredth and so on down to 1e-6 of the hold before each round, so the step
+The largest step is the first hold over 200 (in a scout trial the hold of
+its read of all rows), capped at 5 ms. A source that changes nothing sets
+breakpoints at a tenth, a hundredth and so on down to 1e-6 of the hold
+before each round, so the step
 comes down in decades rather than in one cut at the round's first edge. Each
 ideal input source also feeds 1 Mohm to -1 V, so that its branch current
 never passes through zero, where ngspice's convergence test falls back to
@@ -181,27 +184,117 @@ amplifier, named once at the top of the control section.
 4 Cost
 ------
 
-On the extracted column at ff_hot a write phase costs about 19 s of CPU, a
-read with the fine step about 2.7 s, and a round of two reads that spans all
-16 slots about 7 s (a copy of the deck run up to each point, with rusage).
-A scout trial (one write, three reads of row 0 and one round of 16 reads)
-thus costs about 70 s, and a ladder trial (seven rounds of two to four reads
-and one of 16) about 100 s. A sample that brackets in one ladder costs about
-170 s, and one whose read of all rows catches a row outside its candidates
-needs a second ladder. In the clean-clone CI run of commit 156dc50 the 16
-samples at ff_hot under mismatch took 2 or 3 trials, 49 to 93 reads and 160
-to 309 CPU s each, 230 s on average (3,687 s in all). The search of the previous
-revision took 336 s a sample on average there (5,379 CPU s for 16 samples,
-3 to 5 trials and 37 to 170 reads each), because its full rounds of 16 reads
-walked up or down to the fail.
+Most of a trial's CPU goes to its accepted time points, and the points of
+each phase show where. They were counted from the time vector of each trial
+(wrdata) beside ngspice's rusage, on mismatch samples 1 and 3 at ff_hot with
+the search of commit c85bc77. A write phase takes about 1,900 points, a read
+with the fine step about 175, and a slot that a round spans without reading
+it about 46. The CLK and input sources still have points in an unread slot,
+so ngspice stops at each of its edges and grows the step again from 10 ps.
+A round of two reads thus takes about 1,000 points and a read of all 16 rows
+about 2,800. The three early reads of row 0 in a scout took about 2,600
+points between them, as much as its read of all rows, while at ff_hot they
+never failed. By ngspice's count, which takes in rejected steps, sample 1
+took 9,563 points and 165 CPU s for its scout and 15,543 points and 215 s
+for one ladder of seven rounds of two reads, and sample 3 needed a second
+ladder of four rows, 593 CPU s in all.
+
+The search of Section 2 therefore leaves the early reads out at 27 C and
+above, starts the scout at 0.95 of the guess so that the weakest margin lies
+nearer the threshold, and puts five rounds on a ladder rather than seven,
+which brings its read of all rows to 1.2% above the prediction. The
+following table gives the first four samples at ff_hot before and after.
+The CPU before is that of each sample in one signoff sim run with two
+samples at a time. The CPU after is that of ngspice run directly, one sample
+a core, on the deck that signoff sim wrote with the new control section put
+in. The machine carried four to eight other simulations throughout, and the
+same deck took 384 s on sample 1 and 593 s on sample 3 when run again under
+that load, so CPU times here differ by up to 45% with load alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 12 10 22 12 10
+
+   * - Sample
+     - Before, figure (fail)
+     - Trials, reads
+     - CPU
+     - After, figure (fail)
+     - Trials, reads
+     - CPU
+   * - 1
+     - 562.881 us (568.452)
+     - 2, 49
+     - 263 s
+     - 566.210 us (567.342)
+     - 2, 42
+     - 250 s
+   * - 2
+     - 561.411 us (566.967)
+     - 2, 49
+     - 256 s
+     - 560.661 us (566.210)
+     - 2, 42
+     - 225 s
+   * - 3
+     - 590.818 us (592.000)
+     - 3, 93
+     - 545 s
+     - 587.957 us (593.776)
+     - 2, 42
+     - 248 s
+   * - 4
+     - 587.422 us (588.597)
+     - 3, 93
+     - 561 s
+     - 581.695 us (587.452)
+     - 2, 47
+     - 306 s
+
+Every new bracket agrees with the old one, as each pass end lies below the
+other run's fail end. The new figures lie 0.1% to 1.0% from the old, because
+a bracket one rung wide may sit anywhere within 1% below the fail, while the
+old third trials of samples 3 and 4 happened to close within 0.2%. On sample
+4 the old search saw all rows pass at 587.257 us and the new one saw a row
+fail at 587.287 us. The time points fell from 25,106 to 20,074 on sample 1
+and from 42,920 to 19,777 on sample 3.
+
+Later, with the machine less loaded, the old and the new deck were run
+again side by side on the same samples, with the same figures as in the
+table. Samples 1 and 2 took 428 CPU s before and 360 s after in one signoff
+sim run each, and samples 3 and 4, run directly, took 398 s and 443 s
+before and 168 s and 215 s after. The four samples thus took 1,269 s before
+and 743 s after, 186 s a sample.
+
+Samples 5 to 16 were run the same way as those of the table, two at a time, on decks that differ
+from that of sample 1 only in the seed of the mismatch draw, as signoff
+writes them. All 16 samples took 2 trials and 42 to 47 reads, and 165 to
+306 CPU s each, 220 s on average and 3,522 s in all, against 355 s and
+5,675 s in the clean-clone CI run of commit bb3290a on another machine.
+The CPU of a sample fell from about 250 s to 165 s as the machine's load
+eased during the run, with the same reads. The figures ran from 540.1 to
+596.4 us, with sigma/mean 0.030 as in that CI run. The first fail came at
+the lowest round but one on sample 8, 2% below the prediction, so a ladder
+needs the round below it.
+
+The slots that a round does not read are now the largest cost that no read
+buys. A ladder's round reads two to four rows, and the other 12 to 14 slots
+still cost about 46 points each inside the round's span and about 32 after
+it, so its five rounds carry some 3,000 points, near a third of the ladder.
+Leaving them out needs a stimulus whose unread slots set no breakpoint. A
+PWL point at the same time as the one before it draws a warning for each
+such point whenever the circuit is parsed, and one a femtosecond after it is
+taken as a breakpoint of its own (both tried on a deck of one resistor and
+one capacitor), so the unread
+slots would have to be moved into the hold before the next round.
 
 5 Recorded runs
 ---------------
 
 The records below are simulated outside CI by the make targets named, each
-into build/record/NAME/, with the search of Section 2 (commit 120e20b, and
-commit a21287f for the cold corners).
-Unless a table says otherwise they simulate the drawn column extracted with
+into build/record/NAME/, with the searches of commit 120e20b and, for the
+cold corners, commit a21287f, whose ladders had seven rounds and whose
+scouts read row 0 early at every corner. Unless a table says otherwise they simulate the drawn column extracted with
 capacitance (build/layout/column.gds). The CPU times are the user time of
 each make target while up to eight simulations shared the machine.
 
@@ -272,6 +365,17 @@ every ladder's read of all rows caught rows that had not been read on its
 rungs (ss_cold ended with all rows passing at 47.234 s and a fail at
 48.175 s, 2,151 CPU s). With the rule the next ladder read 15 or 16 rows on
 every rung and the search ended one or two trials later.
+
+With the search of Section 2, whose ladders have five rounds, two records
+were run again while the machine carried other simulations.
+make record-nominal_sf_cold gave 10.156 s with a fail at 10.256 s, inside
+the bracket of the table, in five trials, 266 reads and 1,572 CPU s against
+four trials and 907 s before. Its first ladder split a bracket of 6.67 s to
+12.18 s into rounds 10.6% apart, and its second read every row on rounds up
+to 10.007 s that all passed, so the fail came in the third.
+make record-nominal_fs_hot gave 1,829.85 us with a fail at 1,847.96 us,
+around the bracket of the table, in five trials, 170 reads and 893 CPU s
+against eight trials and 1,079 s before.
 
 5.2 Tolerances 100 times lower
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,8 +519,9 @@ at 640.51 us in five trials and 214 CPU seconds with the present SAE driver
 
 The items below were not met or not run, each with its reason.
 
-* The CPU time per sample at ff_hot, 230 s on average, is above the 180 s
-  of architecture, Section 5, because a second ladder is often needed
+* The CPU time per sample at ff_hot, 220 s on average over 16 samples on a
+  shared machine, is above the 180 s of architecture, Section 5. The slots
+  that the ladder's rounds do not read take about a third of a ladder
   (Section 4).
 * At ss_cold the record with tolerances 100 times lower moves the figure by
   -10.9%, against the 2% allowed, through the read-back row alone, while

@@ -126,17 +126,21 @@ slow and hot (2.54 ns at ss_hot against 1.92 ns at ss_cold).
 The retention bench writes ones into the 16 rows in a fixed order, stops the
 clock for the hold and reads chosen rows through the real precharge, SAE
 timing and sense amplifier. A scout trial reads every row near the corner's
-guess, and each ladder trial reads the rows predicted to fail first at seven
+guess, and each ladder trial reads the rows predicted to fail first at five
 holds 0.99% apart and then every row once. Because a stored one only decays,
 every row passes at the shortest of the rows' longest passing holds, and a
 sample's figure is that hold, with a failing hold of the same run less than
 1% above it. gmin, abstol and chgtol follow the run's temperature. In the CI
-run above each sample took 2 or 3 trials and 49 to 107 reads, and 220 to 493
+run above, with seven holds a ladder and early reads of row 0 in every
+scout, each sample took 2 or 3 trials and 49 to 107 reads, and 220 to 493
 CPU seconds (355 s on average, 5,675 s for 16 samples, sigma/mean of the
-figures 0.030), against 180 budgeted. The run of commit 156dc50, before a
-ladder put every unproven row on its rungs, took 230 s on average with 49 to
-93 reads. The retention document gives the search and its
-cost.
+figures 0.030), against 180 budgeted. The present search took 2 trials and
+42 to 47 reads on each of the 16 samples, and 165 to 306 CPU s, 220 s on
+average (3,522 s in all), run outside CI on a machine shared with other
+simulations. Run side by side with the former search when the machine was
+less loaded, the first four samples took 743 CPU s against 1,269 s, 186 s a
+sample. The retention document gives the search, where its cost goes and
+these runs.
 
 The nominal retention on the extracted column is given in the following
 table (retention document, Section 5.1; make targets of section 4, commits
@@ -155,7 +159,10 @@ ss_cold by -0.2%.
 Without mismatch the 16 cells fail within about 1% of each other, so the
 search puts every row not yet seen to pass within 1% of a fail on its rungs
 once a read of all rows has caught a row outside its candidates (design
-failure note, Nominal cold search without a figure). At ss_cold the row
+failure note, Nominal cold search without a figure). With the present
+search, whose ladders have five rounds, sf_cold gave 10.156 s (fail
+10.256 s) and fs_hot 1,829.85 us (fail 1,847.96 us), each bracket holding
+or overlapping the one in the table. At ss_cold the row
 read back right after its write, row 15, does not converge as the
 tolerances fall. It alone moves the record 100 times lower by -10.9%, so
 that record stays on the pending list (design failure note, Cold tolerance
