@@ -13,7 +13,7 @@ NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists stimulus demo test check clean record-step record-levels record-offset
 
-all: netlists stimulus build/layout/column.gds build/cosim/calibrator_cosim
+all: netlists stimulus build/layout/column.gds
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -40,15 +40,6 @@ build/layout/column.gds: layout/column.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
-
-# ----------------------------------------------------------------------------
-# Calibrator for d_cosim
-# ----------------------------------------------------------------------------
-
-# The checkerboard runs the calibrator in Icarus through ngspice's d_cosim
-build/cosim/calibrator_cosim: rtl/calibrator.sv benches/calibrator_cosim.sv
-	@mkdir -p build/cosim
-	iverilog -g2012 -s calibrator_cosim -o $@ $^
 
 # ----------------------------------------------------------------------------
 # Bench stimulus

@@ -353,8 +353,11 @@ run that covers it.
        is not built yet.
    * - 4
      - No CI run had the calibrator acting on transistors.
-     - The checkerboard's replica port is driven by the calibrator in
-       d_cosim (Icarus) at every corner through kit buffers, and
-       replica_reads counts the calibrator's reads, taken from the replica
-       pins in the waves.
-     - checkerboard at the five corners (XXCHECKER).
+     - The checkerboard's replica port driven by the calibrator in
+       d_cosim (Icarus) at every corner through kit buffers, with
+       replica_reads counting the calibrator's reads.
+     - Not built yet. The deck was built and run at tt, and any
+       event-driven element doubled its time points, so it was taken back
+       (design failure note, Calibrator in d_cosim doubles the
+       checkerboard). The checkerboard's replica port keeps its own
+       stimulus.

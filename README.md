@@ -256,7 +256,7 @@ project's test command.
 | `layout/` | Magic Tcl script of the drawn column |
 | `rtl/` | calibrator and the real-number model of the macro (SystemVerilog) |
 | `flow/` | ORFS configuration, SDC and script that place and route the calibrator on sky130hd |
-| `benches/` | ngspice decks, watched device lists, the logic benches, the model benches of calibration and model_agreement, the calibrator's d_cosim wrapper, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
+| `benches/` | ngspice decks, watched device lists, the logic benches, the model benches of calibration and model_agreement, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
 | `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, the helpers of the recorded runs (retention, offset, crossings tables, many dies), the characterisation that gives the model its tables, and the calibration and model_agreement command benches |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
