@@ -226,6 +226,60 @@ T1's threshold. benches/calibration.sv runs the calibrator on that die in
 Icarus, with the clock scaled as in logic_bench, and refresh_ratio is the
 interval of the code over the array's worst retention in the model.
 
+The many-die record (make record-dies) runs the calibration bench at every
+corner with two samples, pools each corner's 32 characterised rows and
+calibrates 1,000 dies drawn from them in Verilator. The following table
+gives its result (extracted column, model, run of commit 0c52e16, 1,221 CPU
+s for the characterisations and 573 s for the dies). At fs_hot one sample's
+characterisation stopped on a read deciding against its margin, which the
+characterisation now accepts within 2 mV of the threshold, so its dies come
+from 16 rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 16 22 28
+
+   * - Corner
+     - Refresh ratio, 1st to 99th percentile
+     - Dies outside 0.5 to 0.9
+     - Array worst retention
+     - Calibration time
+   * - tt
+     - 0.576 to 0.926 (0.515 to 1.055)
+     - 18
+     - 63.4 to 93.1 ms
+     - 0.53 to 1.01 s
+   * - ss_cold
+     - 0.577 to 1.051 (0.499 to 1.138)
+     - 130
+     - 20.9 to 33.9 s
+     - 216 to 439 s
+   * - ff_hot
+     - 0.599 to 0.754 (0.564 to 0.795)
+     - 0
+     - 451 to 549 us
+     - 3.6 to 4.3 ms
+   * - sf_cold
+     - 0.569 to 1.081 (0.493 to 1.236)
+     - 163
+     - 4.07 to 6.82 s
+     - 35 to 70 s
+   * - fs_hot
+     - 0.607 to 0.673 (0.586 to 0.686)
+     - 0
+     - 1.58 to 1.71 ms
+     - 13.5 to 14.4 ms
+
+Every die's array holds a one for at least 1.5 us at every corner, so the
+array yield against that floor is 1,000 of 1,000. The refresh ratio is not
+held at the cold corners. There a one is written only 0.15 V above its
+fail level, so the spread of the cells' fail levels and of T1's threshold
+give a sigma of ln(retention) of about 0.15 (from the mean ratio of 0.79 at
+ss_cold, against 0.67 at ff_hot), above the 0.1 that the derating of 5/8
+was set for, and the replica's worst of 8 stands well above the array's
+worst of 256. A ratio above 1 refreshes after the array's worst cell has
+failed. This stands in signoff/pending (refresh_ratio_dies).
+
 7 Verification
 --------------
 

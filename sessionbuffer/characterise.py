@@ -449,14 +449,22 @@ def current_and_capacitance(waves, plan):
     return current, change, capacitance
 
 
-def table_bottom(levels, current, lowest_fail):
-    """Lowest level from which up every cell draws current out of its node.
+def table_levels(levels, top):
+    """Indices of the levels below top and of the two lowest at or above it."""
+    above = sorted(level for level in levels if level >= top)[:2]
+    return [index for index, level in enumerate(levels) if level < top or level in above]
+
+
+def table_bottom(levels, current, lowest_fail, top):
+    """Lowest level from which up to the table's top every cell draws
+    current out of its node.
 
     Far below the fail level, at -40 C, a cell's few 1e-19 A can come out
     into the node, which no decay table can hold. The levels below are left
     out, and the model carries the lowest segment's slope down to 0 V, so
-    they must lie a whole step below every cell's fail level."""
-    inward = [index for index in range(len(levels)) if np.any(current[:, index] <= 0)]
+    they must lie a whole step below every cell's fail level. Levels above
+    the table's top are never used."""
+    inward = [index for index in table_levels(levels, top) if np.any(current[:, index] <= 0)]
     if not inward:
         return min(levels)
     highest = max(inward, key=lambda index: levels[index])
@@ -475,9 +483,7 @@ def typical_table(levels, current, capacitance, top, bottom=0.0):
     highest level's capacitance is that of the step below it. The level to
     spare holds cells drawn from the characterised ones, whose written one
     may lie above every characterised cell's."""
-    above = sorted(level for level in levels if level >= top)[:2]
-    kept = [index for index, level in enumerate(levels)
-            if level >= bottom - 1e-9 and (level < top or level in above)]
+    kept = [index for index in table_levels(levels, top) if levels[index] >= bottom - 1e-9]
     table = []
     for index in sorted(kept, key=lambda index: levels[index]):
         if np.any(current[:, index] <= 0):
@@ -749,7 +755,7 @@ def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_l
     read_loss = readback_loss(waves)
 
     current, change, capacitance = current_and_capacitance(read_waves(folder / "hold.txt"), plan)
-    bottom = table_bottom(plan.levels, current, min(cell_fails))
+    bottom = table_bottom(plan.levels, current, min(cell_fails), max(written))
     notes = []
     if bottom > min(plan.levels):
         notes.append("# levels below %.2f V left out, where a cell draws current into its node" % bottom)

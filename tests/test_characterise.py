@@ -249,10 +249,17 @@ def test_cells_drawing_into_the_node_far_below_the_fail_are_left_out():
     current = np.tile(leakage(np.array(levels)), (16, 1))
     low = levels.index(0.1)
     current[3, low] = -4e-19
-    assert characterise.table_bottom(levels, current, 0.47) == pytest.approx(0.15)
+    assert characterise.table_bottom(levels, current, 0.47, 0.95) == pytest.approx(0.15)
     table = characterise.typical_table(levels, current, np.full(current.shape, 8e-15), 0.95, 0.15)
     assert table[0][0] == pytest.approx(0.15)
     characterise.check_table(table)
+
+
+def test_cells_drawing_into_the_node_above_the_table_are_ignored():
+    levels = characterise.staircase(1.35)
+    current = np.tile(leakage(np.array(levels)), (16, 1))
+    current[15, levels.index(1.35)] = -2e-17
+    assert characterise.table_bottom(levels, current, 0.47, 0.95) == pytest.approx(0.05)
 
 
 def test_cells_drawing_into_the_node_near_the_fail_fail():
@@ -260,7 +267,7 @@ def test_cells_drawing_into_the_node_near_the_fail_fail():
     current = np.tile(leakage(np.array(levels)), (16, 1))
     current[3, levels.index(0.4)] = -4e-19
     with pytest.raises(characterise.CharacteriseError):
-        characterise.table_bottom(levels, current, 0.47)
+        characterise.table_bottom(levels, current, 0.47, 0.95)
 
 
 def test_read_gain_is_written_down_and_taken_as_no_loss():
