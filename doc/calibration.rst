@@ -226,6 +226,47 @@ T1's threshold. benches/calibration.sv runs the calibrator on that die in
 Icarus, with the clock scaled as in logic_bench, and refresh_ratio is the
 interval of the code over the array's worst retention in the model.
 
+The following table gives both rows at every corner (extracted column,
+clean-clone CI run of commit 4998b96, in which ss_cold sample 3 of
+model_agreement stopped before its trial on a storage current read above
+the table's top, since mended). Model and transistor retention are the
+model's weakest row and the trial's bracket, for the sample with the
+largest error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 36 30
+
+   * - Corner
+     - model_agreement
+     - Model and transistor bracket
+     - refresh_ratio
+   * - tt
+     - 5.03% in all 3
+     - 96.6 ms, 92.0 to 101.4 ms
+     - 0.756, 0.775
+   * - ss_cold
+     - 13.79%, 5.03%
+     - 33.96 s, 32.33 to 39.39 s
+     - 0.810, 0.898
+   * - ff_hot
+     - 5.03% in all 3
+     - 581.9 us, 554.0 to 610.9 us
+     - 0.685, 0.708
+   * - sf_cold
+     - 9.38%, 5.03%, 5.03%
+     - 6.948 s, 6.616 to 7.668 s
+     - 0.809, 0.867
+   * - fs_hot
+     - 5.03% in all 3
+     - 1,755 us, 1,671 to 1,843 us
+     - 0.652, 0.645
+
+Where the figure is 5.03%, the candidates failed on the rung just above the
+prediction and the lower end is the round of every row, so the model lies
+within the 5% step of the rungs. The refresh ratio rises at the cold corners
+because the cells spread far more there.
+
 The many-die record (make record-dies) runs the calibration bench at every
 corner with two samples, pools each corner's 32 characterised rows and
 calibrates 1,000 dies drawn from them in Verilator. The following table

@@ -247,7 +247,9 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        from 0.86 to 1.16 of the model's prediction on its two to four
        weakest rows, and one round of every row at 0.952 of the prediction
        (design failure note, Agreement round of every row at the top rung).
-     - model_agreement at the five corners with 3 samples, XXAGREE. The
+     - model_agreement at the five corners with 3 samples, every run
+       bracketed by its one trial, 5.03% to 13.79% (clean-clone CI run of
+       this landing, README Section 2). The
        CPU minutes of every bench are recorded in each landing's closing
        note.
    * - 21
@@ -283,7 +285,8 @@ Cases whose part is not built yet stand in signoff/pending with that part.
      - The characterisation bench at the five corners (make
        model-parameters), and model_agreement and calibration at every
        corner and sample, which print i_1v_a beside floor_current_a, the
-       floor that sets gmin and abstol (XXFLOOR).
+       floor that sets gmin and abstol (CI run of this landing: i_1v_a 2.37e-17 to 2.48e-17 A at ss_cold
+       and 2.21e-16 to 2.27e-16 A at sf_cold against a floor of 4e-20 A).
    * - 25
      - Without mismatch the 16 cells fail within about 1% of each other, so
        the nominal retention search at ss_cold and sf_cold printed no
@@ -295,7 +298,8 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        bracketed to 1% (retention document, Section 5.1). model_agreement
        reads every row once at 0.952 of the model's prediction, so every
        row has a passing read however tight the spread, and its cold
-       samples gave a bracket in every run (XXCOLD).
+       samples gave a bracket in every run (CI run of
+       this landing, 3 samples each at ss_cold and sf_cold).
    * - 26
      - A plain hold with no search on the extracted column at ff_hot read
        every one after 560 and 610 us and every zero after 660 and 710 us.
@@ -333,7 +337,7 @@ run that covers it.
        and sample, with the retention deck's own lines for gmin, abstol
        and chgtol.
      - model_agreement at the five corners with 3 samples, each bracketed
-       by one trial (XXAGREE).
+       by one trial, 5.03% to 13.79% (clean-clone CI run of this landing).
    * - 2
      - The kit's mismatch draws follow the order in which instances are
        parsed, so a lone cell would draw other thresholds than the column
@@ -343,7 +347,7 @@ run that covers it.
        nothing, and print one T1's threshold shift.
      - Every characterisation prints threshold_check = 1 against the
        retention deck, and model_agreement fails where the trial's T1
-       differs from the characterisation's (XXTHRESHOLD).
+       differs from the characterisation's (CI run of this landing, every run).
    * - 3
      - The transistor calibration run at ff_hot can't scale its clock,
        because T_rep is only about 45,000 cycles.

@@ -70,8 +70,8 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
 | read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
-| refresh_ratio | 0.5 to 0.9 | none | all, 2 samples | calibration | not built |
-| model_agreement | at most 15% | none | all, 3 samples | model_agreement | not built |
+| refresh_ratio | 0.5 to 0.9 | 0.645 to 0.898, worst 0.898 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 13% to 16% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
+| model_agreement | at most 15% | 5.03% to 13.79%, worst at ss_cold sample 1 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column) | met |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
 | logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
@@ -182,6 +182,19 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 140.9, 176.9 and 229.4 us, a mean of 181.6 us and a sigma/mean of 0.20
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
+
+The model benches, new in this landing, ran in the clean-clone CI run of
+commit 4998b96 (SIGNOFF FAIL only because one model_agreement run, ss_cold
+sample 3, stopped on a storage current read above the table's top, which
+commit 5bd820c mended): model_agreement took 4,330 CPU s for 14 runs (309 s a
+run against 210 budgeted), calibration 1,401 s for 10 runs (140 s against
+60), most of each in the characterisation's two transients from the supply
+ramp. The whole run took 15,231 CPU s (254 CPU minutes, 2,008 s of wall time
+on 8 cores): checkerboard 4,340, model_agreement 4,330, retention 3,331
+(208 s a sample), calibration 1,401, column_access 860, read_energy 279,
+the rest the tests, logic benches, flow and faults. That is over the 190 CPU
+minutes of the architecture, and a 2-core machine would need about 127
+minutes against its 120 (pending ci_cpu).
 
 The checkerboard costs 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
