@@ -227,9 +227,7 @@ Icarus, with the clock scaled as in logic_bench, and refresh_ratio is the
 interval of the code over the array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
-clean-clone CI run of commit 4998b96, in which ss_cold sample 3 of
-model_agreement stopped before its trial on a storage current read above
-the table's top, since mended). Model and transistor retention are the
+clean-clone CI run of commit 5bd820c). Model and transistor retention are the
 model's weakest row and the trial's bracket, for the sample with the
 largest error.
 
@@ -246,7 +244,7 @@ largest error.
      - 96.6 ms, 92.0 to 101.4 ms
      - 0.756, 0.775
    * - ss_cold
-     - 13.79%, 5.03%
+     - 13.79%, 5.03%, 9.38%
      - 33.96 s, 32.33 to 39.39 s
      - 0.810, 0.898
    * - ff_hot

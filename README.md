@@ -52,11 +52,10 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit bb3290a made on 2026-12-23, with an empty HOME and the shared
+commit 5bd820c made on 2026-12-24, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-139 tests passed, 1,673 s of wall time on 8 cores, 198 CPU minutes). The run
-of commit 4d09d71 before it printed the same figures in 176 CPU minutes. The
+170 tests passed, 2,442 s of wall time on 8 cores, 310 CPU minutes). The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -71,7 +70,7 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
 | read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | 0.645 to 0.898, worst 0.898 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 13% to 16% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
-| model_agreement | at most 15% | 5.03% to 13.79%, worst at ss_cold sample 1 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column) | met |
+| model_agreement | at most 15% | 5.03% to 13.79%, worst at ss_cold sample 1, 9.38% at ss_cold sample 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column) | met |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
 | logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
@@ -183,18 +182,18 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-The model benches, new in this landing, ran in the clean-clone CI run of
-commit 4998b96 (SIGNOFF FAIL only because one model_agreement run, ss_cold
-sample 3, stopped on a storage current read above the table's top, which
-commit 5bd820c mended): model_agreement took 4,330 CPU s for 14 runs (309 s a
-run against 210 budgeted), calibration 1,401 s for 10 runs (140 s against
-60), most of each in the characterisation's two transients from the supply
-ramp. The whole run took 15,231 CPU s (254 CPU minutes, 2,008 s of wall time
-on 8 cores): checkerboard 4,340, model_agreement 4,330, retention 3,331
-(208 s a sample), calibration 1,401, column_access 860, read_energy 279,
-the rest the tests, logic benches, flow and faults. That is over the 190 CPU
-minutes of the architecture, and a 2-core machine would need about 127
-minutes against its 120 (pending ci_cpu).
+The model benches are new in this landing. In the CI run above
+model_agreement took 5,724 CPU s for 15 runs (382 s a run against 210
+budgeted) and calibration 1,390 s for 10 runs (139 s against 60), most of
+each in the characterisation's two transients from the supply ramp. The
+whole run took 18,590 CPU s (310 CPU minutes): model_agreement 5,724,
+checkerboard 5,101, retention 4,281 (268 s a sample), calibration 1,390,
+column_access 1,025, read_energy 280, the rest the tests, logic benches, flow
+and faults. The run of commit 4998b96 just before, with the same decks but
+one model_agreement run stopped early, took 254 CPU minutes, so runs on this
+machine differ by about 20%. Either is over the 190 CPU minutes of the
+architecture, and a 2-core machine would need 127 to 155 minutes against its
+120 (pending ci_cpu).
 
 The checkerboard costs 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
