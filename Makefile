@@ -324,7 +324,7 @@ logic-bench:
 	@mkdir -p $(LOGIC_OUT)
 	verilator --binary --timing -O2 --top-module logic_bench \
 	  -Mdir $(LOGIC_OUT)/verilator -o logic_bench \
-	  rtl/calibrator.sv rtl/sessionbuffer_model.sv benches/logic_bench.sv > $(LOGIC_OUT)/verilator.log
+	  rtl/calibrator.sv rtl/sessionbuffer_model.sv benches/scaled_clock.sv benches/logic_bench.sv > $(LOGIC_OUT)/verilator.log
 	$(LOGIC_OUT)/verilator/logic_bench +parameter_dir=benches/model
 
 logic-reset:

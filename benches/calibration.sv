@@ -5,22 +5,13 @@
 
 module calibration;
 
-  localparam real TARGET_CYCLES = 16384.0;  // replica retention, clock scaled to it
-  localparam real LIMIT_TRIALS  = 40.0;     // CAL_DONE within this many retentions
+  localparam real LIMIT_TRIALS = 40.0;  // CAL_DONE within this many retentions
 
   // --------------------------------------------------------------------------
   // Clock, scaled by a power of two
   // --------------------------------------------------------------------------
-  // The model decays in real time, so a longer period shortens the run
-  // without moving the search's result in seconds. clk is the macro's CLK
-  // inverted.
-  real  half_period_ns = 5.0;
-  int   scale_power    = 0;
-  logic clk            = 1'b0;
-
-  /* verilator lint_off ZERODLY */
-  always #(half_period_ns) clk = ~clk;
-  /* verilator lint_on ZERODLY */
+  wire clk;
+  scaled_clock clock (.clk(clk));
 
   wire macro_clk = ~clk;
 
@@ -66,11 +57,8 @@ module calibration;
     replica     = worst_retention(256, 263);
     array_worst = worst_retention(0, 255);
 
-    scale_power = 0;
-    while (replica / (10e-9 * (2.0 ** scale_power)) > 2.0 * TARGET_CYCLES)
-      scale_power++;
-    half_period_ns = 5.0 * (2.0 ** scale_power);
-    period_s       = 10e-9 * (2.0 ** scale_power);
+    clock.scale_to(replica);
+    period_s = clock.period_s();
 
     repeat (3) @(negedge clk);
     rst_n  = 1'b1;
@@ -84,7 +72,7 @@ module calibration;
       $fatal(1, "calibration: %s gave no CAL_DONE after %0.0f cycles", path, cycles);
 
     interval_s = (32.0 + refresh_code[4:0]) * (2.0 ** refresh_code[9:5]) * period_s;
-    $display("%sclock_scale_power = %0d", prefix, scale_power);
+    $display("%sclock_scale_power = %0d", prefix, clock.scale_power);
     $display("%scode_exponent = %0d", prefix, refresh_code[9:5]);
     $display("%scode_mantissa = %0d", prefix, refresh_code[4:0]);
     $display("%scode_top = %0d", prefix, code_top);

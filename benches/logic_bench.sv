@@ -5,25 +5,16 @@
 
 module logic_bench;
 
-  localparam int  CORNERS       = 5;
-  localparam real TARGET_CYCLES = 16384.0;  // replica retention, clock scaled to it
-  localparam int  STUCK_CYCLES  = 60000;
+  localparam int CORNERS      = 5;
+  localparam int STUCK_CYCLES = 60000;
 
   string corner_names [CORNERS] = '{"tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"};
 
   // --------------------------------------------------------------------------
   // Clock, scaled by a power of two
   // --------------------------------------------------------------------------
-  // The model decays in real time, so a longer period shortens the run
-  // without moving the search's result in seconds. clk is the macro's CLK
-  // inverted.
-  real  half_period_ns = 5.0;
-  int   scale_power    = 0;
-  logic clk            = 1'b0;
-
-  /* verilator lint_off ZERODLY */
-  always #(half_period_ns) clk = ~clk;
-  /* verilator lint_on ZERODLY */
+  wire clk;
+  scaled_clock clock (.clk(clk));
 
   wire macro_clk = ~clk;
 
@@ -219,18 +210,6 @@ module logic_bench;
     array_retention = worst_retention(0, 255);
   endfunction
 
-  // the power of two that brings the replica's retention near TARGET_CYCLES
-  task automatic scale_clock(input real retention_s);
-    scale_power = 0;
-    while (retention_s / (10e-9 * (2.0 ** scale_power)) > 2.0 * TARGET_CYCLES)
-      scale_power++;
-    half_period_ns = 5.0 * (2.0 ** scale_power);
-  endtask
-
-  function automatic real period_s();
-    period_s = 10e-9 * (2.0 ** scale_power);
-  endfunction
-
   task automatic reset_calibrator();
     rst_n = 1'b0;
     was_done = 1'b0;
@@ -277,7 +256,7 @@ module logic_bench;
     @(negedge clk);
     macro.load_parameters({parameter_dir, "/", corner_names[corner], ".txt"});
     macro.set_leakage_scale(1.0);
-    scale_clock(replica_retention());
+    clock.scale_to(replica_retention());
   endtask
 
   // calibration at one corner's parameters, then tracking with the array
@@ -292,7 +271,7 @@ module logic_bench;
     array_worst = array_retention();
 
     // the longest trial that passes holds less than the replica's retention
-    t_rep_cycles  = $ceil(retention / period_s()) - 1.0;
+    t_rep_cycles  = $ceil(retention / clock.period_s()) - 1.0;
     t_code        = code_at_most(t_rep_cycles);
     expected_code = code_at_most(0.625 * code_cycles(t_code));
 
@@ -306,9 +285,9 @@ module logic_bench;
                      refresh_code[9:5], refresh_code[4:0], expected_code[9:5], expected_code[4:0]));
     corner_code[corner] = refresh_code;
 
-    interval_s = code_cycles(refresh_code) * period_s();
+    interval_s = code_cycles(refresh_code) * clock.period_s();
     $display("corner %s: scale 2^%0d, replica %.4g s, array %.4g s, code %0d,%0d, interval %.4g s, ratio %.4f",
-             corner_names[corner], scale_power, retention, array_worst,
+             corner_names[corner], clock.scale_power, retention, array_worst,
              refresh_code[9:5], refresh_code[4:0], interval_s, interval_s / array_worst);
 
     // tracking for three codes, every replica cell tracked, nothing lost
@@ -326,12 +305,12 @@ module logic_bench;
     setup_corner(corner);
     base   = replica_retention();
     // mantissa 21 against 20 gives refresh mantissas 1 and 0
-    t_code = code_at_most($ceil(base / period_s()) - 1.0);
+    t_code = code_at_most($ceil(base / clock.period_s()) - 1.0);
     t_code = {t_code[9:5], 5'd21};
     cycles = code_cycles(t_code);
     lower  = code_at_most(cycles - 1.0);
     for (int side = 0; side < 2; side++) begin
-      macro.set_leakage_scale(base / ((cycles + (side == 0 ? 0.5 : -0.5)) * period_s()));
+      macro.set_leakage_scale(base / ((cycles + (side == 0 ? 0.5 : -0.5)) * clock.period_s()));
       expected_code = code_at_most(0.625 * code_cycles(side == 0 ? t_code : lower));
       reset_calibrator();
       write_pattern();
@@ -354,7 +333,7 @@ module logic_bench;
 
     code_before = refresh_code;
     macro.set_leakage_scale(4.0);
-    expected_code = code_at_most(0.625 * code_cycles(code_at_most($ceil(replica_retention() / period_s()) - 1.0)));
+    expected_code = code_at_most(0.625 * code_cycles(code_at_most($ceil(replica_retention() / clock.period_s()) - 1.0)));
 
     saw_minimum = 1'b0;
     cycles      = 0.0;

@@ -198,7 +198,11 @@ column 0 of the model and runs benches/model_retention.sv in Icarus, which
 writes the rows in order, reads row 15 back as the transistor trial does
 and prints each row's retention, the time from its write to its first read
 of zero. One transistor trial is then written as a plain deck on the
-retention deck's circuit, every hold and row written in. Seven rungs from
+retention deck's circuit, every hold and row written in, with a stimulus of
+its own (sessionbuffer/stimulus.py, written into the run's folder) whose
+rounds carry only the slots that they read. Every point of a source is a
+breakpoint, so the retention stimulus's unread slots cost the transient
+about a fifth of its time points with nothing read in them. Seven rungs from
 0.86 to 1.16 of the model's weakest retention, 5.1% apart, read the two to
 four rows that the model puts within 8% of its weakest, and one round just
 after the third rung, at 0.952 of the prediction, reads every row. The

@@ -12,7 +12,6 @@ circuit reads the model's weakest rows on rungs about the prediction and
 every row once among them.
 """
 
-import argparse
 import math
 import pathlib
 import re
@@ -21,6 +20,7 @@ import sys
 
 
 from sessionbuffer import characterise as block
+from sessionbuffer import command
 from sessionbuffer import stimulus
 
 ROWS = 16
@@ -153,6 +153,19 @@ def alterations(holds, slots, masks):
     return "\n".join(lines) + "\n"
 
 
+def read_slots(slots, masks):
+    """The slots that each round reads, within its span and its mask."""
+    return [[slot for slot in range(span) if mask >> slot & 1] for span, mask in zip(slots, masks)]
+
+
+def with_trial_stimulus(circuit, path):
+    """The circuit with its retention stimulus swapped for the trial's own."""
+    pattern = r"(?im)^\s*\.include\s+\S*/benches/stimulus/retention\.sp\s*$"
+    if len(re.findall(pattern, circuit)) != 1:
+        raise AgreementError("retention circuit has no single include of its stimulus")
+    return re.sub(pattern, lambda _: ".include %s" % path, circuit)
+
+
 def trial_deck(header, netlist, circuit, tolerances, device, holds, slots, masks):
     """The retention deck's circuit with one trial written in."""
     end = holds[-1] * 1.00001 + FIRST_READ_S + slots[-1] * PERIOD_S
@@ -263,9 +276,11 @@ def agree(retention, tables=None):
              " ".join("%.6g" % hold for index, hold in enumerate(holds) if index != EVERY_ROW_AFTER),
              holds[EVERY_ROW_AFTER]))
 
-    # transistor trial
+    # transistor trial, on a stimulus whose rounds carry only the slots they read
     text = retention.read_text()
-    circuit = block.retention_circuit(text, root)
+    sources = folder / "trial_stimulus.sp"
+    sources.write_text(stimulus.retention_sources(read_slots(slots, masks)))
+    circuit = with_trial_stimulus(block.retention_circuit(text, root), sources)
     device = block.t1_device(netlist.read_text())
     log = block.run(folder, "trial", trial_deck(header, netlist, circuit, block.corner_tolerances(text),
                                                  device, holds, slots, masks))
@@ -292,19 +307,7 @@ def agree(retention, tables=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--retention", type=pathlib.Path, default=pathlib.Path("benches/retention.sp"))
-    parser.add_argument("--tables", type=pathlib.Path,
-                        help="folder of nominal corner tables, whose fail level centres the reads")
-    args = parser.parse_args(argv)
-    try:
-        figures = agree(args.retention, args.tables)
-    except (OSError, ValueError, block.CharacteriseError, AgreementError) as error:
-        print("agreement: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command.main(__doc__, "agreement", agree, (block.CharacteriseError, AgreementError), argv)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ the model. The ratio of the refresh interval to the array's worst retention
 is printed.
 """
 
-import argparse
 import pathlib
 import re
 import sys
@@ -20,11 +19,13 @@ import sys
 import numpy as np
 
 from sessionbuffer import agreement
+from sessionbuffer import command
 from sessionbuffer import characterise as block
 
 ARRAY_CELLS   = 256
 REPLICA_CELLS = 8
-SOURCES       = ["rtl/calibrator.sv", "rtl/sessionbuffer_model.sv", "benches/calibration.sv"]
+SOURCES       = ["rtl/calibrator.sv", "rtl/sessionbuffer_model.sv", "benches/scaled_clock.sv",
+                 "benches/calibration.sv"]
 FIGURE        = re.compile(r"(?m)^(\w+) = (%s)\s*$" % block.NUMBER)
 FIGURES       = ["refresh_ratio", "refresh_interval_s", "array_retention_s", "replica_retention_s",
                  "calibration_time_s", "code_exponent", "code_mantissa", "code_top", "clock_scale_power"]
@@ -113,20 +114,8 @@ def calibrate(retention, tables=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--retention", type=pathlib.Path, default=pathlib.Path("benches/retention.sp"))
-    parser.add_argument("--tables", type=pathlib.Path,
-                        help="folder of nominal corner tables, whose fail level centres the reads")
-    args = parser.parse_args(argv)
-    try:
-        figures = calibrate(args.retention, args.tables)
-    except (OSError, ValueError, block.CharacteriseError, agreement.AgreementError,
-            CalibrationError) as error:
-        print("calibration: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command.main(__doc__, "calibration", calibrate,
+                        (block.CharacteriseError, agreement.AgreementError, CalibrationError), argv)
 
 
 if __name__ == "__main__":

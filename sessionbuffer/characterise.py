@@ -11,7 +11,6 @@ mismatch draw, is the retention transient's. The storage nodes of the
 extracted column become extra ports of a copy of the column subcircuit.
 """
 
-import argparse
 import dataclasses
 import math
 import os
@@ -21,6 +20,8 @@ import subprocess
 import sys
 
 import numpy as np
+
+from sessionbuffer import command
 
 ROWS = 16
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -660,19 +661,8 @@ def environment(name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--retention", type=pathlib.Path, default=pathlib.Path("benches/retention.sp"))
-    parser.add_argument("--tables", type=pathlib.Path,
-                        help="folder of nominal corner tables, whose fail level centres the reads")
-    args = parser.parse_args(argv)
-    try:
-        figures = characterise(args.retention, tables=args.tables)
-    except (OSError, ValueError, CharacteriseError) as error:
-        print("characterise: %s" % error, file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print("%s = %.6g" % (name, value))
-    return 0
+    return command.main(__doc__, "characterise", lambda retention, tables: characterise(retention, tables=tables),
+                        (CharacteriseError,), argv)
 
 
 def read_targets(centre):

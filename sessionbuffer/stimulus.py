@@ -257,7 +257,18 @@ def read_enable(round_index, slot):
     return "(slots%d>%d)*%s" % (round_index, slot, bit_of("mask%d" % round_index, slot))
 
 
-def retention_launches():
+def round_slots(carried=None):
+    """Slots that each round's sources carry, every one unless given."""
+    every = list(range(RETENTION_ROWS))
+    carried = [list(slots) for slots in carried] if carried else [every] * RETENTION_ROUNDS
+    if len(carried) != RETENTION_ROUNDS or not all(
+            slots and slots == sorted(set(slots)) and set(slots) <= set(every) for slots in carried):
+        raise ValueError("carried slots %s are not %d rising lists of slots 0 to %d"
+                         % (carried, RETENTION_ROUNDS, RETENTION_ROWS - 1))
+    return carried
+
+
+def retention_launches(carried=None):
     """(launch ns, hold, levels of the column pins) for every cycle in order."""
     cycles = []
     for slot in range(RETENTION_ROWS):
@@ -266,8 +277,8 @@ def retention_launches():
     cycles.append((rise_ns(PRIME_CYCLE), None, RETENTION_ROWS - 1,
                    {"we": "{vdd*prime_write}", "re": "{vdd*(1-prime_write)}",
                     "din0": "{vdd*prime_write}"}))
-    for round_index in range(1, RETENTION_ROUNDS + 1):
-        for slot in range(RETENTION_ROWS):
+    for round_index, slots in enumerate(round_slots(carried), 1):
+        for slot in slots:
             cycles.append((read_rise_ns(slot), "hold%d" % round_index, slot,
                            {"we": "0", "re": "{vdd}", "din0": "0"}))
 
@@ -306,12 +317,12 @@ def pace_gate():
     return points + [flat_tail(points)]
 
 
-def sense_gate():
+def sense_gate(carried=None):
     """pwl() points of a gate that is fine<j> in the access half of each read."""
     points = [("0", "0")]
-    for round_index in range(1, RETENTION_ROUNDS + 1):
+    for round_index, slots in enumerate(round_slots(carried), 1):
         hold = "hold%d" % round_index
-        for slot in range(RETENTION_ROWS):
+        for slot in slots:
             rise = read_rise_ns(slot)
             start, stop = rise + SENSE_START * PERIOD_NS, rise + SENSE_STOP * PERIOD_NS
             level = "{fine%d*%s}" % (round_index, read_enable(round_index, slot))
@@ -343,8 +354,13 @@ def approach_source():
     return "Vapproach approach 0 PWL(\n%s)" % body
 
 
-def retention_sources():
-    """SPICE text of the retention trial: parameters, CLK, pins and pace."""
+def retention_sources(carried=None):
+    """SPICE text of the retention trial: parameters, CLK, pins and pace.
+
+    A trial whose rounds are fixed may give the slots that each round reads,
+    so that no source has points in the others. Every point of a source is a
+    breakpoint of the transient, so a slot left out by its mask still costs
+    steps."""
     lines = ["* %s" % GENERATED, ""]
 
     # schedule for the control section
@@ -370,8 +386,8 @@ def retention_sources():
     points = ["0 0"]
     for cycle in range(FIRST_READ_CYCLE):
         points += clock_pulse(rise_ns(cycle))
-    for round_index in range(1, RETENTION_ROUNDS + 1):
-        for slot in range(RETENTION_ROWS):
+    for round_index, slots in enumerate(round_slots(carried), 1):
+        for slot in slots:
             level = "{vdd*%s}" % read_enable(round_index, slot)
             points += clock_pulse(read_rise_ns(slot), "hold%d" % round_index, level)
     lines.append(pwl_source("clk", points))
@@ -379,7 +395,7 @@ def retention_sources():
     lines.append("")
 
     # column pins, launched at the CLK fall before their cycle
-    launches = retention_launches()
+    launches = retention_launches(carried)
     end = (read_rise_ns(RETENTION_ROWS), "hold%d" % RETENTION_ROUNDS)
     for pin in COLUMN_PINS:
         lines += pin_source(pin, [(time, hold, levels[pin]) for time, hold, levels in launches],
@@ -398,7 +414,7 @@ def retention_sources():
     lines.append("")
 
     for name, gate, period in (("pace", pace_gate(), PACE_PERIOD_NS),
-                               ("sense", sense_gate(), SENSE_PERIOD_NS)):
+                               ("sense", sense_gate(carried), SENSE_PERIOD_NS)):
         window = ", ".join("%s, %s" % point for point in gate)
         for phase in ("sin", "cos"):
             lines += ["B%s_%s %s_%s 0 V = pwl(time, %s) * (2 + %s(2*pi*time/%gn))"

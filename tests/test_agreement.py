@@ -156,3 +156,16 @@ def test_error_at_the_farther_end():
 def test_without_signoff_the_command_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert agreement.main([]) == 1
+
+
+def test_rounds_read_their_masked_slots():
+    assert agreement.read_slots([12, 16], [(1 << 3) | (1 << 11), 65535]) == [[3, 11], list(range(16))]
+
+
+def test_the_trial_stimulus_replaces_the_deck_s_own():
+    circuit = "Xcolumn a b column\n.include /root/benches/stimulus/retention.sp\nC1 a 0 1f\n"
+    swapped = agreement.with_trial_stimulus(circuit, pathlib.Path("/run/trial_stimulus.sp"))
+    assert ".include /run/trial_stimulus.sp" in swapped
+    assert "benches/stimulus/retention.sp" not in swapped
+    with pytest.raises(agreement.AgreementError):
+        agreement.with_trial_stimulus("Xcolumn a b column\n", pathlib.Path("/run/trial_stimulus.sp"))

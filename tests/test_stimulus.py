@@ -178,3 +178,24 @@ def test_stale_retention_schedule_is_reported(tmp_path):
     assert stimulus.main([str(tmp_path)]) == 0
     (tmp_path / "retention.schedule").write_text("# edited\n")
     assert stimulus.main(["--check", str(tmp_path)]) == 1
+
+
+def test_a_round_carries_only_the_slots_it_reads():
+    carried = [[1, 11, 15]] * 3 + [list(range(16))] + [[1, 11, 15]] * 4
+    text = stimulus.retention_sources(carried)
+    clock = [time for time, level in points(text, "clk")]
+    assert len(clock) == 1 + 4 * (17 + 7 * 3 + 16)
+    assert not [level for time, level in points(text, "clk") if "slots1>2)" in level]
+    assert [level for time, level in points(text, "clk") if "slots1>11)" in level]
+    # row 5's address is set up for its write and for round 4 alone, each
+    # time by an edge's second point and left by the next edge's first
+    address = [level for time, level in points(text, "addr0") if "row5/" in level]
+    assert len(address) == 4
+    every = [level for time, level in points(stimulus.retention_sources(), "addr0") if "row5/" in level]
+    assert len(every) == 2 + 2 * stimulus.RETENTION_ROUNDS
+
+
+def test_carried_slots_out_of_range_fail():
+    for carried in ([[]] * 8, [[16]] * 8, [[3, 1]] * 8, [[1]] * 7):
+        with pytest.raises(ValueError):
+            stimulus.retention_sources(carried)
