@@ -449,9 +449,13 @@ def current_and_capacitance(waves, plan):
     return current, change, capacitance
 
 
-def table_levels(levels, top):
-    """Indices of the levels below top and of the two lowest at or above it."""
-    above = sorted(level for level in levels if level >= top)[:2]
+def table_levels(levels, top, spare=4):
+    """Indices of the levels below top and of the spare lowest at or above
+    it. The levels to spare hold a die's cells, which are drawn from the
+    spread of the characterised ones, so their written ones reach above
+    every characterised cell's. With written ones 58 mV apart at one sigma,
+    a single level to spare left a cell above the table in half the dies."""
+    above = sorted(level for level in levels if level >= top)[:spare]
     return [index for index, level in enumerate(levels) if level < top or level in above]
 
 
@@ -478,10 +482,10 @@ def table_bottom(levels, current, lowest_fail, top):
 
 
 def typical_table(levels, current, capacitance, top, bottom=0.0):
-    """Ascending V from bottom up to the second level at or above top, with
+    """Ascending V from bottom up to the fourth level at or above top, with
     the geometric mean current and the mean capacitance of the cells. The
-    highest level's capacitance is that of the step below it. The level to
-    spare holds cells drawn from the characterised ones, whose written one
+    highest level's capacitance is that of the step below it. The levels to
+    spare hold cells drawn from the characterised ones, whose written one
     may lie above every characterised cell's."""
     kept = [index for index in table_levels(levels, top) if levels[index] >= bottom - 1e-9]
     table = []

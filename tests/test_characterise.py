@@ -145,13 +145,14 @@ def test_table_is_geometric_mean_and_ascending():
     characterise.check_table(table)
 
 
-def test_table_stops_a_level_beyond_the_first_above_the_written_one():
+def test_table_stops_three_levels_beyond_the_first_above_the_written_one():
     levels = characterise.staircase(1.35)
     current = np.ones((16, len(levels))) * 1e-15
     capacitance = np.ones((16, len(levels))) * 8e-15
     table = characterise.typical_table(levels, current, capacitance, 0.93)
-    assert table[-1][0] == pytest.approx(1.0)
-    assert table[-2][0] == pytest.approx(0.95)
+    assert table[-1][0] == pytest.approx(1.1)
+    assert table[-4][0] == pytest.approx(0.95)
+    assert table[-5][0] == pytest.approx(0.9)
     assert table[0][0] == pytest.approx(0.05)
 
 
