@@ -222,9 +222,13 @@ normal distribution of the 16 characterised rows, mean and covariance
 alike, seeded by the sample's seed. Sixteen rows can't show the tail of 256,
 so the cells are drawn from their distribution rather than resampled. The
 covariance keeps the written level's rise with the leak, which both follow
-T1's threshold. benches/calibration.sv runs the calibrator on that die in
-Icarus, with the clock scaled as in logic_bench, and refresh_ratio is the
-interval of the code over the array's worst retention in the model.
+T1's threshold. The characterisation's table reaches four staircase
+levels (150 to 200 mV) above the highest written one of the rows, because
+the model refuses a cell whose written one lies above its table, and a
+drawn cell's written one can lie above every row's. benches/calibration.sv
+runs the calibrator on that die in Icarus, with the clock scaled as in
+logic_bench, and refresh_ratio is the interval of the code over the
+array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
 clean-clone CI run of commit 5bd820c). Model and transistor retention are the
@@ -319,6 +323,58 @@ was set for, and the replica's worst of 8 stands well above the array's
 worst of 256. A ratio above 1 refreshes after the array's worst cell has
 failed. This stands in signoff/pending (refresh_ratio_dies).
 
+The planted fault tests/faults/t1_minimum_area.patch draws T1 at the kit's
+minimum nfet_01v8 size (W 0.42 um, L 0.15 um), as in the usual 3T1D cell,
+in the bit cell schematic and in the column layout, which stays clean under
+DRC and LVS. At tt the characterised rows then spread with a sigma of
+ln(m) of 1.6 and a sigma of the written one of 54 to 58 mV, against 0.14
+to 0.15 and 4.4 mV with the chosen T1 in the same two samples. The following
+table gives refresh_ratio for the two samples of each corner without and
+with the fault (calibration bench, model, cells drawn from the sample's
+characterised extracted column). The figures without it are those of the
+clean-clone CI run of commit 5bd820c, which signoff sim repeated at tt on
+commit 7b3d94a. The figures with it come from signoff sim on a copy of
+commit 7b3d94a with the patch applied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Without the fault
+     - With the fault
+     - CPU s with the fault, two samples
+   * - tt
+     - 0.756, 0.775
+     - 5.08, 8.56
+     - 267
+   * - ss_cold
+     - 0.810, 0.898
+     - no figure, the characterisation stops
+     - 242
+   * - ff_hot
+     - 0.685, 0.708
+     - 2.74, 4.16
+     - 183
+   * - sf_cold
+     - 0.809, 0.867
+     - 10.0, 22.6
+     - 281
+   * - fs_hot
+     - 0.652, 0.645
+     - 0.858, 0.990
+     - 236
+
+At ss_cold many of the minimum-area cells draw less than about 1e-18 A at
+every level of the staircase, which is below what the characterisation
+resolves at that corner's tolerances, so their measured current takes
+either sign and the table can't be built. At fs_hot the sigma of ln(m)
+with the fault is only 0.26 to 0.33, against 1.2 at ff_hot and 2.2 to 2.3
+at sf_cold, and one sample of two stays inside the window. The cause of
+the narrow spread at fs_hot is not traced. The fault's entry in signoff/sessionbuffer.toml therefore runs the
+calibration bench at tt alone with both samples, and counts as caught only
+when signoff sim reports the row as missed, so a run that stops is no catch.
+
 7 Verification
 --------------
 
@@ -384,9 +440,9 @@ calibration bench with cells drawn from a sample's characterisation.
 ---------------
 
 The recorded transistor calibration run, the calibrator in the
-checkerboard, the two circuit faults and the datasheet are not built. They
-stand in signoff/pending. The calibration bench draws the replica's cells
-from the array column's characterisation, because the replica is the same
-column subcircuit, so a fault in the replica's circuit alone would not move
+checkerboard and the datasheet are not built. They stand in
+signoff/pending. The calibration bench draws the replica's cells from the
+array column's characterisation, because the replica is the same column
+subcircuit, so a fault in the replica's circuit alone would not move
 refresh_ratio until the bench characterises the replica column itself. The
 calibrator routes to 908 cells against the 400 of the architecture.

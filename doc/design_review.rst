@@ -99,7 +99,12 @@ signoff/pending.
      - Planted faults were left out of the CI time budget.
      - minor
      - Faults are aimed at short benches and budgeted.
-     - CI wall time in each landing's record. The faults are not built yet.
+     - CI wall time in each landing's record. The circuit faults run one
+       corner each, in hand runs with signoff sim on a patched copy of
+       commit 7b3d94a: t1_minimum_area the calibration bench at tt with two
+       samples (267 CPU s, and about 300 s more for its run without the
+       fault), and precharge_release_at_sae read_energy at tt (262 CPU s,
+       13.54 pJ against 9.51 pJ without the fault).
 
 2 Cases from the second review
 ------------------------------
