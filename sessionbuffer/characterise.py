@@ -17,10 +17,13 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 import numpy as np
+
+from sessionbuffer import stimulus
 
 ROWS = 16
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -179,6 +182,59 @@ def deck(title, header, netlist, circuit, extra, control):
     ])
 
 
+def stimulus_path(circuit):
+    """The retention stimulus that circuit includes."""
+    found = re.findall(r"(?im)^\s*\.include\s+(\S*/stimulus/retention\.sp)\s*$", circuit)
+    if len(found) != 1:
+        raise CharacteriseError("circuit includes %d retention stimuli, expected 1" % len(found))
+    return pathlib.Path(found[0])
+
+
+def quiet_sources():
+    """Clock and pin sources that play the retention stimulus's prime cycle
+    alone, as its first cycle, and then stop the clock low."""
+    launch = stimulus.rise_ns(0) - stimulus.PERIOD_NS / 2
+    _, _, levels = stimulus.retention_launches()[stimulus.PRIME_CYCLE]
+    sources = {"vsrc_clk": stimulus.pwl_source("clk", ["0 0"] + stimulus.clock_pulse(stimulus.rise_ns(0)))}
+    for pin in stimulus.COLUMN_PINS:
+        sources["vsrc_" + pin] = stimulus.pin_source(pin, [(launch, None, levels[pin])],
+                                                     (stimulus.rise_ns(1), None))[0]
+    return sources
+
+
+def quiet_stimulus(text):
+    """The retention stimulus with its prime cycle alone, no pacing and no
+    approach breakpoints. Every instance and parameter stays as it is."""
+    sources = quiet_sources()
+    kept, replaced = [], set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        if line == "* " + stimulus.GENERATED:
+            continue
+        words = line.split()
+        name = words[0].lower() if words else ""
+        if name in sources:
+            kept.append(sources[name])
+            replaced.add(name)
+        elif name == "vapproach" or re.fullmatch(r"b(pace|sense)_(sin|cos)", name):
+            kept.append("%s %s 0 %s" % (words[0], words[1], "V = 0" if name[0] == "b" else "0"))
+        elif name[:1] in ("v", "b", "i"):
+            raise CharacteriseError("retention stimulus has a source %s with no quiet level" % words[0])
+        else:
+            kept.append(line)
+    if replaced != set(sources):
+        raise CharacteriseError("retention stimulus has no source %s" % sorted(set(sources) - replaced)[0])
+    return "\n".join(kept) + "\n"
+
+
+def quiet_circuit(circuit, stimulus_text):
+    """The circuit with its retention stimulus include replaced by the quiet
+    stimulus inline."""
+    stimulus_path(circuit)
+    text = "* quiet start, the prime cycle alone\n" + quiet_stimulus(stimulus_text)
+    return re.sub(r"(?im)^\s*\.include\s+\S*/stimulus/retention\.sp\s*$",
+                  lambda _: text.rstrip("\n"), circuit)
+
+
 def probe_deck(header, netlist, circuit, tolerances, device):
     """The retention deck as it stands, printing T1's mismatch draw only."""
     return deck("retention probe: T1 mismatch draw of the retention transient",
@@ -204,8 +260,10 @@ class Plan:
 
     The read transient writes ones as the retention deck does, sets each
     storage node to its own level and reads every row once. The hold
-    transient holds every storage node on a falling staircase from the end of
-    the same write phase, with the clock stopped."""
+    transient holds every storage node on a falling staircase with no
+    writes. It plays only the prime cycle, the read that leaves WBL low,
+    then stops the clock, and its steps start where the write phase would
+    end."""
 
     targets: list
     levels: list
@@ -319,11 +377,14 @@ echo "written_zero_v = $&level"
 
 
 def hold_deck(header, netlist, circuit, tolerances, device, plan):
+    """The staircase on circuit, which is the retention circuit with its
+    quiet stimulus."""
     saved = " ".join(["i(vforce%d)" % row for row in range(ROWS)] + ["v(sn0)", "v(clk)", "v(wwl0)", "v(rwl0)"])
     largest = min(plan.step / 20, LARGEST_STEP)
     # Gear integration would damp the ringing of the sources' currents, but
-    # at ss_cold it stopped on too small a step during the write phase.
-    control = (CORNER_CONTROL.format(device=device, tolerances=tolerances) + alter_holds(plan.beyond(plan.end))
+    # at ss_cold it stopped on too small a step, when this deck still played
+    # the write phase.
+    control = (CORNER_CONTROL.format(device=device, tolerances=tolerances)
                + WAVES_CONTROL.format(saved=saved, end=plan.end, largest=largest,
                                       device=device, waves="hold.txt", digits=12))
     return deck("characterisation: storage current and capacitance on a staircase",
@@ -339,9 +400,12 @@ def run(folder, name, text):
     path = folder / (name + ".sp")
     path.write_text(text)
     log = folder / (name + ".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT)
+    with open(log, "a") as out:
+        out.write("ngspice user CPU %.2f s\n" % (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
     text = log.read_text(errors="replace")
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
     if done.returncode != 0 or errors:
@@ -732,7 +796,8 @@ def characterise(retention, folder=None, tables=None):
         centre += READ_SPACING * ROWS * (-1 if ones else 1)
         print("reads from %.3f to %.3f V gave %d ones of %d; again about %.3f V"
               % (plan.targets[0], plan.targets[-1], ones, ROWS, centre))
-    hold_log = run(folder, "hold", hold_deck(header, ported, circuit, tolerances, device, plan))
+    quiet = quiet_circuit(circuit, stimulus_path(circuit).read_text())
+    hold_log = run(folder, "hold", hold_deck(header, ported, quiet, tolerances, device, plan))
     return analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log)
 
 
