@@ -172,6 +172,16 @@ def leakage(volts):
     return 1e-15 * np.exp(volts / 0.1)
 
 
+def test_clamps_close_after_the_write_phase_and_open_before_the_reads():
+    plan = characterise.Plan(targets=[0.5] * 16, levels=characterise.staircase(1.0), step=1e-3)
+    assert plan.clamp_start == pytest.approx(265e-9)
+    assert plan.read_rise(0) == pytest.approx(385e-9)
+    assert plan.clamp_start > characterise.READBACK_RISE + characterise.PERIOD
+    assert plan.clamp_start > characterise.WRITE_SETTLED
+    assert plan.clamp_stop + characterise.CLAMP_EDGE < plan.read_rise(0) - characterise.PERIOD
+    assert plan.read_end > plan.read_rise(15) + characterise.PERIOD
+
+
 def test_current_and_capacitance_known_answer():
     plan = characterise.Plan(targets=[0.5] * 16, levels=characterise.staircase(1.0), step=1e-3)
     waves = staircase_waves(plan, 8e-15, leakage)
