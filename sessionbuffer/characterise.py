@@ -193,6 +193,9 @@ def stimulus_path(circuit):
 def quiet_sources():
     """Clock and pin sources that play the retention stimulus's prime cycle
     alone, as its first cycle, and then stop the clock low."""
+    # The input flops power up in no known state, and WEN follows them with
+    # the clock low, so the prime cycle is kept. It latches WE low and RE
+    # high, which hold WEN and with it WBL low through the staircase.
     launch = stimulus.rise_ns(0) - stimulus.PERIOD_NS / 2
     _, _, levels = stimulus.retention_launches()[stimulus.PRIME_CYCLE]
     sources = {"vsrc_clk": stimulus.pwl_source("clk", ["0 0"] + stimulus.clock_pulse(stimulus.rise_ns(0)))}

@@ -139,6 +139,17 @@ def test_quiet_circuit_inlines_the_quiet_stimulus():
         characterise.quiet_circuit(circuit.replace(".include /project/benches/stimulus", "* none"), STIMULUS)
 
 
+def test_hold_deck_forces_the_ports_of_the_quiet_circuit():
+    plan = characterise.Plan(targets=[0.5] * 16, levels=characterise.staircase(1.0), step=1e-3)
+    quiet = characterise.quiet_circuit(characterise.retention_circuit(RETENTION, "/project"), STIMULUS)
+    text = characterise.hold_deck("header.spice", "cells.spice", quiet, "", "@m.x[delvto]", plan)
+    instance = [line for line in text.splitlines() if line.startswith("Xcolumn")][0].split()
+    assert instance[-17:] == ["sn%d" % row for row in range(16)] + ["column"]
+    assert "Vforce15 sn15 0 PWL(0 1 " in text and "Xbuf_din0" in text
+    assert "alterparam" not in text and "stimulus/retention.sp" not in text
+    assert text.count("\ntran ") == 2
+
+
 # ----------------------------------------------------------------------------
 # Storage current and capacitance
 # ----------------------------------------------------------------------------
