@@ -150,8 +150,8 @@ Sections 3 and 4). Its ports are given in the following table.
 
 The code {E, M} stands for (32 + M) * 2^E cycles of the 100 MHz clock, from
 320 ns (0, 0) to 1,353 s (31, 31), in steps of 1/63 to 1/32 of the interval.
-The chip's refresh controller reads and writes back each of the 16 rows once
-per interval.
+The chip's refresh controller must read and write back each of the 16 rows
+once per interval.
 
 3 Timing
 --------
@@ -578,7 +578,7 @@ CPU minutes.
 
 A search takes about eight replica retention times, because the doubling
 phase waits about three of them and the five mantissa trials about five.
-The code is the minimum until CAL_DONE. The figure gives the refresh
+The figure gives the refresh
 interval and the calibration time against temperature. The line is the
 calibrator on the model at tt and 1.80 V, the squares the calibrator on each
 sign-off corner's nominal table, the diamond that at fs, 1.98 V, -40 C, and
@@ -589,7 +589,8 @@ record-dies (Section 6.2).
    :alt: refresh interval and calibration time against temperature
 
 The figure was made by make datasheet-plots from make record-temperatures
-and make record-dies. The calibrator runs in Icarus on the nominal tables, as
+(commit 64467f2) and make record-dies (commit 0c52e16). The calibrator runs
+in Icarus on the nominal tables, as
 the calibration bench runs it, with its clock slowed by a power of two where
 the retention is long. The code given is the one that it outputs at 100 MHz,
 with the exponent raised by that power. The codes on the nominal tables are
@@ -682,7 +683,11 @@ mismatch samples, pools each corner's 32 characterised rows of the extracted
 column, and calibrates 1,000 model dies drawn from them, each with 256 array
 and 8 replica cells (calibration document, Section 6). The record is of
 commit 0c52e16 and took 1,221 CPU s for the characterisations and 573 s for
-the dies. At fs_hot one sample's characterisation stopped on a read deciding
+the dies. At ff_hot the characterisations of make record-t1_area (commit
+64467f2, drawn T1, Section 5.2) give the same parameter files as this
+record, so its ff_hot dies stand for this revision. The other corners were
+not characterised again. At fs_hot one sample's
+characterisation stopped on a read deciding
 against its margin, which the characterisation now accepts within 2 mV of
 the threshold, so the fs_hot dies come from 16 rows. The figure gives the
 distribution of the refresh ratio, the interval over the array's worst
@@ -736,10 +741,11 @@ holds a one for at least 450.5 us, 300 times the floor.
 The refresh ratio is not held over the dies at the cold corners and at tt.
 At sf_cold 163 dies, at ss_cold 130 and at tt 18 of 1,000 lie outside 0.5 to
 0.9, and a ratio above 1 refreshes after the array's worst cell has failed.
-At -40 C a one is written only about 0.15 V above its fail level, so the
-cells' fail levels and T1's threshold spread the retention with a sigma of
-ln(retention) of about 0.15, above the 0.1 for which the derating of 5/8 was
-chosen, and the replica's worst of 8 cells then stands well above the
+At ss_cold a one is written only 0.15 V above its fail level (0.28 V at
+sf_cold, 0.45 V at ff_hot), so the cells' fail levels and T1's threshold
+spread the retention with a sigma of ln(retention) of about 0.15 (calibration
+document, Section 6). That is above the 0.1 for which the derating of 5/8
+was chosen, and the replica's worst of 8 cells then stands well above the
 array's worst of 256. The refresh_ratio row itself, with two samples a
 corner, is met.
 
