@@ -384,8 +384,9 @@ at fs, 1.98 V, -40 C, where the cells hold longest.
    :alt: worst-cell retention against temperature, model and transistors
 
 The figure was made by make datasheet-plots from make record-temperatures
-(commit 64467f2, 845 CPU s for the six characterisations and 45 s for the
-model runs) and the nominal retention records. The records are given in the
+(commit 64467f2, run twice with the same figures, 845 and 1,004 CPU s for
+the six characterisations and about 50 s for the model runs) and the nominal
+retention records. The records are given in the
 following table with the model of the same corner. A record gives the
 hold at which every row passed and the shortest failing hold, less than 1%
 above it.

@@ -24,12 +24,12 @@ WINDOW        = (0.5, 0.9)
 ROWS          = 16
 DIES          = 1000
 
-CORNERS = {
-    "tt":      ("tt, 1.80 V",  27),
-    "ss_cold": ("ss, 1.62 V", -40),
-    "ff_hot":  ("ff, 1.62 V", 100),
-    "sf_cold": ("sf, 1.62 V", -40),
-    "fs_hot":  ("fs, 1.98 V", 100),
+CORNER_TEMPERATURES = {
+    "tt":       27,
+    "ss_cold": -40,
+    "ff_hot":  100,
+    "sf_cold": -40,
+    "fs_hot":  100,
 }
 
 MODEL_COLUMNS = ["corner", "temperature_c", "supply_v", "retention_s", "code_exponent",
@@ -186,7 +186,7 @@ def retention_bracket(text):
 def nominal_records(records):
     """Transistor retention of the nominal record of each corner."""
     found = {}
-    for corner in CORNERS:
+    for corner in CORNER_TEMPERATURES:
         log = pathlib.Path(records) / ("nominal_" + corner) / "signoff" / "spec" / "retention" / corner / "run.log"
         if not log.is_file():
             raise DatasheetError("no %s; run make record-nominal_%s" % (log, corner))
@@ -217,7 +217,7 @@ def die_figures(text, count=None):
 
 def dies_records(records, count=None):
     found = {}
-    for corner in CORNERS:
+    for corner in CORNER_TEMPERATURES:
         log = pathlib.Path(records) / "dies" / "dies" / corner / "calibration.log"
         if not log.is_file():
             raise DatasheetError("no %s; run make record-dies" % log)
@@ -317,10 +317,10 @@ def window_count(ratios, window=WINDOW):
 
 def corner_points(model):
     """Model rows of the five sign-off corners, from their benches/model tables."""
-    missing = [corner for corner in CORNERS if corner not in model]
+    missing = [corner for corner in CORNER_TEMPERATURES if corner not in model]
     if missing:
         raise DatasheetError("model figures hold no %s" % ", ".join(missing))
-    return {corner: model[corner] for corner in CORNERS}
+    return {corner: model[corner] for corner in CORNER_TEMPERATURES}
 
 
 def temperature_curve(model):
@@ -356,7 +356,7 @@ def plot_retention(pyplot, model, nominal, path):
     axes = shape.add_subplot(1, 1, 1)
     axes.semilogy([row["temperature_c"] for row in curve], [row["retention_s"] for row in curve],
                   "-o", color="tab:blue", label="model, tt 1.80 V")
-    for index, (corner, (label, temperature)) in enumerate(CORNERS.items()):
+    for index, (corner, temperature) in enumerate(CORNER_TEMPERATURES.items()):
         shift = 2.5 if corner in ("sf_cold", "fs_hot") else -2.5
         axes.semilogy(temperature + shift, corners[corner]["retention_s"], "s", mfc="none",
                       color="tab:orange", label="model, corner table" if index == 0 else None)
@@ -385,7 +385,7 @@ def plot_calibration(pyplot, model, dies, path):
         axes = shape.add_subplot(2, 1, index)
         axes.semilogy([row["temperature_c"] for row in curve], [row[name] for row in curve],
                       "-o", color="tab:blue", label="model, tt 1.80 V")
-        for number, (corner, (_, temperature)) in enumerate(CORNERS.items()):
+        for number, (corner, temperature) in enumerate(CORNER_TEMPERATURES.items()):
             shift = 2.5 if corner in ("sf_cold", "fs_hot") else -2.5
             values = sorted(dies[corner][name])
             axes.semilogy([temperature + shift] * 2, [values[0], values[-1]], "-", color="gray", linewidth=3,
@@ -412,7 +412,7 @@ def plot_dies(pyplot, dies, path):
     axes = shape.add_subplot(1, 1, 1)
     axes.axvspan(*WINDOW, color="tab:green", alpha=0.12, label="0.5 to 0.9")
     edges = [0.45 + 0.02 * step for step in range(42)]
-    for corner in CORNERS:
+    for corner in CORNER_TEMPERATURES:
         ratios = dies[corner]["refresh_ratio"]
         axes.hist(ratios, bins=edges, histtype="step", linewidth=1.2,
                   label="%s, %d outside" % (corner, window_count(ratios)))
@@ -471,7 +471,7 @@ def plots(records, out):
     # figures that the plots rest on
     row_energy = energy["read_energy_pj"] + energy["write_energy_pj"]
     print("row refresh energy, read and write at tt: %.2f pJ" % (row_energy * 1e12))
-    for corner in CORNERS:
+    for corner in CORNER_TEMPERATURES:
         row = model[corner]
         intervals = dies[corner]["refresh_interval_s"]
         ratios = dies[corner]["refresh_ratio"]

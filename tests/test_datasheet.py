@@ -197,14 +197,14 @@ def test_spread_known_answer():
 
 def write_records(root, count):
     model = HEADER
-    for corner, (_, temperature) in datasheet.CORNERS.items():
+    for corner, temperature in datasheet.CORNER_TEMPERATURES.items():
         model += model_line(corner, temperature, 1e-3 * (1 + temperature % 7))
     for temperature in (-40, 27, 100):
         model += model_line("tt_%s" % str(temperature).replace("-", "minus"), temperature, 0.1)
     model += model_line("fs_cold", -40, 263.6)
     (root / "temperatures").mkdir(parents=True)
     (root / "temperatures" / "model.txt").write_text(model)
-    for corner in datasheet.CORNERS:
+    for corner in datasheet.CORNER_TEMPERATURES:
         run = root / ("nominal_" + corner) / "signoff" / "spec" / "retention" / corner
         run.mkdir(parents=True)
         (run / "run.log").write_text("worst_retention_us = 600\nretention_fail_us = 605\n")
