@@ -668,7 +668,8 @@ given in the following table.
      - 7.9
      - 0.615
 
-Ratio is the interval over the model's worst-cell retention. Without
+Time over retention is the calibration time, and ratio the interval, over
+the model's worst-cell retention. Without
 mismatch the replica and the array hold alike, so these ratios show only the
 derating of 5/8 less the code's step. Calibration takes milliseconds at
 100 C, about a second at 27 C, and minutes at -40 C. At fs, 1.98 V, -40 C,
