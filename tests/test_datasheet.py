@@ -85,7 +85,7 @@ def test_nominal_table_leaves_out_the_cell_lines():
     text = MODEL.read_text() + "cell 0 1.0 0.47 0.95\ncell 1 1.1 0.48 0.96\n"
     table = datasheet.nominal_table(text)
     assert "\ncell " not in table
-    assert table.count("\npoint ") == 21
+    assert table.count("\npoint ") == MODEL.read_text().count("\npoint ") > 10
 
 
 def test_table_without_fail_level_fails():
