@@ -1,4 +1,4 @@
-* checkerboard : whole macro, checkerboard and inverse, all rows
+* checkerboard : whole macro, checkerboard and inverse, calibrator on the replica
 
 * ============================================================================
 * checkerboard.sp : whole macro writes and reads a checkerboard
@@ -29,6 +29,31 @@ Rref vref_source vref 1k
 * Inputs launched at CLK fall through kit buffers
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/stimulus/checkerboard.sp
+
+* ----------------------------------------------------------------------------
+* Calibrator on the replica port
+* ----------------------------------------------------------------------------
+* The calibrator runs in Icarus through d_cosim on the macro's CLK. Its
+* outputs change at CLK fall and reach the replica pins through kit buffers,
+* as the bench's own inputs do. Released from reset before the first CLK
+* rise, it writes and reads back zeros and then runs its first trial of 32
+* cycles, whose reads end in cycle 60.
+Vrst_n rst_n 0 PWL(0 0 12n 0 12.1n {vdd})
+Acalibrator_in [clk rst_n rep_q] [clk_d rst_n_d rep_q_d] calibrator_in
+.model calibrator_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+Acalibrator [clk_d rst_n_d rep_q_d]
++ [rep_addr2_d rep_addr1_d rep_addr0_d rep_we_d rep_re_d rep_d_d rep_ce_d cal_done_d code_top_d
++ code9_d code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] calibrator
+.model calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim"] delay=100p
+Acalibrator_out [rep_addr2_d rep_addr1_d rep_addr0_d rep_we_d rep_re_d rep_d_d rep_ce_d cal_done_d]
++ [src_rep_addr2 src_rep_addr1 src_rep_addr0 src_rep_we src_rep_re src_rep_d rep_ce cal_done] calibrator_out
+.model calibrator_out dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
+Xbuf_rep_addr0 src_rep_addr0 0 0 VBUF VBUF rep_addr0 sky130_fd_sc_hd__buf_2
+Xbuf_rep_addr1 src_rep_addr1 0 0 VBUF VBUF rep_addr1 sky130_fd_sc_hd__buf_2
+Xbuf_rep_addr2 src_rep_addr2 0 0 VBUF VBUF rep_addr2 sky130_fd_sc_hd__buf_2
+Xbuf_rep_we    src_rep_we    0 0 VBUF VBUF rep_we    sky130_fd_sc_hd__buf_2
+Xbuf_rep_re    src_rep_re    0 0 VBUF VBUF rep_re    sky130_fd_sc_hd__buf_2
+Xbuf_rep_d     src_rep_d     0 0 VBUF VBUF rep_d     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Macro
@@ -63,6 +88,10 @@ Xload_rep_q  rep_q  0 0 VBUF VBUF rep_qb  sky130_fd_sc_hd__inv_1
 * Run, 66 cycles
 * ----------------------------------------------------------------------------
 .control
+* With an XSPICE element in the circuit ngspice lowers trtol from 7 to 1 for
+* every device, which doubled this deck's time points; the macro keeps the 7
+* of every other bench
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
@@ -75,7 +104,7 @@ save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dou
 + v(xsb.wwl8) v(xsb.xarray.xcolumn7.xcell8_sn) v(xsb.xarray.xcolumn7.xcell8_x)
 + v(xsb.xarray.xcolumn7.rbl) v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl) v(xsb.rep_wwl0)
 + v(xsb.xreplica.xcolumn.xcell0_sn) v(xsb.xreplica.xcolumn.xcell0_x) v(xsb.xreplica.xcolumn.rbl)
-+ v(xsb.rep_rwl0)
++ v(xsb.rep_rwl0) v(rep_we) v(rep_re) v(rep_d) v(rep_addr0) v(rep_addr1) v(rep_addr2)
 * Between the cycles' edges the macro is quiet, so the step may grow to 1 ns.
 * A run with it halved and doubled reads the same (make record-step).
 tran 100p 680n 0 1n
@@ -90,6 +119,7 @@ wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(
 + v(xsb.xarray.xcolumn7.xcell8_sn) v(xsb.xarray.xcolumn7.xcell8_x) v(xsb.xarray.xcolumn7.rbl)
 + v(xsb.rwl8) v(xsb.xreplica.xcolumn.wbl) v(xsb.rep_wwl0) v(xsb.xreplica.xcolumn.xcell0_sn)
 + v(xsb.xreplica.xcolumn.xcell0_x) v(xsb.xreplica.xcolumn.rbl) v(xsb.rep_rwl0)
++ v(rep_we) v(rep_re) v(rep_d) v(rep_addr0) v(rep_addr1) v(rep_addr2)
 .endc
 
 .end

@@ -6,6 +6,7 @@
     python3 -m sessionbuffer.measure SCHEDULE WAVES [--devices DEVICES]
                                      [--zero-margin RBL VREF SAE]
                                      [--write-time SN WWL ROW]
+                                     [--replica-from-waves]
 
 WAVES is the text that ngspice's wrdata writes with wr_singlescale and
 wr_vecnames set. A relative WAVES is taken inside $SIGNOFF_DIR when that
@@ -24,6 +25,11 @@ import numpy as np
 # DOUT is sampled this far into the cycle, after the access and before the
 # next CLK rise.
 SAMPLE_FRACTION = 0.9
+
+# Replica pins driven by the calibrator are sampled this far before the CLK
+# rise that captures them
+SETUP_NS = 1.0
+REPLICA_PINS = ["rep_we", "rep_re", "rep_d"] + ["rep_addr%d" % bit for bit in range(3)]
 
 
 class MeasureError(Exception):
@@ -148,6 +154,24 @@ def sample(waves, node, time_ns):
     return float(np.interp(time_ns * 1e-9, time, column(waves, node)))
 
 
+def replica_operations(schedule, waves):
+    """The schedule with its replica columns taken from the waves.
+
+    Where the calibrator drives the replica port, each cycle's replica
+    operation is what the macro's replica pins hold just before the CLK
+    rise that captures them."""
+    threshold = float(np.median(column(waves, "vdd"))) / 2
+    cycles = []
+    for index, (op, addr, data, *_) in enumerate(schedule.cycles):
+        capture_ns = schedule.first_rise_ns + index * schedule.period_ns - SETUP_NS
+        level = {pin: int(sample(waves, pin, capture_ns) > threshold) for pin in REPLICA_PINS}
+        rep_op = {(0, 0): "I", (1, 0): "W", (0, 1): "R", (1, 1): "B"}[level["rep_we"], level["rep_re"]]
+        rep_addr = sum(level["rep_addr%d" % bit] << bit for bit in range(3)) if rep_op != "I" else 0
+        rep_data = level["rep_d"] if rep_op in "WB" else 0
+        cycles.append((op, addr, data, rep_op, rep_addr, rep_data))
+    return dataclasses.replace(schedule, cycles=cycles)
+
+
 def read_errors(schedule, waves):
     """Array read errors, replica read errors and DOUT hold errors."""
     bits = 0
@@ -165,8 +189,9 @@ def read_errors(schedule, waves):
     memory, replica = {}, {}
     last_read = None
     errors = {"bit_errors": 0, "dout_hold_errors": 0}
-    if any(cycle[3] == "R" for cycle in schedule.cycles):
+    if any(cycle[3] in "RB" for cycle in schedule.cycles):
         errors["replica_bit_errors"] = 0
+        errors["replica_reads"] = 0
 
     for index, (op, addr, data, rep_op, rep_addr, rep_data) in enumerate(schedule.cycles):
         time_ns = schedule.sample_ns(index)
@@ -183,12 +208,13 @@ def read_errors(schedule, waves):
 
         if rep_op == "W":
             replica[rep_addr] = rep_data
-        if rep_op == "R":
+        if rep_op in "RB":
             if rep_addr not in replica:
                 raise MeasureError("cycle %d reads replica row %d before any write"
                                    % (index, rep_addr))
             level = int(sample(waves, "rep_q", time_ns) > threshold)
-            errors["replica_bit_errors"] += int(level != replica[rep_addr])
+            errors["replica_bit_errors"] += int(level != replica[rep_addr] or rep_op == "B")
+            errors["replica_reads"] += 1
     return errors
 
 
@@ -315,11 +341,19 @@ def main(argv=None):
                         help="nodes for zero_read_margin_mv, bit 0")
     parser.add_argument("--write-time", nargs=3, metavar=("SN", "WWL", "ROW"),
                         help="storage node, wordline and row for write_time_ns, bit 0")
+    parser.add_argument("--replica-from-waves", action="store_true",
+                        help="replica operations from the replica pins in the waves")
     args = parser.parse_args(argv)
 
     try:
         schedule = read_schedule(args.schedule)
         waves = read_waves(args.waves)
+        if args.replica_from_waves:
+            if any(cycle[3] != "I" for cycle in schedule.cycles):
+                raise MeasureError("schedule %s drives the replica port itself" % args.schedule)
+            schedule = replica_operations(schedule, waves)
+            if not any(cycle[3] in "RB" for cycle in schedule.cycles):
+                raise MeasureError("the replica port was never read")
         errors = read_errors(schedule, waves)
         stress = peak_device_stress(waves, read_devices(args.devices)) if args.devices else None
         margins = zero_read_margins(schedule, waves, *args.zero_margin) if args.zero_margin else None

@@ -40,31 +40,20 @@ class Cycle:
 # ----------------------------------------------------------------------------
 
 def checkerboard():
-    """Checkerboard, reads, a replica overlap, inverse, reads."""
+    """Checkerboard, reads, two idle cycles, inverse, reads.
+
+    The replica port is left to the calibrator, which the deck runs beside
+    the macro, so no cycle names a replica operation."""
     pattern = [0x5555 if row % 2 == 0 else 0xAAAA for row in range(16)]
-    cycles = []
+    cycles = [Cycle("W", row, pattern[row]) for row in range(16)]
+    cycles += [Cycle("R", row) for row in range(16)]
 
-    # replica cells are written while the array writes
-    for row in range(16):
-        rep = ("W", row, 1) if row < 8 else ("I", 0, 0)
-        cycles.append(Cycle("W", row, pattern[row], *rep))
+    # array idle, so DOUT must hold, then both enables high
+    cycles.append(Cycle("I"))
+    cycles.append(Cycle("B", 3, 0xFFFF))
 
-    # replica cells read back while the array reads
-    for row in range(16):
-        rep = ("R", row, 0) if row < 8 else ("I", 0, 0)
-        cycles.append(Cycle("R", row, 0, *rep))
-
-    # array idle while the replica reads, so DOUT must hold
-    cycles.append(Cycle("I", 0, 0, "R", 0, 0))
-    cycles.append(Cycle("B", 3, 0xFFFF, "R", 7, 0))
-
-    # inverse, with the replica writing zeros into half of its cells
-    for row in range(16):
-        rep = ("W", row, 0) if row < 4 else ("I", 0, 0)
-        cycles.append(Cycle("W", row, pattern[row] ^ 0xFFFF, *rep))
-    for row in range(16):
-        rep = ("R", row, 0) if row < 8 else ("I", 0, 0)
-        cycles.append(Cycle("R", row, 0, *rep))
+    cycles += [Cycle("W", row, pattern[row] ^ 0xFFFF) for row in range(16)]
+    cycles += [Cycle("R", row) for row in range(16)]
     return cycles
 
 
@@ -97,8 +86,10 @@ MACRO_PINS = (["addr%d" % bit for bit in range(4)] + ["we", "re"]
 
 COLUMN_PINS = ["addr%d" % bit for bit in range(4)] + ["we", "re", "din0"]
 
+REPLICA_PINS = ["rep_addr%d" % bit for bit in range(3)] + ["rep_we", "rep_re", "rep_d"]
+
 PINS = {
-    "checkerboard": MACRO_PINS,
+    "checkerboard": [pin for pin in MACRO_PINS if pin not in REPLICA_PINS],
     "read_energy": MACRO_PINS,
     "column_access": COLUMN_PINS,
 }

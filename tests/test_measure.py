@@ -62,7 +62,56 @@ SCHEDULE = measure.read_schedule(CASES / "short.schedule")
 def test_clean_reads_count_zero(tmp_path):
     waves = short_waves(tmp_path, {2: 0x5, 3: 0xA})
     assert measure.read_errors(SCHEDULE, waves) == {
-        "bit_errors": 0, "dout_hold_errors": 0, "replica_bit_errors": 0}
+        "bit_errors": 0, "dout_hold_errors": 0, "replica_bit_errors": 0, "replica_reads": 1}
+
+
+# ----------------------------------------------------------------------------
+# Replica port driven by the calibrator
+# ----------------------------------------------------------------------------
+
+def pin(levels_by_cycle):
+    """A replica pin launched at each CLK fall, at the level of its cycle."""
+    def level(time_ns):
+        value = 0
+        for cycle, high in sorted(levels_by_cycle.items()):
+            if time_ns >= 15 + cycle * 10 - 5:
+                value = high
+        return VDD * value
+    return level
+
+
+def calibrator_waves(tmp_path, rep_q):
+    """Replica writes a one into cell 2 in cycle 0 and reads it in cycle 4."""
+    columns = {"v(vdd)": lambda t: VDD}
+    for bit in range(4):
+        columns["v(dout%d)" % bit] = dout_bit(bit, {2: 0x5, 3: 0xA})
+    columns["v(rep_q)"] = rep_q
+    columns["v(rep_we)"] = pin({0: 1, 1: 0})
+    columns["v(rep_re)"] = pin({4: 1, 5: 0})
+    columns["v(rep_d)"] = pin({0: 1, 1: 0})
+    columns["v(rep_addr0)"] = pin({0: 0, 4: 0})
+    columns["v(rep_addr1)"] = pin({0: 1, 5: 0})
+    columns["v(rep_addr2)"] = pin({})
+    return measure.read_waves(write_waves(tmp_path / "waves.txt", columns))
+
+
+def idle_replica():
+    return measure.dataclasses.replace(SCHEDULE, cycles=[cycle[:3] + ("I", 0, 0) for cycle in SCHEDULE.cycles])
+
+
+def test_replica_operations_come_from_the_pins(tmp_path):
+    waves = calibrator_waves(tmp_path, lambda t: VDD if t > 58 else 0.0)
+    schedule = measure.replica_operations(idle_replica(), waves)
+    assert [cycle[3:] for cycle in schedule.cycles] == [
+        ("W", 2, 1), ("I", 0, 0), ("I", 0, 0), ("I", 0, 0), ("R", 2, 0)]
+    errors = measure.read_errors(schedule, waves)
+    assert errors["replica_reads"] == 1 and errors["replica_bit_errors"] == 0
+
+
+def test_a_wrong_calibrator_read_counts(tmp_path):
+    waves = calibrator_waves(tmp_path, lambda t: 0.0)
+    errors = measure.read_errors(measure.replica_operations(idle_replica(), waves), waves)
+    assert errors["replica_bit_errors"] == 1
 
 
 def test_each_wrong_bit_counts_once(tmp_path):
