@@ -13,7 +13,7 @@ NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists stimulus demo test check clean record-step record-levels record-offset
 
-all: netlists stimulus build/layout/column.gds
+all: netlists stimulus build/layout/column.gds build/cosim/calibrator_cosim
 
 # ----------------------------------------------------------------------------
 # Leaf netlists
@@ -313,6 +313,28 @@ record-dies: netlists build/layout/column.gds
 	/usr/bin/time -f "cpu_s = %U" $(PYTHON) -m sessionbuffer.dies \
 	  $(DIES_RUN)/signoff/spec/calibration $(DIES_RUN)/dies > $(DIES_RUN)/summary.txt 2>&1; \
 	  status=$$?; cat $(DIES_RUN)/summary.txt; exit $$status
+
+# The calibrator runs in Icarus through ngspice's d_cosim, on the macro's
+# CLK in the checkerboard and on a clock of its own in the transistor
+# calibration run
+build/cosim/calibrator_cosim build/cosim/calibrator_clocked: build/cosim/%: rtl/calibrator.sv benches/calibrator_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s $* -o $@ $^
+
+# Calibration from reset on the transistor replica path at ff_hot, the
+# calibrator in d_cosim (make record-calibration). signoff sim exits 1 when
+# it judges no row, which is a result here.
+CALIBRATION_RUN := build/record/calibration
+
+.PHONY: record-calibration
+
+record-calibration: netlists build/layout/column.gds build/cosim/calibrator_clocked
+	rm -rf $(CALIBRATION_RUN) && mkdir -p $(CALIBRATION_RUN)
+	/usr/bin/time -f "cpu_s = %U" -o $(CALIBRATION_RUN)/signoff.time signoff sim \
+	  benches/calibration_run.toml calibration_run --corner ff_hot --samples 0 \
+	  --out $(CURDIR)/$(CALIBRATION_RUN)/signoff > $(CALIBRATION_RUN)/signoff.log 2>&1; test $$? -le 1
+	cat $(CALIBRATION_RUN)/signoff.log $(CALIBRATION_RUN)/signoff.time
+	grep -E '^[a-z_]+ = ' $(CALIBRATION_RUN)/signoff/spec/calibration_run/ff_hot/command.log
 
 # ----------------------------------------------------------------------------
 # Recorded runs, datasheet
