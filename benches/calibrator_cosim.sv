@@ -50,18 +50,9 @@ module calibrator_clocked #(
 
   assign outputs[19] = macro_clk & outputs[12];
 
-  calibrator calibrator (
-    .clk          (~macro_clk),
-    .rst_n        (inputs[1]),
-    .REP_Q        (inputs[0]),
-    .REP_ADDR     (outputs[18:16]),
-    .REP_WE       (outputs[15]),
-    .REP_RE       (outputs[14]),
-    .REP_D        (outputs[13]),
-    .REP_CE       (outputs[12]),
-    .CAL_DONE     (outputs[11]),
-    .CODE_TOP     (outputs[10]),
-    .REFRESH_CODE (outputs[9:0])
+  calibrator_cosim calibrator (
+    .inputs  ({macro_clk, inputs}),
+    .outputs (outputs[18:0])
   );
 
 endmodule

@@ -434,19 +434,79 @@ tests/faults/tracking_never_judged.patch drops the line that marks a
 rewritten cell as tracked, so no poll is judged, and logic_bench must fail.
 
 The codes of the corner cases were, at tt 8,28 (interval 78.6 ms, ratio to
-the model's array retention 0.619), ss_cold 8,11 (28.9 s, 0.600), ff_hot 9,6
-(389 us, 0.611), sf_cold 9,4 (6.04 s, 0.600) and fs_hot 8,23 (1.13 ms,
-0.615). The tables carry no mismatch, so array and replica keep the same
+the model's array retention 0.616), ss_cold 8,10 (28.2 s, 0.606), ff_hot 9,6
+(389 us, 0.608), sf_cold 9,5 (6.21 s, 0.612) and fs_hot 8,23 (1.13 ms,
+0.613), with the corner tables of commit 93ea453. The tables carry no mismatch, so array and replica keep the same
 retention and these ratios are not the refresh_ratio row, which needs the
 calibration bench with cells drawn from a sample's characterisation.
 
-8 Not built yet
+8 Transistor calibration run
+----------------------------
+
+make record-calibration (sessionbuffer/calibration_run.py, run by signoff
+sim from benches/calibration_run.toml) calibrates the replica path from
+reset on transistors at ff_hot, nominal, with the extracted column. The
+calibrator runs in Icarus through ngspice's d_cosim, on a 100 MHz clock of
+its own (calibrator_clocked in benches/calibrator_cosim.sv), and the
+replica decoder and replica column see that clock only while REP_CE is
+high, through one dac_bridge and a kit clock buffer. The replica pins reach
+the macro through kit buffers, REP_Q comes back through an adc_bridge, and
+pacing sines hold the step near 0.5 ns while REP_CE is high and near 25 ps
+through every read. The run takes the retention deck's lines for gmin,
+abstol and chgtol, sets xtrtol to 7 as the checkerboard does, and stops
+when CAL_DONE has risen. The array is left out: it shares only VDD and
+VREF with the replica path, and idle it draws leakage only.
+
+A clock in ngspice's event domain fed into d_cosim lost its edges through
+the holds (design failure note, Calibrator clock fed into d_cosim loses
+edges), so the clock lives in Icarus. Icarus then runs ahead to its next
+edge, and where ngspice rejects a step the shim reports a time reversal and
+hands any changed input over late. The run fails if REP_Q changed within
+1 ns before such a report by more than 1 ns, because REP_Q settles about
+3 ns before the calibrator samples it.
+
+The following table gives the run's figures, from the model's nominal
+ff_hot table and from the retention record of the extracted column beside
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Transistors (make record-calibration)
+     - Model or record
+   * - Refresh code E,M
+     - 10,8
+     - 9,6 at a clock scaled by 2 in logic_bench, the same interval
+       within one mantissa step
+   * - Refresh interval
+     - 409.6 us
+     - 389.1 us (logic_bench)
+   * - Replica retention
+     - passes a hold of 652 us and fails 667 us (its own trials)
+     - 639.7 us (model's nominal table), 637.9 us (make
+       record-nominal_ff_hot, array column)
+   * - Interval over replica retention
+     - 0.63
+     - 0.61
+   * - CAL_DONE after reset
+     - 6.53 ms, about 10 replica retention times
+     - about 8 retention times (architecture, Section 6)
+   * - Active cycles on transistors
+     - 323 of about 653,000
+     -
+   * - Time reversals in the shim, REP_Q handed over late
+     - 320, none within 1 ns of a change of REP_Q
+     -
+
+The run took 753 CPU s (ngspice and the shim on one thread).
+
+9 Not built yet
 ---------------
 
-The recorded transistor calibration run, the calibrator in the
-checkerboard and the datasheet are not built. They stand in
-signoff/pending. The calibration bench draws the replica's cells from the
-array column's characterisation, because the replica is the same column
-subcircuit, so a fault in the replica's circuit alone would not move
-refresh_ratio until the bench characterises the replica column itself. The
-calibrator routes to 908 cells against the 400 of the architecture.
+The calibration bench draws the replica's cells from the array column's
+characterisation, because the replica is the same column subcircuit, so a
+fault in the replica's circuit alone would not move refresh_ratio until the
+bench characterises the replica column itself. The calibrator routes to
+908 cells against the 400 of the architecture.

@@ -43,7 +43,8 @@ signoff/pending.
      - The replica's hold time counts the trial's writes and reads, k = 5/8,
        and T1 has a 1 um by 1 um gate so that sigma of ln(retention) stays
        near 0.1.
-     - refresh_ratio, not built yet (model and calibrator).
+     - refresh_ratio, on the model at every corner with 2 samples (README,
+       Section 2).
    * - 3
      - The default gmin, abstol and chgtol are larger than the storage node's
        leakage at cold corners, so the simulator sets retention.
@@ -54,8 +55,9 @@ signoff/pending.
      - retention at ff_hot. ``make record-gmin`` repeats the nominal search
        with gmin at 1e-17 S. Its first run was stopped after four trials, which
        matched the run at 1e-15 S at every hold, so the complete record stands
-       on the pending list. model_agreement, which needs the cold corners, is
-       not built yet.
+       on the pending list. model_agreement and the characterisation run at
+       the cold corners with the retention deck's corner-following gmin,
+       abstol and chgtol (README, Section 2).
    * - 4
      - Holds simulated as running idle cycles cost 1 to 30 CPU minutes a
        sample and can pass the 30-minute limit.
@@ -72,7 +74,8 @@ signoff/pending.
      - blocker
      - The calibrator runs under Verilator, with the clock period scaled by a
        power of two past 1e9 cycles.
-     - refresh_ratio at the cold corners, not built yet.
+     - calibration and logic_bench at ss_cold and sf_cold, with the clock
+       scaled by up to 2^18 (calibration document, Section 7).
    * - 6
      - A large D1 share boosts a stored one well above the supply at fs_hot,
        overstressing T2's oxide and T1's gate to drain.
@@ -86,7 +89,8 @@ signoff/pending.
      - A code set once after reset is wrong for a die that warms.
      - major
      - The calibrator keeps tracking after CAL_DONE.
-     - logic_bench, not built yet.
+     - logic_bench, whose leakage rises fourfold after CAL_DONE at fs_hot
+       and tt with no array bit lost.
    * - 8
      - WWL carries about 0.45 pF, so a driver sized like the RWL driver gives
        a 2.7 ns edge and a 3.9 ns write.
@@ -129,7 +133,8 @@ with its state.
        with C-only parasitics in the models configuration, so column_access
        and retention run on the extracted column with the locked corners and
        samples, and their CPU time is budgeted again then.
-     - Not built yet, listed in signoff/pending with the drawn column.
+     - The column is drawn (layout document), and column_access, retention,
+       the checkerboard and the model's benches run on its extraction.
    * - 2
      - Array and replica shared one set of strobes. An array idle cycle
        during a replica read would fire the array's sense amplifiers, and an
@@ -150,8 +155,8 @@ with its state.
        that some cell is always near the end of its hold, poll every cell,
        and output the minimum code from the first failure until a new search
        ends.
-     - Not built yet. The rule and a warming case of logic_bench stand in
-       signoff/pending with the calibrator.
+     - logic_bench's warming cases, with no array bit lost, and the planted
+       fault tracking_never_judged, which logic_bench catches.
 
 3 Review of the landed macro
 ----------------------------
@@ -264,8 +269,10 @@ Cases whose part is not built yet stand in signoff/pending with that part.
      - The calibrator keeps REP_CE high for one cycle with REP_WE and REP_RE
        low after every write phase, of a check, a trial or a tracking write.
      - logic_bench fails whenever REP_CE is low while the last REP_WE
-       captured with REP_CE high was high. The recorded transistor
-       calibration run is not built yet.
+       captured with REP_CE high was high. make record-calibration gates the
+       replica path's CLK by REP_CE on transistors at ff_hot, and its
+       replica passes 652 us and fails 667 us, against 637.9 us for the
+       array column's nominal record (calibration document, Section 8).
    * - 22
      - A model that decays a cell only when it is accessed would apply a
        leakage step to the time before it.
@@ -278,9 +285,14 @@ Cases whose part is not built yet stand in signoff/pending with that part.
      - A pulse source and an adc_bridge for the calibrator's clock in the
        transistor calibration run would force a time point through every
        hold.
-     - The calibrator's clock lives in the event domain and reaches the
-       macro's CLK through one dac_bridge gated by REP_CE.
-     - Not built yet (the recorded transistor calibration run).
+     - The calibrator's clock lives in Icarus, in the event domain, and
+       reaches the replica path's CLK through one dac_bridge gated by
+       REP_CE. A clock fed into d_cosim from ngspice lost its edges through
+       the holds (design failure note, Calibrator clock fed into d_cosim
+       loses edges).
+     - make record-calibration at ff_hot: 323 active cycles on transistors
+       of about 653,000 up to CAL_DONE, 753 CPU s (calibration document,
+       Section 8).
    * - 24
      - At the -40 C tolerances no operating point converges, so a
        characterisation by .dc or .ac fails at both cold corners.
@@ -358,15 +370,16 @@ run that covers it.
        because T_rep is only about 45,000 cycles.
      - The calibrator outputs REP_CE, and that run holds the macro's CLK
        low while it is low.
-     - logic_bench checks REP_CE. The recorded transistor calibration run
-       is not built yet.
+     - logic_bench checks REP_CE, and make record-calibration runs the
+       calibration at ff_hot on transistors this way, code 10,8 after
+       6.53 ms (calibration document, Section 8).
    * - 4
      - No CI run had the calibrator acting on transistors.
      - The checkerboard's replica port driven by the calibrator in
        d_cosim (Icarus) at every corner through kit buffers, with
        replica_reads counting the calibrator's reads.
-     - Not built yet. The deck was built and run at tt, and any
-       event-driven element doubled its time points, so it was taken back
-       (design failure note, Calibrator in d_cosim doubles the
-       checkerboard). The checkerboard's replica port keeps its own
-       stimulus.
+     - checkerboard at every corner, 16 calibrator reads at tt with no
+       error. The deck was first taken back because ngspice lowers trtol
+       to 1 for XSPICE elements, which doubled its time points; it sets
+       xtrtol to 7 (design failure note, Calibrator in d_cosim doubles the
+       checkerboard).

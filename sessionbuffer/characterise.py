@@ -37,7 +37,6 @@ LONGEST_STEP    = 0.1
 LARGEST_STEP    = 5e-3
 STEP_EDGE       = 1e-9
 EDGE_PER_STEP   = 1e-5
-SETTLED_CHANGE  = 0.05
 
 # read of set levels, one row a cycle from FIRST_READ + ROUND_HOLD
 ROUND_HOLD      = 200e-9
