@@ -677,6 +677,14 @@ where the written one is highest and T1 leaks least, it takes 34 minutes,
 and it grows in proportion to the replica's retention. The refresh
 controller must run on the minimum code until CAL_DONE.
 
+One calibration was run on transistors at ff_hot, nominal, with the
+calibrator in Icarus through d_cosim on the replica decoder and the
+extracted replica column, whose CLK runs only while REP_CE is high (make
+record-calibration, calibration document, Section 8). It gave code 10, 8
+(409.6 us) after 6.53 ms, about ten replica retention times, with the
+replica passing a hold of 652 us and failing 667 us, so the interval is
+0.63 of the replica's retention, against 0.61 in the model.
+
 6.2 Refresh ratio and array yield over 1,000 dies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -892,14 +900,12 @@ The pending list holds every item below, with its cause.
 * The ss_cold retention moves by -10.9% with gmin, abstol and chgtol 100
   times lower, against 2%, through the row read back right after its write
   (retention document, Section 5.2).
-* The recorded transistor calibration run at ff_hot with the calibrator in
-  d_cosim is not built, and the checkerboard drives the replica port from
-  its own stimulus rather than from the calibrator.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
 * CI takes 310 CPU minutes against 190, and the checkerboard,
   retention, calibration and model_agreement runs each exceed their CPU
   budget.
-* Two planted circuit faults are not built into the sign-off configuration
-  yet.
+* The characterisation can't resolve a minimum-area T1 at ss_cold, so the
+  planted fault of that T1 is judged at tt alone, and the settling of its
+  staircase currents is printed but not judged.
