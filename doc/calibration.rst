@@ -276,11 +276,8 @@ because the cells spread far more there.
 The many-die record (make record-dies) runs the calibration bench at every
 corner with two samples, pools each corner's 32 characterised rows and
 calibrates 1,000 dies drawn from them in Verilator. The following table
-gives its result (extracted column, model, run of commit 0c52e16, 1,221 CPU
-s for the characterisations and 573 s for the dies). At fs_hot one sample's
-characterisation stopped on a read deciding against its margin, which the
-characterisation now accepts within 2 mV of the threshold, so its dies come
-from 16 rows.
+gives its result (extracted column, model, run of commit 858f6a7, 1,332 CPU
+s for the characterisations and 625 s for the dies).
 
 .. list-table::
    :header-rows: 1
@@ -292,29 +289,29 @@ from 16 rows.
      - Array worst retention
      - Calibration time
    * - tt
-     - 0.576 to 0.926 (0.515 to 1.055)
+     - 0.579 to 0.923 (0.513 to 1.051)
      - 18
-     - 63.4 to 93.1 ms
+     - 63.6 to 93.5 ms
      - 0.53 to 1.01 s
    * - ss_cold
-     - 0.577 to 1.051 (0.499 to 1.138)
-     - 130
-     - 20.9 to 33.9 s
-     - 216 to 439 s
+     - 0.575 to 1.053 (0.505 to 1.152)
+     - 135
+     - 20.2 to 32.7 s
+     - 214 to 431 s
    * - ff_hot
-     - 0.599 to 0.754 (0.564 to 0.795)
+     - 0.598 to 0.759 (0.562 to 0.795)
      - 0
-     - 451 to 549 us
+     - 451 to 550 us
      - 3.6 to 4.3 ms
    * - sf_cold
-     - 0.569 to 1.081 (0.493 to 1.236)
-     - 163
-     - 4.07 to 6.82 s
+     - 0.566 to 1.080 (0.492 to 1.258)
+     - 165
+     - 4.07 to 6.81 s
      - 35 to 70 s
    * - fs_hot
-     - 0.607 to 0.673 (0.586 to 0.686)
+     - 0.608 to 0.682 (0.578 to 0.699)
      - 0
-     - 1.58 to 1.71 ms
+     - 1.58 to 1.72 ms
      - 13.5 to 14.4 ms
 
 Every die's array holds a one for at least 1.5 us at every corner, so the
@@ -500,7 +497,7 @@ them.
      - 320, none within 1 ns of a change of REP_Q
      -
 
-The run took 753 CPU s (ngspice and the shim on one thread).
+The run of commit 44e2cb6 took 715 CPU s (ngspice and the shim on one thread).
 
 9 Not built yet
 ---------------

@@ -590,7 +590,9 @@ record-dies (Section 6.2).
    :alt: refresh interval and calibration time against temperature
 
 The figure was made by make datasheet-plots from make record-temperatures
-(commit 64467f2) and make record-dies (commit 0c52e16). The calibrator runs
+(commit 64467f2) and make record-dies (commit 0c52e16, before the record of
+Section 6.2 was run again on commit 858f6a7, whose dies calibrate within
+the same ranges). The calibrator runs
 in Icarus on the nominal tables, as
 the calibration bench runs it, with its clock slowed by a power of two where
 the retention is long. The code given is the one that it outputs at 100 MHz,
@@ -692,16 +694,9 @@ make record-dies runs the calibration bench at every corner with two
 mismatch samples, pools each corner's 32 characterised rows of the extracted
 column, and calibrates 1,000 model dies drawn from them, each with 256 array
 and 8 replica cells (calibration document, Section 6). The record is of
-commit 0c52e16 and took 1,221 CPU s for the characterisations and 573 s for
-the dies. At ff_hot the characterisations of make record-t1_area (commit
-64467f2, drawn T1, Section 5.2) give the same parameter files as this
-record, so its ff_hot dies stand for this revision. The other corners were
-not characterised again. At fs_hot one sample's
-characterisation stopped on a read deciding
-against its margin, which the characterisation now accepts within 2 mV of
-the threshold, so the fs_hot dies come from 16 rows. The figure gives the
-distribution of the refresh ratio, the interval over the array's worst
-retention.
+commit 858f6a7 and took 1,332 CPU s for the characterisations and 625 s for
+the dies. The figure gives the distribution of the refresh ratio, the
+interval over the array's worst retention.
 
 .. image:: datasheet_dies.png
    :alt: refresh ratio over 1,000 model dies at each corner
@@ -719,37 +714,37 @@ result is given in the following table.
      - Array worst retention
      - Calibration time
    * - tt
-     - 0.515 to 1.055
+     - 0.513 to 1.051
      - 18
-     - 63.4 to 93.1 ms
+     - 63.6 to 93.5 ms
      - 0.53 to 1.01 s
    * - ss_cold
-     - 0.499 to 1.138
-     - 130
-     - 20.9 to 33.9 s
-     - 216 to 439 s
+     - 0.505 to 1.152
+     - 135
+     - 20.2 to 32.7 s
+     - 214 to 431 s
    * - ff_hot
-     - 0.564 to 0.795
+     - 0.562 to 0.795
      - 0
-     - 450.5 to 548.6 us
+     - 451.0 to 550.1 us
      - 3.6 to 4.3 ms
    * - sf_cold
-     - 0.493 to 1.236
-     - 163
-     - 4.07 to 6.82 s
+     - 0.492 to 1.258
+     - 165
+     - 4.07 to 6.81 s
      - 35 to 70 s
    * - fs_hot
-     - 0.586 to 0.686
+     - 0.578 to 0.699
      - 0
-     - 1.58 to 1.71 ms
+     - 1.58 to 1.72 ms
      - 13.5 to 14.4 ms
 
 The model's array yield against the 1.5 us floor is 1,000 of 1,000 dies at
 every corner. At ff_hot, where the floor is specified, the array's worst cell
-holds a one for at least 450.5 us, 300 times the floor.
+holds a one for at least 451.0 us, 300 times the floor.
 
 The refresh ratio is not held over the dies at the cold corners and at tt.
-At sf_cold 163 dies, at ss_cold 130 and at tt 18 of 1,000 lie outside 0.5 to
+At sf_cold 165 dies, at ss_cold 135 and at tt 18 of 1,000 lie outside 0.5 to
 0.9, and a ratio above 1 refreshes after the array's worst cell has failed.
 At ss_cold a one is written only 0.15 V above its fail level (0.28 V at
 sf_cold, 0.45 V at ff_hot), so the cells' fail levels and T1's threshold
@@ -893,8 +888,8 @@ The pending list holds every item below, with its cause.
   up to 0.1 V. Four recorded attempts did not mend it without breaking the
   cold reads or the write time (design failure note, Stored zero pushed below
   ground).
-* The refresh ratio over 1,000 model dies lies outside 0.5 to 0.9 in 16%,
-  13% and 1.8% of the dies at sf_cold, ss_cold and tt (Section 6.2). A
+* The refresh ratio over 1,000 model dies lies outside 0.5 to 0.9 in 17%,
+  14% and 1.8% of the dies at sf_cold, ss_cold and tt (Section 6.2). A
   derating that falls with temperature, more replica cells or a larger T1
   are not tried yet.
 * The ss_cold retention moves by -10.9% with gmin, abstol and chgtol 100

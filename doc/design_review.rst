@@ -291,7 +291,7 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        the holds (design failure note, Calibrator clock fed into d_cosim
        loses edges).
      - make record-calibration at ff_hot: 323 active cycles on transistors
-       of about 653,000 up to CAL_DONE, 753 CPU s (calibration document,
+       of about 653,000 up to CAL_DONE, 715 CPU s (calibration document,
        Section 8).
    * - 24
      - At the -40 C tolerances no operating point converges, so a
