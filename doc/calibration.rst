@@ -209,8 +209,12 @@ after the third rung, at 0.952 of the prediction, reads every row. The
 worst cell lies between the shortest of the rows' longest passing holds and
 the shortest hold at which any row read zero, each plus the write-to-read
 offset. The error is the model against the end of this bracket farther from
-it, in percent of that end. A row never seen to pass, or a trial with no
-fail, gives no figure and fails the row.
+it, in percent of that end. A trial in which every read passed is followed
+by a second one whose ladder lies one ladder's span higher, 1.22 to 1.64 of
+the prediction, and one in which a row never passed by a second one a span
+lower, and the bracket is taken over both (design failure note, Agreement
+trial with no failing read). A row never seen to pass, or no fail after the
+second trial, gives no figure and fails the row.
 
 The round of every row sits below the prediction because the model has
 every row pass there, so every row has a passing read and the bracket holds

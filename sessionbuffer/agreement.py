@@ -34,6 +34,7 @@ EVERY_ROW_STEP    = 1.002
 CANDIDATE_SPREAD  = 1.08
 LEAST_CANDIDATES  = 2
 MOST_CANDIDATES   = 4
+MOST_TRIALS       = 2
 STEP_PER_HOLD     = 1 / 200
 LARGEST_STEP      = 5e-3
 
@@ -166,7 +167,7 @@ def with_trial_stimulus(circuit, path):
     return re.sub(pattern, lambda _: ".include %s" % path, circuit)
 
 
-def trial_deck(header, netlist, circuit, tolerances, device, holds, slots, masks):
+def trial_deck(header, netlist, circuit, tolerances, device, holds, slots, masks, waves="trial.txt"):
     """The retention deck's circuit with one trial written in."""
     end = holds[-1] * 1.00001 + FIRST_READ_S + slots[-1] * PERIOD_S
     largest = min(holds[0] * STEP_PER_HOLD, LARGEST_STEP)
@@ -174,7 +175,7 @@ def trial_deck(header, netlist, circuit, tolerances, device, holds, slots, masks
     control = (block.CORNER_CONTROL.format(device=device, tolerances=tolerances)
                + alterations(holds, slots, masks)
                + block.WAVES_CONTROL.format(saved=saved, end=end, largest=largest,
-                                            device=device, waves="trial.txt", digits=DIGITS))
+                                            device=device, waves=waves, digits=DIGITS))
     return block.deck("model agreement: one retention trial on rungs about the model's prediction",
                       header, netlist, circuit, "", control)
 
@@ -242,6 +243,21 @@ def bracket(reads):
     return passing + OFFSET_S, failing + OFFSET_S
 
 
+def widening(reads):
+    """The factor on the model's prediction for a second trial, or None.
+
+    A trial in which every read passed gives no upper bound, and one in
+    which a row never passed gives no lower bound, so a second trial runs
+    its ladder one ladder's span above or below the first."""
+    span = RUNG_HIGH / RUNG_LOW * (RUNG_HIGH / RUNG_LOW) ** (1 / (RUNGS - 1))
+    passed = {row for _, row, _, one, _ in reads if one}
+    if all(one for _, _, _, one, _ in reads):
+        return span
+    if passed != set(range(ROWS)):
+        return 1 / span
+    return None
+
+
 def error_pct(model, passing, failing):
     """Model against the transistor figure, at the bracket's end farther from
     the model, in percent of that end."""
@@ -267,30 +283,40 @@ def agree(retention, tables=None):
 
     # model prediction
     predicted = model_retention(folder, root, parameters)
-    holds, slots, masks, candidates = plan_trial(predicted)
     model = min(predicted)
     print("model rows, weakest first: %s" % ", ".join(
         "%d %.6g s" % (row, predicted[row]) for row in sorted(range(ROWS), key=lambda row: predicted[row])))
-    print("trial: rows %s on holds %s s, every row at %.6g s"
-          % (" ".join(map(str, candidates)),
-             " ".join("%.6g" % hold for index, hold in enumerate(holds) if index != EVERY_ROW_AFTER),
-             holds[EVERY_ROW_AFTER]))
 
-    # transistor trial, on a stimulus whose rounds carry only the slots they read
+    # transistor trial, on a stimulus whose rounds carry only the slots they
+    # read, and a second one only where the first did not straddle the fail
     text = retention.read_text()
-    sources = folder / "trial_stimulus.sp"
-    sources.write_text(stimulus.retention_sources(read_slots(slots, masks)))
-    circuit = with_trial_stimulus(block.retention_circuit(text, root), sources)
+    circuit = block.retention_circuit(text, root)
     device = block.t1_device(netlist.read_text())
-    log = block.run(folder, "trial", trial_deck(header, netlist, circuit, block.corner_tolerances(text),
-                                                 device, holds, slots, masks))
-    drawn = block.logged(log, "t1_delvto_trial_v")
-    if abs(drawn - figures["t1_delvto_retention_v"]) > 1e-9 * max(abs(drawn), 1e-3):
-        raise AgreementError("T1's mismatch draw in the trial, %.9g V, differs from the characterisation's %.9g V"
-                             % (drawn, figures["t1_delvto_retention_v"]))
-    reads = trial_reads(block.read_waves(folder / "trial.txt"), holds, slots, masks, supply / 2)
-    for index, row, hold, one, margin in reads:
-        print("round %d row %d hold %.6g s reads %d margin %.4f V" % (index + 1, row, hold, one, margin))
+    reads, factor = [], 1.0
+    for trials in range(1, MOST_TRIALS + 1):
+        name = "trial" if trials == 1 else "trial%d" % trials
+        holds, slots, masks, candidates = plan_trial([value * factor for value in predicted])
+        print("%s: rows %s on holds %s s, every row at %.6g s"
+              % (name, " ".join(map(str, candidates)),
+                 " ".join("%.6g" % hold for index, hold in enumerate(holds) if index != EVERY_ROW_AFTER),
+                 holds[EVERY_ROW_AFTER]))
+        sources = folder / (name + "_stimulus.sp")
+        sources.write_text(stimulus.retention_sources(read_slots(slots, masks)))
+        log = block.run(folder, name, trial_deck(header, netlist, with_trial_stimulus(circuit, sources),
+                                                 block.corner_tolerances(text), device, holds, slots, masks,
+                                                 name + ".txt"))
+        drawn = block.logged(log, "t1_delvto_trial_v")
+        if abs(drawn - figures["t1_delvto_retention_v"]) > 1e-9 * max(abs(drawn), 1e-3):
+            raise AgreementError("T1's mismatch draw in %s, %.9g V, differs from the characterisation's %.9g V"
+                                 % (name, drawn, figures["t1_delvto_retention_v"]))
+        found = trial_reads(block.read_waves(folder / (name + ".txt")), holds, slots, masks, supply / 2)
+        for index, row, hold, one, margin in found:
+            print("%s round %d row %d hold %.6g s reads %d margin %.4f V"
+                  % (name, index + 1, row, hold, one, margin))
+        reads += found
+        factor = widening(reads)
+        if factor is None:
+            break
     passing, failing = bracket(reads)
 
     return [
@@ -299,6 +325,7 @@ def agree(retention, tables=None):
         ("transistor_pass_us", passing * 1e6),
         ("transistor_fail_us", failing * 1e6),
         ("trial_reads", len(reads)),
+        ("trials", trials),
         ("i_1v_a", figures["i_1v_a"]),
         ("floor_current_a", figures["floor_current_a"]),
         ("threshold_check", figures["threshold_check"]),

@@ -169,3 +169,16 @@ def test_the_trial_stimulus_replaces_the_deck_s_own():
     assert "benches/stimulus/retention.sp" not in swapped
     with pytest.raises(agreement.AgreementError):
         agreement.with_trial_stimulus("Xcolumn a b column\n", pathlib.Path("/run/trial_stimulus.sp"))
+
+
+def test_a_trial_that_straddles_needs_no_second():
+    reads = [(0, 2, 1.0, True, 0.1), (1, 2, 1.1, False, -0.1)] + [(3, row, 0.95, True, 0.1) for row in range(16)]
+    assert agreement.widening(reads) is None
+
+
+def test_every_read_passing_widens_upward_and_a_row_never_passing_downward():
+    passing = [(3, row, 0.95, True, 0.1) for row in range(16)]
+    up = agreement.widening(passing)
+    assert up == pytest.approx(1.16 / 0.86 * (1.16 / 0.86) ** (1 / 6))
+    failing = passing[:15] + [(3, 15, 0.95, False, -0.1)]
+    assert agreement.widening(failing) == pytest.approx(1 / up)

@@ -254,6 +254,7 @@ limit. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line
 | `make build/layout/column.gds` | draws the column with Magic from `layout/column.tcl` |
 | `make model-parameters` | runs the characterisation at the five corners without mismatch and writes the logic bench's tables into `benches/model/` |
 | `make logic-bench`, `make logic-reset` | the calibrator's bench in Verilator and its reset test in Icarus, as the command benches run them |
+| `make record-calibration` | calibration from reset on the transistor replica path at ff_hot, the calibrator in Icarus through d_cosim and the replica's CLK gated by REP_CE, outside CI |
 | `make record-dies` | the calibration bench at every corner with two samples, then the model's refresh ratio and array yield over 1,000 dies a corner drawn from the pooled characterised rows, outside CI |
 | `make record-temperatures` | the characterisation at tt over -40 to 100 C and at fs, 1.98 V, -40 C, then the model's retention, code and calibration time of those tables and of `benches/model/`, outside CI |
 | `make record-write_energy` | the tt read_energy deck again with the energy of its write and idle cycles, outside CI |
@@ -272,8 +273,8 @@ project's test command.
 | `layout/` | Magic Tcl script of the drawn column |
 | `rtl/` | calibrator and the real-number model of the macro (SystemVerilog) |
 | `flow/` | ORFS configuration, SDC and script that place and route the calibrator on sky130hd |
-| `benches/` | ngspice decks, watched device lists, the logic benches, the model benches of calibration and model_agreement, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
-| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, the helpers of the recorded runs (retention, offset, crossings tables, many dies), the characterisation that gives the model its tables, and the calibration and model_agreement command benches |
+| `benches/` | ngspice decks, watched device lists, the logic benches, the model benches of calibration and model_agreement, the calibrator's wrappers for d_cosim, the configuration of the transistor calibration run, generated stimulus in `benches/stimulus/` and generated model tables in `benches/model/` |
+| `sessionbuffer/` | Python: stimulus generator, the measurements that the benches' post steps run, the helpers of the recorded runs (retention, offset, crossings tables, many dies), the characterisation that gives the model its tables, the calibration, model_agreement and transistor calibration command benches with their shared command line, and the datasheet's records and plots |
 | `tests/` | pytest tests of the Python code, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet and its plots, design review, layout, retention, crossings and calibration documents, design failure notes |
