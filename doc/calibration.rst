@@ -239,7 +239,7 @@ logic_bench, and refresh_ratio is the interval of the code over the
 array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
-clean-clone CI run of commit 5bd820c). Model and transistor retention are the
+clean-clone CI run of commit de14027). Model and transistor retention are the
 model's weakest row and the trial's bracket, for the sample with the
 largest error.
 
@@ -253,24 +253,30 @@ largest error.
      - refresh_ratio
    * - tt
      - 5.03% in all 3
-     - 96.6 ms, 92.0 to 101.4 ms
-     - 0.756, 0.775
+     - 107.8 ms, 102.7 to 113.2 ms
+     - 0.752, 0.787
    * - ss_cold
-     - 13.79%, 5.03%, 9.38%
-     - 33.96 s, 32.33 to 39.39 s
-     - 0.810, 0.898
+     - 17.99% (missed, two trials), 9.38%, 9.38%
+     - 32.53 s, 30.97 to 39.66 s
+     - 0.803, 0.882
    * - ff_hot
      - 5.03% in all 3
-     - 581.9 us, 554.0 to 610.9 us
-     - 0.685, 0.708
+     - 586.3 us, 558.2 to 615.5 us
+     - 0.683, 0.706
    * - sf_cold
      - 9.38%, 5.03%, 5.03%
-     - 6.948 s, 6.616 to 7.668 s
-     - 0.809, 0.867
+     - 7.020 s, 6.683 to 7.747 s
+     - 0.809, 0.869
    * - fs_hot
      - 5.03% in all 3
-     - 1,755 us, 1,671 to 1,843 us
-     - 0.652, 0.645
+     - 1,761 us, 1,677 to 1,849 us
+     - 0.650, 0.667
+
+At ss_cold sample 1 the model puts row 15, read back right after its write,
+weakest at 32.53 s, and the transistor trial reads it as one up to 37.73 s,
+so a second trial was needed and the error is 17.99%. The other rows agree
+with the model within the rungs. The same row moves the ss_cold tolerance
+record by -10.9%, so it stands in signoff/pending with that record.
 
 Where the figure is 5.03%, the candidates failed on the rung just above the
 prediction and the lower end is the round of every row, so the model lies

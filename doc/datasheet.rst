@@ -21,8 +21,7 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit 5bd820c. Later
-commits up to 64467f2 change no circuit, deck or model.
+the sign-off rows come from the clean-clone CI run of commit de14027.
 
 2 Function and ports
 --------------------
@@ -339,23 +338,23 @@ Section 9.
      - model of the corner's nominal table, Section 5.1
    * - Model against transistors, % (15)
      - 5.03
-     - 13.79
+     - 17.99 (missed)
      - 5.03
      - 9.38
      - 5.03
      - model_agreement, worst of 3 samples, model against one trial on the
-       extracted column
+       extracted column, two at ss_cold sample 1
    * - Refresh ratio (0.5 to 0.9)
-     - 0.756, 0.775
-     - 0.810, 0.898
-     - 0.685, 0.708
-     - 0.809, 0.867
-     - 0.652, 0.645
+     - 0.752, 0.787
+     - 0.803, 0.882
+     - 0.683, 0.706
+     - 0.809, 0.869
+     - 0.650, 0.667
      - calibration, 2 samples, model with cells drawn from each sample's
        characterised extracted column
 
-The headline figure is the worst-sample retention at ff_hot, 541.7 us over 16
-mismatch samples (541.7 to 598.6 us, each bracketed by a fail less than 1%
+The headline figure is the worst-sample retention at ff_hot, 540.1 us over 16
+mismatch samples (540.1 to 596.4 us, each bracketed by a fail less than 1%
 above) against a limit of 1.5 us and a stretch of 10 us (retention, extracted
 column). The sense amplifier's offset on the drawn column is 48 to 77 mV as
 mean plus three sigma over 30 samples a corner, and the zero-read margin's
@@ -894,11 +893,13 @@ The pending list holds every item below, with its cause.
   are not tried yet.
 * The ss_cold retention moves by -10.9% with gmin, abstol and chgtol 100
   times lower, against 2%, through the row read back right after its write
-  (retention document, Section 5.2).
+  (retention document, Section 5.2). The same row holds 16% to 22% longer
+  in the transistor trial than in the model at ss_cold sample 1, so
+  model_agreement is missed there at 17.99%.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* CI takes 310 CPU minutes against 190, and the checkerboard,
+* CI takes 299 CPU minutes against 190, and the checkerboard,
   retention, calibration and model_agreement runs each exceed their CPU
   budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the

@@ -257,11 +257,11 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        from 0.86 to 1.16 of the model's prediction on its two to four
        weakest rows, and one round of every row at 0.952 of the prediction
        (design failure note, Agreement round of every row at the top rung).
-     - model_agreement at the five corners with 3 samples, every run
-       bracketed by its one trial, 5.03% to 13.79% (clean-clone CI run of
-       this landing, README Section 2). The
-       CPU minutes of every bench are recorded in each landing's closing
-       note.
+     - model_agreement at the five corners with 3 samples, 14 runs
+       bracketed by their one trial and ss_cold sample 1 by a second one,
+       5.03% to 17.99%, the last missed on the row read back after its write
+       (clean-clone CI run of commit de14027, README Section 2). The CPU
+       minutes of every bench are recorded in each landing's closing note.
    * - 21
      - With the macro's clock held low while REP_CE is low, no CLK rise
        would capture REP_WE low after the last replica write, so the
@@ -353,8 +353,10 @@ run that covers it.
      - One trial seeded from the model's prediction for the run's corner
        and sample, with the retention deck's own lines for gmin, abstol
        and chgtol.
-     - model_agreement at the five corners with 3 samples, each bracketed
-       by one trial, 5.03% to 13.79% (clean-clone CI run of this landing).
+     - model_agreement at the five corners with 3 samples, bracketed by one
+       trial or, where it does not straddle the fail, two, 5.03% to 17.99%
+       (clean-clone CI run of commit de14027; ss_cold sample 1 missed and in
+       signoff/pending).
    * - 2
      - The kit's mismatch draws follow the order in which instances are
        parsed, so a lone cell would draw other thresholds than the column

@@ -52,10 +52,10 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 5bd820c made on 2026-12-24, with an empty HOME and the shared
+commit de14027 made on 2026-12-24, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-170 tests passed, 2,442 s of wall time on 8 cores, 310 CPU minutes). The
+230 tests passed, 2,494 s of wall time on 8 cores, 299 CPU minutes). The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -63,14 +63,14 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
-| retention | at least 1.5 us | 541.7 us worst of 16 samples, 541.7 to 598.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention | at least 1.5 us | 540.1 us worst of 16 samples, 540.1 to 596.4 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
 | retention_stretch | at least 10 us | 541.7 us | ff_hot, 16 samples | retention | met |
 | read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
 | read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
-| refresh_ratio | 0.5 to 0.9 | 0.645 to 0.898, worst 0.898 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 13% to 16% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
-| model_agreement | at most 15% | 5.03% to 13.79%, worst at ss_cold sample 1, 9.38% at ss_cold sample 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column) | met |
+| refresh_ratio | 0.5 to 0.9 | 0.650 to 0.882, worst 0.882 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
+| model_agreement | at most 15% | 5.03% to 17.99%, worst at ss_cold sample 1 (two trials), 9.38% at ss_cold samples 2 and 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | missed at ss_cold sample 1 on the row read back after its write, pending |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
 | logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
@@ -130,7 +130,7 @@ holds 0.99% apart and then every row once. Because a stored one only decays,
 every row passes at the shortest of the rows' longest passing holds, and a
 sample's figure is that hold, with a failing hold of the same run less than
 1% above it. gmin, abstol and chgtol follow the run's temperature. In the CI
-run above, with seven holds a ladder and early reads of row 0 in every
+run of commit bb3290a, with seven holds a ladder and early reads of row 0 in every
 scout, each sample took 2 or 3 trials and 49 to 107 reads, and 220 to 493
 CPU seconds (355 s on average, 5,675 s for 16 samples, sigma/mean of the
 figures 0.030), against 180 budgeted. The present search took 2 trials and
@@ -182,22 +182,25 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-The model benches are new in this landing. In the CI run above
-model_agreement took 5,724 CPU s for 15 runs (382 s a run against 210
-budgeted) and calibration 1,390 s for 10 runs (139 s against 60), most of
-each in the characterisation's two transients from the supply ramp. The
-whole run took 18,590 CPU s (310 CPU minutes): model_agreement 5,724,
-checkerboard 5,101, retention 4,281 (268 s a sample), calibration 1,390,
-column_access 1,025, read_energy 280, the rest the tests, logic benches, flow
-and faults. The run of commit 4998b96 just before, with the same decks but
-one model_agreement run stopped early, took 254 CPU minutes, so runs on this
-machine differ by about 20%. Either is over the 190 CPU minutes of the
-architecture, and a 2-core machine would need 127 to 155 minutes against its
-120 (pending ci_cpu).
+In the CI run above the whole run took 17,953 CPU s (299 CPU minutes, user
+and system time of `.ci/run` and its children). Sampled per bench, the
+checkerboard took 5,056 CPU s for five corners (1,011 s a corner against 480
+budgeted), with the calibrator now driving its replica port in d_cosim;
+model_agreement 4,700 s for 15 runs (313 s a run against 210, ss_cold
+sample 1 with a second trial); retention 4,270 s (267 s a sample against
+180); calibration 1,157 s for 10 runs (116 s against 60); column_access
+1,004 s; read_energy 285 s; the tests, logic benches, flow and the three
+planted faults of this configuration the rest. The characterisation's hold
+transient no longer plays the write phase (20 to 39 CPU s saved a
+characterisation), and the model_agreement trial writes a stimulus whose
+rounds carry only the slots that they read (a fifth fewer time points).
+The whole is over the 190 CPU minutes of the architecture, and a 2-core
+machine would need about 150 minutes against its 120 (pending ci_cpu).
+The previous landing's run, of commit 5bd820c, took 310 CPU minutes.
 
-The checkerboard costs 14.3 CPU minutes a corner on average on the extracted
+The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
-run above, 3,827 s in the run of 4d09d71 and 3,283 s in that of 156dc50),
+run of bb3290a, 3,827 s in the run of 4d09d71 and 3,283 s in that of 156dc50),
 against 8 budgeted. The whole CI run took 11,869 CPU s: retention 5,675,
 checkerboard 4,281, column_access 946, read_energy 308, and the tests,
 logic benches, flow, column configuration and faults the rest. The same decks
