@@ -96,6 +96,20 @@ the planted layout fault. It ends `SIGNOFF PASS`. The column is 5.68 um by
 101.15 um (574.5 um2), and the bit cell 5.68 um by 3.30 um (18.7 um2). The
 layout document gives its floorplan and matching.
 
+The calibrator acts on transistors in two runs. In the checkerboard it runs
+in Icarus through ngspice's d_cosim and drives the replica port through kit
+buffers at every corner, and replica_reads counts its reads (16 at tt, no
+error). `make record-calibration` calibrates the replica path from reset at
+ff_hot with the calibrator on a clock of its own and the replica's CLK
+gated by REP_CE, so only 323 active cycles of about 653,000 are simulated.
+It gave code 10,8 (409.6 us) after 6.53 ms, 0.63 of the replica's
+retention, against 0.61 in the model (calibration document, Section 8, run
+of commit 44e2cb6, 715 CPU s). The macro's configuration carries three
+planted faults, caught in the CI run above: a tracking poll never judged
+(logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at tt,
+5.08 and 8.56), and the precharge released from the SAE tap (read_energy
+13.5 pJ).
+
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
 across T3, and at 1.98 V the wordlines and bitlines also overshoot the supply
