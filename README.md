@@ -105,10 +105,11 @@ gated by REP_CE, so only 323 active cycles of about 653,000 are simulated.
 It gave code 10,8 (409.6 us) after 6.53 ms, 0.63 of the replica's
 retention, against 0.61 in the model (calibration document, Section 8, run
 of commit 44e2cb6, 715 CPU s). The macro's configuration carries three
-planted faults, caught in the CI run above: a tracking poll never judged
-(logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at tt,
-5.08 and 8.56), and the precharge released from the SAE tap (read_energy
-13.5 pJ).
+planted faults, each caught in the CI run above: a tracking poll never
+judged (logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at
+tt), and the precharge released from the SAE tap (read_energy). On patched
+copies signoff sim gave refresh_ratio 5.08 and 8.56 and read_energy
+13.54 pJ (calibration and design review documents).
 
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
