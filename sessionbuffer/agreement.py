@@ -278,7 +278,7 @@ def agree(retention, tables=None):
     # characterisation of this corner and sample
     characterised = folder / "characterisation"
     characterised.mkdir(exist_ok=True)
-    figures = dict(block.characterise(retention, characterised, tables))
+    figures = dict(block.shared_characterise(retention, characterised, tables))
     parameters = (characterised / "model.txt").read_text()
 
     # model prediction

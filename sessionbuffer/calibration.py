@@ -94,7 +94,7 @@ def calibrate(retention, tables=None):
     # characterisation of this corner and sample
     characterised = folder / "characterisation"
     characterised.mkdir(exist_ok=True)
-    characterised_figures = dict(block.characterise(retention, characterised, tables))
+    characterised_figures = dict(block.shared_characterise(retention, characterised, tables))
     parameters = (characterised / "model.txt").read_text()
 
     # the die and its calibration

@@ -12,11 +12,15 @@ extracted column become extra ports of a copy of the column subcircuit.
 """
 
 import dataclasses
+import fcntl
+import hashlib
+import json
 import math
 import os
 import pathlib
 import re
 import resource
+import shutil
 import subprocess
 import sys
 
@@ -794,6 +798,61 @@ def characterise(retention, folder=None, tables=None):
     quiet = quiet_circuit(circuit, stimulus_path(circuit).read_text())
     hold_log = run(folder, "hold", hold_deck(header, ported, quiet, tolerances, device, plan))
     return analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log)
+
+
+# ----------------------------------------------------------------------------
+# One characterisation a corner and sample
+# ----------------------------------------------------------------------------
+# calibration and model_agreement characterise the same corner and sample
+# with the same mismatch draw, so the first to start keeps its results in
+# build/characterisation under a key of every input, and the other waits for
+# them and copies them.
+SHARED = pathlib.Path("build/characterisation")
+KEY_ENVIRONMENT = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"]
+
+
+def sample_key(files, environment, spice=()):
+    """A digest of the files' contents and of the named settings. Comment
+    lines of the SPICE files are left out, because signoff names the bench
+    in the netlist's first line."""
+    digest = hashlib.sha256()
+    for path in list(files) + list(spice):
+        content = pathlib.Path(path).read_bytes() if path and pathlib.Path(path).is_file() else b"absent"
+        if path in spice:
+            content = b"\n".join(line for line in content.splitlines() if not line.lstrip().startswith(b"*"))
+        digest.update(hashlib.sha256(content).digest())
+    for name, value in environment:
+        digest.update(("%s=%s;" % (name, value)).encode())
+    return digest.hexdigest()[:32]
+
+
+def shared_characterise(retention, folder, tables=None, store=SHARED):
+    """characterise() into folder, run once for every bench of the same
+    inputs. Figures and files come from the first run."""
+    corner = environment("SIGNOFF_CORNER")
+    table = pathlib.Path(tables) / ("%s.txt" % corner) if tables else None
+    key = sample_key([retention, table, __file__, stimulus.__file__],
+                     [(name, os.environ.get(name, "")) for name in KEY_ENVIRONMENT],
+                     spice=[environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")])
+    kept = pathlib.Path(store).resolve() / key
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(kept.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (kept / "figures.json").is_file():
+            figures = characterise(retention, folder, tables)
+            partial = kept.with_suffix(".partial")
+            shutil.rmtree(partial, ignore_errors=True)
+            shutil.copytree(folder, partial)
+            (partial / "figures.json").write_text(json.dumps(figures))
+            partial.rename(kept)
+            return figures
+    print("characterisation of this corner and sample taken from %s" % kept)
+    for item in kept.iterdir():
+        if item.name != "figures.json":
+            shutil.copy2(item, folder / item.name)
+    return [(name, value) for name, value in json.loads((kept / "figures.json").read_text())]
 
 
 def analyse(folder, plan, corner, temperature, supply, retention, probe, reads_log, hold_log):

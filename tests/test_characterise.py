@@ -411,3 +411,55 @@ def test_missing_retention_deck_fails(monkeypatch, tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     assert characterise.main(["--retention", str(tmp_path / "none.sp")]) == 1
     assert math.isfinite(1.0)
+
+
+# ----------------------------------------------------------------------------
+# One characterisation a corner and sample
+# ----------------------------------------------------------------------------
+
+def test_sample_key_follows_contents_and_settings(tmp_path):
+    first, second = tmp_path / "a.spice", tmp_path / "b.spice"
+    first.write_text(".option seed=1\n")
+    second.write_text(".option seed=1\n")
+    settings = [("SIGNOFF_SEED", "1")]
+    assert characterise.sample_key([first], settings) == characterise.sample_key([second], settings)
+    second.write_text(".option seed=2\n")
+    assert characterise.sample_key([first], settings) != characterise.sample_key([second], settings)
+    assert characterise.sample_key([first], settings) != characterise.sample_key([first], [("SIGNOFF_SEED", "2")])
+    # a SPICE file's comment lines don't count, its other lines do
+    cells, other = tmp_path / "cells.spice", tmp_path / "other.spice"
+    cells.write_text("* The cells of bench calibration\nM1 d g s b nfet\n")
+    other.write_text("* The cells of bench model_agreement\nM1 d g s b nfet\n")
+    assert characterise.sample_key([], settings, [cells]) == characterise.sample_key([], settings, [other])
+    other.write_text("* The cells of bench model_agreement\nM1 d g s b pfet\n")
+    assert characterise.sample_key([], settings, [cells]) != characterise.sample_key([], settings, [other])
+
+
+def test_second_bench_takes_the_first_characterisation(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt sample 1\n")
+    netlist.write_text(".subckt column\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "27"), ("SIGNOFF_SEED", "1")):
+        monkeypatch.setenv(name, str(value))
+    runs = []
+
+    def fake(retention, folder, tables):
+        runs.append(folder)
+        (pathlib.Path(folder) / "model.txt").write_text("corner tt\n")
+        return [("i_1v_a", 3.1e-14), ("threshold_check", 1)]
+
+    monkeypatch.setattr(characterise, "characterise", fake)
+    retention = tmp_path / "retention.sp"
+    retention.write_text("* retention\n")
+    store = tmp_path / "store"
+    first = tmp_path / "calibration" / "characterisation"
+    first.mkdir(parents=True)
+    second = tmp_path / "agreement" / "characterisation"
+    assert characterise.shared_characterise(retention, first, None, store) == [("i_1v_a", 3.1e-14), ("threshold_check", 1)]
+    assert characterise.shared_characterise(retention, second, None, store) == [("i_1v_a", 3.1e-14), ("threshold_check", 1)]
+    assert runs == [first]
+    assert (second / "model.txt").read_text() == "corner tt\n"
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    characterise.shared_characterise(retention, tmp_path / "third", None, store)
+    assert len(runs) == 2
