@@ -224,6 +224,14 @@ weakest and left them with no passing read (design failure note, Agreement
 round of every row at the top rung). The bracket's lower end is therefore at
 most 0.952 of the model, and a model that is exact reads about 5%.
 
+calibration and model_agreement characterise the same corner and sample
+with the same mismatch draw, so the first of them to start keeps its
+characterisation in build/characterisation under a digest of every input
+(the retention deck, the corner's nominal table, signoff's header and
+netlist without their comment lines, the characterisation's own source and
+the corner's settings), and the other waits for it and copies it. At tt both
+benches gave the figures of the CI run of commit de14027 this way.
+
 calibration (sessionbuffer/calibration.py) draws one die from the sample: 256
 array and 8 replica cells whose ln(m), fail level and written one follow the
 normal distribution of the 16 characterised rows, mean and covariance
@@ -239,7 +247,7 @@ logic_bench, and refresh_ratio is the interval of the code over the
 array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
-clean-clone CI run of commit de14027). Model and transistor retention are the
+clean-clone CI runs of commits de14027 and 7eba310, alike). Model and transistor retention are the
 model's weakest row and the trial's bracket, for the sample with the
 largest error.
 

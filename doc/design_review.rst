@@ -260,7 +260,7 @@ Cases whose part is not built yet stand in signoff/pending with that part.
      - model_agreement at the five corners with 3 samples, 14 runs
        bracketed by their one trial and ss_cold sample 1 by a second one,
        5.03% to 17.99%, the last missed on the row read back after its write
-       (clean-clone CI run of commit de14027, README Section 2). The CPU
+       (clean-clone CI run of commit 7eba310, README Section 2). The CPU
        minutes of every bench are recorded in each landing's closing note.
    * - 21
      - With the macro's clock held low while REP_CE is low, no CLK rise
@@ -355,7 +355,7 @@ run that covers it.
        and chgtol.
      - model_agreement at the five corners with 3 samples, bracketed by one
        trial or, where it does not straddle the fail, two, 5.03% to 17.99%
-       (clean-clone CI run of commit de14027; ss_cold sample 1 missed and in
+       (clean-clone CI run of commit 7eba310; ss_cold sample 1 missed and in
        signoff/pending).
    * - 2
      - The kit's mismatch draws follow the order in which instances are
