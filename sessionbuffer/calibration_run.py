@@ -15,7 +15,6 @@ has risen.
 
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -155,18 +154,8 @@ def run(folder, text):
     Icarus runs ahead to its own next clock edge, and where ngspice then
     rejects a step it calls the shim at an earlier time than Icarus has
     reached, which the shim reports, applying any input that changed late."""
-    path = folder / "run.sp"
-    path.write_text(text)
-    with open(folder / "run.log", "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text(errors="replace")
-    reversals = [(float(ahead), float(back)) for ahead, back in REVERSAL.findall(log)]
-    rest = REVERSAL.sub("", log)
-    errors = [line.strip() for line in rest.splitlines() if block.ERRORS.search(line)]
-    if done.returncode != 0 or errors:
-        raise CalibrationRunError("ngspice failed (exit %d): %s; see %s"
-                                  % (done.returncode, errors[0] if errors else "no message", folder / "run.log"))
-    return log, reversals
+    log = block.run(folder, "run", text, tolerated=REVERSAL)
+    return log, [(float(ahead), float(back)) for ahead, back in REVERSAL.findall(log)]
 
 
 def late_inputs(waves, reversals, supply):

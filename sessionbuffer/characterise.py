@@ -401,8 +401,9 @@ def hold_deck(header, netlist, circuit, tolerances, device, plan):
 # Runs and their outputs
 # ----------------------------------------------------------------------------
 
-def run(folder, name, text):
-    """Run one deck with ngspice in folder and return its log."""
+def run(folder, name, text, tolerated=None):
+    """Run one deck with ngspice in folder and return its log. Lines that
+    match tolerated are left out of the search for errors."""
     path = folder / (name + ".sp")
     path.write_text(text)
     log = folder / (name + ".log")
@@ -413,7 +414,8 @@ def run(folder, name, text):
     with open(log, "a") as out:
         out.write("ngspice user CPU %.2f s\n" % (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before))
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    judged = tolerated.sub("", text) if tolerated else text
+    errors = [line.strip() for line in judged.splitlines() if ERRORS.search(line)]
     if done.returncode != 0 or errors:
         raise CharacteriseError("ngspice %s failed (exit %d): %s; see %s"
                                 % (name, done.returncode, errors[0] if errors else "no message", log))

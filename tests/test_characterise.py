@@ -463,3 +463,18 @@ def test_second_bench_takes_the_first_characterisation(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "2")
     characterise.shared_characterise(retention, tmp_path / "third", None, store)
     assert len(runs) == 2
+
+
+def test_tolerated_lines_are_no_error(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+
+    def ngspice(arguments, cwd, stdout, stderr):
+        stdout.write("Error: time reversal (1e-07->9e-08) in Icarus Shim VPI!\nall done\n")
+        return Done()
+
+    monkeypatch.setattr(characterise.subprocess, "run", ngspice)
+    tolerated = re.compile(r"(?m)^Error: time reversal .*$")
+    assert "all done" in characterise.run(tmp_path, "deck", "* deck\n", tolerated)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.run(tmp_path, "deck", "* deck\n")
