@@ -21,7 +21,7 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit 7eba310.
+the sign-off rows come from the clean-clone CI run of commit 2893498.
 
 2 Function and ports
 --------------------
@@ -899,8 +899,8 @@ The pending list holds every item below, with its cause.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* CI takes 217 CPU minutes against 190, and the checkerboard, calibration
-  and model_agreement runs each exceed their CPU budget.
+* CI takes 196 CPU minutes against 190, and the checkerboard, calibration
+  and read_energy runs each exceed their CPU budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -52,10 +52,10 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 7eba310 made on 2026-12-24, with an empty HOME and the shared
+commit 2893498 made on 2026-12-24, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-232 tests passed, 1,894 s of wall time on 8 cores, 217 CPU minutes). The
+233 tests passed, 1,728 s of wall time on 8 cores, 196 CPU minutes). The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -197,24 +197,23 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-In the CI run above the whole run took 13,023 CPU s (217 CPU minutes, user
+In the CI run above the whole run took 11,784 CPU s (196 CPU minutes, user
 and system time of `.ci/run` and its children), with no other simulation on
-the machine. Sampled per bench, the checkerboard took 3,852 CPU s for five
-corners (770 s a corner against 480 budgeted), with the calibrator now
-driving its replica port in d_cosim; model_agreement 3,178 s for 15 runs
-(212 s a run against 210, ss_cold sample 1 with a second trial); retention
-2,762 s (173 s a sample against 180); calibration 1,093 s for 10 runs (109 s
-against 60); column_access 766 s; read_energy 272 s; the tests, logic
-benches, flow and the three planted faults of this configuration the rest.
-calibration and model_agreement now share one characterisation a corner
-and sample, the characterisation's hold transient no longer plays the
-write phase, and the model_agreement trial writes a stimulus whose rounds
-carry only the slots that they read. The whole is over the 190 CPU minutes
-of the architecture, and a 2-core machine would need about 109 minutes, within
-its 120 but not within the 100 that the cap leaves (pending ci_cpu). The run
-of commit de14027 just before, on a machine loaded with other simulations
-and without the shared characterisation, took 299 CPU minutes with the same
-figures, and the previous landing's run, of commit 5bd820c, 310.
+the machine. Sampled per bench, the checkerboard took 3,866 CPU s for five
+corners (773 s a corner against 480 budgeted), with the calibrator driving
+its replica port in d_cosim; retention 2,724 s (170 s a sample against 180);
+model_agreement 2,568 s for 15 runs (171 s a run against 210); calibration
+729 s for 10 runs (73 s against 60); column_access 601 s; read_energy 227 s
+(against 180); the tests, logic benches, flow and the three planted faults
+of this configuration the rest. calibration and model_agreement share one
+characterisation a corner and sample, the characterisation's hold transient
+no longer plays the write phase, and the model_agreement trial writes a
+stimulus whose rounds carry only the slots that they read. The whole is
+just over the 190 CPU minutes of the architecture, and a 2-core machine
+would need about 98 minutes (pending ci_cpu). The runs of commits 7eba310
+and de14027 (the latter on a machine loaded with other simulations) gave the
+same figures in 217 and 299 CPU minutes, and the previous landing's run, of
+commit 5bd820c, took 310.
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
