@@ -245,10 +245,10 @@ $(CROSSING_RUNS): build/record/crossings/%.log:
 	@grep -v '^row ' $@
 
 # The read energy at 1.98 V is split on copies of two crossing decks with two
-# more measures: the supply energy of the idle cycle 1 (25 to 35 ns), and the
-# supply current with the clock stopped (76 to 80 ns) over a 10 ns window.
+# more measures: the supply energy of the idle cycle 6 (75 to 85 ns), and the
+# supply current with the clock stopped (136 to 140 ns) over a 10 ns window.
 IDLE_CORNERS  := ff_hot_hv ff_cold_hv
-IDLE_MEASURES := meas tran idle_charge integ i(vdd) from=25n to=35n\nmeas tran quiet_current avg i(vdd) from=76n to=80n\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\nlet quiet_energy = -1e12*quiet_current*10e-9*v(vdd)[0]\necho "idle_cycle_pj = $$\&idle_energy"\necho "leakage_10ns_pj = $$\&quiet_energy"
+IDLE_MEASURES := meas tran idle_charge integ i(vdd) from=75n to=85n\nmeas tran quiet_current avg i(vdd) from=136n to=140n\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\nlet quiet_energy = -1e12*quiet_current*10e-9*v(vdd)[0]\necho "idle_cycle_pj = $$\&idle_energy"\necho "leakage_10ns_pj = $$\&quiet_energy"
 
 .PHONY: record-crossings-idle
 
@@ -374,9 +374,9 @@ record-temperatures: netlists build/layout/column.gds
 	cat $(TEMPERATURE_RUN)/model.txt
 
 # The read_energy deck at tt again, measuring the write of ones into row 5 in
-# cycle 0 and the idle cycle 1, for the energy of a refreshed row
+# cycle 0 and the idle cycle 6, for the energy of a refreshed row
 WRITE_RUN      := build/record/write_energy
-WRITE_MEASURES := meas tran write_charge integ i(vdd) from=15n to=25n\nmeas tran idle_charge integ i(vdd) from=25n to=35n\nlet write_energy = -1e12*write_charge*v(vdd)[0]\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\necho "write_energy_pj = $$\&write_energy"\necho "idle_cycle_pj = $$\&idle_energy"
+WRITE_MEASURES := meas tran write_charge integ i(vdd) from=15n to=25n\nmeas tran idle_charge integ i(vdd) from=75n to=85n\nlet write_energy = -1e12*write_charge*v(vdd)[0]\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\necho "write_energy_pj = $$\&write_energy"\necho "idle_cycle_pj = $$\&idle_energy"
 
 .PHONY: record-write_energy
 

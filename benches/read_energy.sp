@@ -60,17 +60,36 @@ Xload_dout15 dout15 0 0 VBUF VBUF doutb15 sky130_fd_sc_hd__inv_1
 Xload_rep_q  rep_q  0 0 VBUF VBUF rep_qb  sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------
-* Run: row 5 written with ones, then read in cycles 2, 3 and 4
+* Run: row 5 of ones read while DOUT shows row 6 of zeros
 * ----------------------------------------------------------------------------
-* Cycle 3 follows a read, so its window from CLK rise to the next rise holds
-* one whole access and its restore, precharge and input flops included.
+* Each window runs from CLK rise to the next rise, so it holds one whole
+* access and its restore, precharge and input flops included. Every DOUT bit
+* and output latch switches in the measured reads. The figure is the
+* costliest of the three.
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 20p 80n
-meas tran charge integ i(vdd) from=45n to=55n
-let energy = -1e12*charge*v(vdd)[0]
+tran 20p 140n
+
+* after a read, after two idle cycles and after a write
+meas tran charge_after_read  integ i(vdd) from=45n  to=55n
+meas tran charge_after_idle  integ i(vdd) from=85n  to=95n
+meas tran charge_after_write integ i(vdd) from=115n to=125n
+let after_read  = -1e12*charge_after_read*v(vdd)[0]
+let after_idle  = -1e12*charge_after_idle*v(vdd)[0]
+let after_write = -1e12*charge_after_write*v(vdd)[0]
+echo "read_after_read_pj = $&after_read"
+echo "read_after_idle_pj = $&after_idle"
+echo "read_after_write_pj = $&after_write"
+
+let energy = after_read
+if after_idle > energy
+  let energy = after_idle
+end
+if after_write > energy
+  let energy = after_write
+end
 echo "read_energy_pj = $&energy"
 wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc
