@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 CONFIG    := signoff/sessionbuffer.toml
 
-LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing
+LEAVES    := bitcell input_flop precharge write_driver sense_amp predecoder row_driver timing clock_gate
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists stimulus demo test check clean record-step record-levels record-offset

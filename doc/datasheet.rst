@@ -30,10 +30,13 @@ the sign-off rows come from the clean-clone CI run of commit 2893498.
 ~~~~~~~~~
 
 The macro works in one clock cycle. ADDR, WE, RE, DIN and the replica inputs
-are captured by flip-flops on CLK rise, so they are launched at CLK fall. In
-the high half of the cycle the selected row is written or read, and in the
-low half the wordlines fall, RBL precharges and the sense amplifiers reset.
-DOUT holds the last read. The replica column is the array's column block with
+are captured by flip-flops on CLK rise, so they are launched at CLK fall.
+Clock gates, whose latches are open while CLK is low, keep idle flip-flops
+still. The DIN flip-flops take a clock only in cycles with WE high, and the
+replica port only in cycles with REP_WE or REP_RE high and in the cycle after
+a replica write. In the high half of the cycle the selected row is written
+or read, and in the low half the wordlines fall, RBL precharges and the sense
+amplifiers reset. DOUT holds the last read. The replica column is the array's column block with
 rows 8 to 15 tied off, strobed only by its own port, so array traffic never
 disturbs a replica hold. The macro's ports are given in the following table.
 
@@ -315,11 +318,11 @@ Section 9.
      - 2.36 (missed)
      - checkerboard, whole macro, nominal
    * - Read energy, pJ (10 at tt)
-     - 9.51
-     - 7.29
-     - 9.15
-     - 7.14
-     - 13.57
+     - 9.03
+     - 6.96
+     - 8.75
+     - 6.78
+     - 12.94
      - read_energy, whole macro with extracted columns, nominal, the tt
        figure from CI and the others from make record-crossings
    * - Nominal retention
@@ -359,7 +362,7 @@ above) against a limit of 1.5 us and a stretch of 10 us (retention, extracted
 column). The sense amplifier's offset on the drawn column is 48 to 77 mV as
 mean plus three sigma over 30 samples a corner, and the zero-read margin's
 limit of 78 mV holds all of it (make record-offset). The read energy at
-1.98 V is 11.4 to 15.6 pJ at the crossings, above the 10 pJ that binds at tt
+1.98 V is 10.8 to 14.8 pJ at the crossings, above the 10 pJ that binds at tt
 alone (crossings document, Section 6).
 
 5 Retention
@@ -759,9 +762,10 @@ corner, is met.
 A refresh of one row is a read and a write of the same word in two cycles.
 The energy of a write was measured on the read_energy deck at tt by make
 record-write_energy, which runs the deck that signoff writes again with
-measures on its cycle 0, a write of ones into row 5, and on the idle cycle
-1. The energies at tt are given in the following table (whole macro with
-extracted columns, nominal, commit 64467f2).
+measures on its cycle 0, a write of ones into row 5, and on cycle 6, an idle
+cycle after another. The read is the costliest of the deck's three reads of
+ones while DOUT shows zeros. The energies at tt are given in the following
+table (whole macro with extracted columns, nominal, commit COMMIT_MEND).
 
 .. list-table::
    :header-rows: 1
@@ -771,27 +775,28 @@ extracted columns, nominal, commit 64467f2).
      - Energy
      - Run
    * - Read of a word of ones
-     - 9.51 pJ
-     - make record-write_energy, cycle 3 (9.51 pJ in CI)
+     - 9.03 pJ
+     - make record-write_energy, cycle 10, a read after a write
    * - Write of a word of ones
-     - 8.87 pJ
+     - 7.89 pJ
      - make record-write_energy, cycle 0
    * - Idle cycle
-     - 5.61 pJ
-     - make record-write_energy, cycle 1
+     - 1.14 pJ
+     - make record-write_energy, cycle 6
    * - Refresh of one row
-     - 18.37 pJ
+     - 16.92 pJ
      - read and write
 
 The write in cycle 0 is the first cycle of the run, into cells that start
 from the deck's operating point. Charging the 16 storage nodes by about 1 V
 draws only about 0.2 pJ of it, so the cells' state before the write moves
-the figure little. While the clock runs, an idle cycle costs 5.61 pJ at tt,
-0.56 mW at 100 MHz.
+the figure little. While the clock runs, an idle cycle costs 1.14 pJ at tt,
+0.11 mW at 100 MHz, because the clock gates hold the data flip-flops and the
+replica port still.
 
 The refresh power, 16 times the row's energy per refresh interval, is given
 in the following table. It uses the tt energy at every corner. At fs_hot the
-read costs 13.57 pJ, 43% more than at tt, and the write was not measured
+read costs 12.94 pJ, 43% more than at tt, and the write was not measured
 there. The macro's leakage with the clock stopped is not included, and was
 measured only at two 1.98 V crossings (crossings document, Section 6).
 
@@ -805,31 +810,31 @@ measured only at two 1.98 V crossings (crossings document, Section 6).
      - Source of the interval
    * - tt, 27 C
      - 78.64 ms
-     - 3.7 nW
+     - 3.4 nW
      - code on the nominal table
    * - tt, 27 C, 1,000 dies
      - 45.9 to 78.6 ms
-     - 3.7 to 6.4 nW
+     - 3.4 to 5.9 nW
      - record-dies
    * - tt, 100 C
      - 675.8 us
-     - 0.43 uW
+     - 0.40 uW
      - code on the nominal table
    * - ff_hot
      - 389.1 us
-     - 0.76 uW
+     - 0.70 uW
      - code on the nominal table
    * - ff_hot, 1,000 dies
      - 297 to 389 us
-     - 0.76 to 0.99 uW
+     - 0.70 to 0.91 uW
      - record-dies
    * - fs_hot
      - 1.126 ms
-     - 0.26 uW
+     - 0.24 uW
      - code on the nominal table
    * - ss_cold, sf_cold
      - 28.86 s, 6.040 s
-     - 10 pW, 49 pW
+     - 9.4 pW, 45 pW
      - code on the nominal table
 
 8 Layout and area

@@ -162,8 +162,9 @@ with its state.
 ----------------------------
 
 The first landed macro was run on a clean clone and its waveforms were read.
-Five cases came out of that reading, and a sixth came from the first
-clean-clone run after the repairs. The table gives each with its repair and
+Five cases came out of that reading, a sixth came from the first
+clean-clone run after the repairs and a seventh from a later reading of the
+read_energy testbench. The table gives each with its repair and
 the run that now covers it.
 
 .. list-table::
@@ -232,6 +233,12 @@ the run that now covers it.
      - checkerboard at every corner. column_access with the former driver
        and the drawn columns' SAE load still read its zeros at ss_cold and
        sf_cold, so it does not cover this case.
+   * - 7
+     - DOUT never switched in the testbench, and reads of ones after zeros
+       cost 11.10 pJ.
+     - Data flops and idle replica port clock-gated (design failure note,
+       Read energy above 10 pJ when DOUT switches).
+     - read_energy, three such reads.
 
 4 Review after the drawn column
 -------------------------------

@@ -8,6 +8,14 @@
 + CLKD WEN PRE_B SAE
 
 * ----------------------------------------------------------------------------
+* Clock, only in cycles that use the port
+* ----------------------------------------------------------------------------
+* The captured WE also enables the clock, so the cycle after a write captures
+* REP_WE low and WEN releases WBL for the hold. A captured RE left high is
+* harmless, because every read strobe also needs CLKD.
+Xclock_gate VDD VSS CLK REP_WE REP_RE WE_Q GATED_CLK clock_gate
+
+* ----------------------------------------------------------------------------
 * Input capture on CLK rise
 * ----------------------------------------------------------------------------
 Xflop_addr0 VDD VSS CLKD REP_ADDR0 A0 A0B input_flop
@@ -21,7 +29,7 @@ Xflop_re    VDD VSS CLKD REP_RE RE_Q RE_QB input_flop
 * ----------------------------------------------------------------------------
 * A timing instance of its own, so array traffic never strobes the replica
 * and replica reads never fire the array's sense amplifiers.
-Xtiming VDD VSS CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE timing
+Xtiming VDD VSS GATED_CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE timing
 
 * ----------------------------------------------------------------------------
 * Predecode, A2 selects the group
@@ -51,5 +59,6 @@ Cwire_a2  A2  VSS 8f
 Cwire_a2b A2B VSS 8f
 Cwire_wwlen WWLEN VSS 8f
 Cwire_rwlen RWLEN VSS 8f
+Cwire_gated_clk GATED_CLK VSS 5f
 
 .ends replica_decoder

@@ -29,16 +29,20 @@ schematics in `xschem/`, the levels above are SPICE in `spice/`.
   v      v      v  v     |                      v         v      v      |
  +------------------------+  |        +---------------------------+    |
  | decoder                |  |        | replica_decoder           |    |
- | input_flop x6, timing  |  |        | input_flop x5, timing     |    |
- | predecoder x2          |  |        | predecoder, 8 row drivers |    |
- | row_driver x16         |  |        +---------------------------+    |
- +------------------------+  |          | strobes     | WWL/RWL[7:0]     |
-   | strobes  | WWL/RWL[15:0]|          v             v                  v
-   v          v              v        +-------------------------------------+
- +-----------------------------------+ | replica: input_flop, one column    |
- | array: input_flop x16, column x16 | | with rows 8 to 15 tied to VSS      |
- | column = bitcell x16, precharge,  | +-------------------------------------+
- | write_driver, sense_amp           |                 | REP_Q
+ | input_flop x6, timing  |  |        | clock_gate, input_flop x5 |    |
+ | predecoder x2          |  |        | timing, predecoder        |    |
+ | row_driver x16         |  |        | 8 row drivers             |    |
+ +------------------------+  |        +---------------------------+    |
+   | CLKD, WE   |            |          | strobes     | WWL/RWL[7:0]     |
+   v            |            |          v             v                  v
+ +------------+ |            |        +-------------------------------------+
+ | clock_gate | | strobes, WWL/RWL    | replica: input_flop, one column    |
+ +------------+ |            |        | with rows 8 to 15 tied to VSS      |
+   | data clock v            v        +-------------------------------------+
+ +-----------------------------------+                   | REP_Q
+ | array: input_flop x16, column x16 |
+ | column = bitcell x16, precharge,  |
+ | write_driver, sense_amp           |
  +-----------------------------------+
        | DOUT[15:0]            VREF, decoupled by 1.3 pF of MIM, to 17 sense amplifiers
 ```
