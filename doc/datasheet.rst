@@ -765,7 +765,7 @@ record-write_energy, which runs the deck that signoff writes again with
 measures on its cycle 0, a write of ones into row 5, and on cycle 6, an idle
 cycle after another. The read is the costliest of the deck's three reads of
 ones while DOUT shows zeros. The energies at tt are given in the following
-table (whole macro with extracted columns, nominal, commit COMMIT_MEND).
+table (whole macro with extracted columns, nominal, commit de8b770).
 
 .. list-table::
    :header-rows: 1
