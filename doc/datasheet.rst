@@ -21,7 +21,7 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit 2893498.
+the sign-off rows come from the clean-clone CI run of commit 4c6cee3.
 
 2 Function and ports
 --------------------
@@ -177,14 +177,14 @@ sense amplifier.
      - specified
      - every bench
    * - Read access
-     - 1.97 ns
+     - 1.96 ns
      - 4 ns (stretch 2 ns)
-     - ss_cold, worst of 8 mismatch samples (1.92 ns nominal), column_access
+     - ss_cold, worst of 8 mismatch samples (1.93 ns nominal), column_access
    * - Read access, slowest crossing
      - 2.54 ns
      - 4 ns
      - ss, 1.62 V, 100 C, nominal, make record-crossings (tables of
-       commit cd79d5a, crossings document, Section 5)
+       commit de8b770, crossings document, Section 5)
    * - Write time
      - 0.51 ns
      - 3 ns
@@ -283,12 +283,11 @@ Section 9.
      - checkerboard, as above
    * - Read access, ns (4)
      - 1.62
-     - 1.92
-     - 1.90
+     - 1.93
+     - 1.91
      - 1.68
-     - 1.71
-     - column_access, extracted column, nominal, make record-crossings
-       (tables of commit cd79d5a)
+     - 1.72
+     - column_access, extracted column, nominal, CI run of commit 4c6cee3
    * - Write time, ns (3)
      - 0.66
      - 0.51
@@ -297,11 +296,11 @@ Section 9.
      - 0.71
      - as above
    * - Zero-read margin, mV (78)
-     - 141
+     - 143
      - 161
-     - 162
-     - 164
-     - 127
+     - 160
+     - 161
+     - 130
      - column_access, extracted column, nominal
    * - Device voltage, column, V (1.98)
      - 2.09 (missed)
@@ -311,11 +310,11 @@ Section 9.
      - 2.25 (missed)
      - column_access, extracted column, nominal
    * - Device voltage, macro, V (1.98)
-     - 2.18 (missed)
-     - 2.03 (missed)
+     - 2.19 (missed)
+     - 2.04 (missed)
      - 1.94
      - 2.03 (missed)
-     - 2.36 (missed)
+     - 2.35 (missed)
      - checkerboard, whole macro, nominal
    * - Read energy, pJ (10 at tt)
      - 9.03
@@ -904,8 +903,9 @@ The pending list holds every item below, with its cause.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* CI takes 196 CPU minutes against 190, and the checkerboard, calibration
-  and read_energy runs each exceed their CPU budget.
+* CI took 302 CPU minutes against 190 in its last clean-clone run, 196 in
+  an earlier run on a faster machine, and the checkerboard, calibration and
+  read_energy runs each exceed their CPU budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -56,10 +56,10 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 2893498 made on 2026-12-24, with an empty HOME and the shared
+commit 4c6cee3 made on 2026-12-24, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-233 tests passed, 1,728 s of wall time on 8 cores, 196 CPU minutes). The
+233 tests passed, 2,805 s of wall time on 8 cores, 302 CPU minutes). The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -69,10 +69,10 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
 | retention | at least 1.5 us | 540.1 us worst of 16 samples, 540.1 to 596.4 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
 | retention_stretch | at least 10 us | 541.7 us | ff_hot, 16 samples | retention | met |
-| read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
+| read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.93 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 9.51 pJ | tt | read_energy | met |
+| read_energy | at most 10 pJ | 9.03 pJ, the costliest of three reads of ones while DOUT shows zeros | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | 0.650 to 0.882, worst 0.882 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
 | model_agreement | at most 15% | 5.03% to 17.99%, worst at ss_cold sample 1 (two trials), 9.38% at ss_cold samples 2 and 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | missed at ss_cold sample 1 on the row read back after its write, pending |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
@@ -85,12 +85,12 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.18 V tt, 2.03 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.36 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
+| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.04 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.35 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
 | device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.93 V sf_cold, 2.25 V fs_hot | column_access, nominal | unmet after four recorded attempts, pending |
 | replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
 | dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
 | both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
-| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 141 mV tt, 161 mV ss_cold, 162 mV ff_hot, 164 mV sf_cold, 127 mV fs_hot | column_access, nominal | met |
+| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 143 mV tt, 161 mV ss_cold, 160 mV ff_hot, 161 mV sf_cold, 130 mV fs_hot | column_access, nominal | met |
 | column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
 The drawn column has a configuration of its own, `signoff/column.toml`, which
@@ -112,8 +112,9 @@ of commit 44e2cb6, 715 CPU s). The macro's configuration carries three
 planted faults, each caught in the CI run above: a tracking poll never
 judged (logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at
 tt), and the precharge released from the SAE tap (read_energy). On patched
-copies signoff sim gave refresh_ratio 5.08 and 8.56 and read_energy
-13.54 pJ (calibration and design review documents).
+copies signoff sim gave refresh_ratio 5.08 and 8.56 (calibration and design
+review documents), and in the CI run above the precharge fault gave
+read_energy 13.06 pJ.
 
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
@@ -122,6 +123,14 @@ by up to 0.1 V. Four recorded attempts (shaped WWL falls, a raised WBL zero
 level) did not meet them without breaking the cold reads or the write time,
 so they stand unmet with their best figures (design failure note, Stored
 zero pushed below ground).
+
+The read_energy testbench reads a word of ones while DOUT shows zeros, right
+after a read, after two idle cycles and after a write, and its figure is the
+costliest of the three (8.63, 8.91 and 9.03 pJ at tt). Every output latch
+and DOUT line switches in those reads. Two clock gates (leaf clock_gate)
+clock the data flops only in cycles with WE high and the replica port only
+in cycles that use it, which took 2.07 pJ off each read (design failure
+note, Read energy above 10 pJ when DOUT switches).
 
 The zero read has a static margin since PRE_B rises together with RWL
 (design failure note, Zero read drawn down by node X). The whole macro then
@@ -139,7 +148,7 @@ Each block's short bench was also run once outside CI at eight crossings of
 the supply, temperature and passive ranges (crossings document,
 `make record-crossings`). Nothing failed to read or write there, device
 voltage is missed at every 1.98 V crossing, and read access is slowest at
-slow and hot (2.54 ns at ss_hot against 1.92 ns at ss_cold).
+slow and hot (2.54 ns at ss_hot against 1.93 ns at ss_cold).
 
 The retention bench writes ones into the 16 rows in a fixed order, stops the
 clock for the hold and reads chosen rows through the real precharge, SAE
@@ -201,23 +210,28 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-In the CI run above the whole run took 11,784 CPU s (196 CPU minutes, user
+In the CI run above the whole run took 18,125 CPU s (302 CPU minutes, user
 and system time of `.ci/run` and its children), with no other simulation on
-the machine. Sampled per bench, the checkerboard took 3,866 CPU s for five
-corners (773 s a corner against 480 budgeted), with the calibrator driving
-its replica port in d_cosim; retention 2,724 s (170 s a sample against 180);
-model_agreement 2,568 s for 15 runs (171 s a run against 210); calibration
-729 s for 10 runs (73 s against 60); column_access 601 s; read_energy 227 s
-(against 180); the tests, logic benches, flow and the three planted faults
-of this configuration the rest. calibration and model_agreement share one
-characterisation a corner and sample, the characterisation's hold transient
-no longer plays the write phase, and the model_agreement trial writes a
-stimulus whose rounds carry only the slots that they read. The whole is
-just over the 190 CPU minutes of the architecture, and a 2-core machine
-would need about 98 minutes (pending ci_cpu). The runs of commits 7eba310
-and de14027 (the latter on a machine loaded with other simulations) gave the
-same figures in 217 and 299 CPU minutes, and the previous landing's run, of
-commit 5bd820c, took 310.
+the machine. Sampled per bench, the checkerboard took 5,764 CPU s for five
+corners (1,153 s a corner against 480 budgeted), with the calibrator driving
+its replica port in d_cosim; retention 4,621 s (289 s a sample against 180);
+model_agreement 3,481 s for 15 runs (232 s a run against 210); calibration
+1,139 s for its 10 runs and the planted T1 fault's run; read_energy 1,023 s
+for its own run and the planted precharge fault's run of the same deck;
+column_access 989 s; the tests, logic benches, flow and the tracking fault
+the rest. calibration and model_agreement share one characterisation a
+corner and sample, the characterisation's hold transient no longer plays the
+write phase, and the model_agreement trial writes a stimulus whose rounds
+carry only the slots that they read. The earlier clean-clone run of commit
+2893498 took 196 CPU minutes with the same decks but read_energy's, and
+retention and model_agreement, whose decks did not change, took 1.7 and 1.4
+times their CPU of that run here, so this machine ran slower than then. The
+checkerboard at tt took 937 CPU s before the clock gates and 944 s after them,
+run side by side on commits 690d3e1 and 4c6cee3. read_energy now plays
+twelve cycles rather than six (454 CPU s at tt in make record-write_energy).
+The whole is over the 190 CPU minutes of the architecture, and at this
+run's CPU a 2-core machine would need about 151 minutes, over the 120 that
+CI may take (pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
