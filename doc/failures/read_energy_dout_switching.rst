@@ -49,7 +49,7 @@ The common VDD, left with wire capacitance alone, took the remaining
 with 5 fF of wire and an inverter on DOUT gave 48 fJ, nearly all of it the
 charge of DOUT itself (its drivers' drains, the wire and the next stage).
 Smaller drivers would slow read access, which meets the 2 ns stretch row by
-about 30 ps at ss_cold, so the latch was left as it is. Of every read,
+about 40 ps at ss_cold, so the latch was left as it is. Of every read,
 1.81 pJ went to blocks that do nothing in it: the sixteen data flops, clocked
 although nothing is written, and the replica port's flops and timing block,
 clocked although the replica is idle.
