@@ -14,7 +14,7 @@ C {iopin.sym} -300 -250 0 0 {name=p4 lab=EN0}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=EN1}
 C {iopin.sym} -300 -190 0 0 {name=p6 lab=EN2}
 C {iopin.sym} -300 -160 0 0 {name=p7 lab=GCLK}
-T {M1: stack of three, twice NMOS} -60 110 0 0 0.2 0.2 {}
+T {M1: stack of three, three times NMOS} -60 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 60 0 0 {name=M1 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 lab=NOR_S1}
 C {lab_pin.sym} -20 60 0 0 {name=l2 lab=EN0}
 C {lab_pin.sym} 20 90 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 60 0 1 {name=l4 lab=VDD}
-T {M2: stack of three, twice NMOS} 240 110 0 0 0.2 0.2 {}
+T {M2: stack of three, three times NMOS} 240 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 60 0 0 {name=M2 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -32,7 +32,7 @@ C {lab_pin.sym} 320 30 0 1 {name=l5 lab=NOR_S2}
 C {lab_pin.sym} 280 60 0 0 {name=l6 lab=EN1}
 C {lab_pin.sym} 320 90 0 1 {name=l7 lab=NOR_S1}
 C {lab_pin.sym} 320 60 0 1 {name=l8 lab=VDD}
-T {M3: stack of three, twice NMOS} 540 110 0 0 0.2 0.2 {}
+T {M3: stack of three, three times NMOS} 540 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 60 0 0 {name=M3 L=0.15 W=1.26 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
