@@ -903,9 +903,9 @@ The pending list holds every item below, with its cause.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* CI took 302 CPU minutes against 190 in its last clean-clone run, 196 in
-  an earlier run on a faster machine, and the checkerboard, calibration and
-  read_energy runs each exceed their CPU budget.
+* CI took 256 and 302 CPU minutes against 190 in its last two clean-clone
+  runs, 196 in an earlier run on a faster machine, and the checkerboard,
+  retention, calibration and read_energy runs each exceed their CPU budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -212,25 +212,29 @@ whose fails fall in the same 1% step print the same figure.
 
 In the CI run above the whole run took 18,125 CPU s (302 CPU minutes, user
 and system time of `.ci/run` and its children), with no other simulation on
-the machine. Sampled per bench, the checkerboard took 5,764 CPU s for five
-corners (1,153 s a corner against 480 budgeted), with the calibrator driving
-its replica port in d_cosim; retention 4,621 s (289 s a sample against 180);
-model_agreement 3,481 s for 15 runs (232 s a run against 210); calibration
-1,139 s for its 10 runs and the planted T1 fault's run; read_energy 1,023 s
-for its own run and the planted precharge fault's run of the same deck;
-column_access 989 s; the tests, logic benches, flow and the tracking fault
-the rest. calibration and model_agreement share one characterisation a
-corner and sample, the characterisation's hold transient no longer plays the
-write phase, and the model_agreement trial writes a stimulus whose rounds
-carry only the slots that they read. The earlier clean-clone run of commit
-2893498 took 196 CPU minutes with the same decks but read_energy's, and
-retention and model_agreement, whose decks did not change, took 1.7 and 1.4
-times their CPU of that run here, so this machine ran slower than then. The
-checkerboard at tt took 937 CPU s before the clock gates and 944 s after them,
-run side by side on commits 690d3e1 and 4c6cee3. read_energy now plays
+the machine. A second clean-clone run, of commit 9df55fc, which changes only
+documents, gave the same figures in 15,352 CPU s (256 CPU minutes, 2,345 s of
+wall time). Sampled per bench in that second run, the checkerboard took
+5,196 CPU s for five corners (1,039 s a corner against 480 budgeted), with
+the calibrator driving its replica port in d_cosim; retention 4,128 s (258 s
+a sample against 180); model_agreement 2,584 s for 15 runs (172 s a run
+against 210); calibration 982 s for its 10 runs and the planted T1 fault's
+run; read_energy 854 s for its own run and the planted precharge fault's run
+of the same deck; column_access 710 s; the tests, logic benches, flow and the
+tracking fault the rest. The first run gave checkerboard 5,764, retention
+4,621, model_agreement 3,481, calibration 1,139, read_energy 1,023 and
+column_access 989. calibration and model_agreement share one
+characterisation a corner and sample, the characterisation's hold transient
+no longer plays the write phase, and the model_agreement trial writes a
+stimulus whose rounds carry only the slots that they read. The earlier
+clean-clone run of commit 2893498 took 196 CPU minutes with the same decks
+but read_energy's, and retention, whose deck did not change, took 1.5 to 1.7
+times its CPU of that run here, so this machine ran slower than then. The
+checkerboard at tt took 937 CPU s before the clock gates and 944 s after
+them, run side by side on commits 690d3e1 and 4c6cee3. read_energy now plays
 twelve cycles rather than six (454 CPU s at tt in make record-write_energy).
-The whole is over the 190 CPU minutes of the architecture, and at this
-run's CPU a 2-core machine would need about 151 minutes, over the 120 that
+The whole is over the 190 CPU minutes of the architecture, and at the second
+run's CPU a 2-core machine would need about 128 minutes, over the 120 that
 CI may take (pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
