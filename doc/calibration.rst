@@ -98,7 +98,9 @@ judged.
 The first failing poll sets REFRESH_CODE to the minimum and starts a new
 search. A result no longer than the code in force before the fail is
 applied at once. A longer one is applied only when the next search gives
-the same code, and the code stays the minimum until then.
+the same code, and the code stays the minimum until then. The tracking
+follows a leakage that rises after CAL_DONE, but not a fall of the supply,
+so the calibrator must be reset after the supply falls.
 
 5 Model
 -------

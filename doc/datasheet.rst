@@ -113,7 +113,9 @@ them back, and searches the longest passing wait T_rep. Its output code is
 5/8 of T_rep. Until CAL_DONE the code is the minimum (320 ns), which is safe
 at every corner. After CAL_DONE it polls the replica and restarts the search
 from the minimum code on the first failing poll (calibration document,
-Sections 3 and 4). Its ports are given in the following table.
+Sections 3 and 4). The tracking follows a leakage that rises after
+CAL_DONE, but not a fall of the supply, so the calibrator must be reset
+after the supply falls. Its ports are given in the following table.
 
 .. list-table::
    :header-rows: 1
