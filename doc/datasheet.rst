@@ -324,8 +324,9 @@ Section 9.
      - 8.75
      - 6.78
      - 12.94
-     - read_energy, whole macro with extracted columns, nominal, the tt
-       figure from CI and the others from make record-crossings
+     - read_energy, whole macro with extracted columns, nominal, with each
+       DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire, the tt figure
+       from CI and the others from make record-crossings
    * - Nominal retention
      - 126.3 ms
      - 48.05 s
@@ -766,7 +767,8 @@ record-write_energy, which runs the deck that signoff writes again with
 measures on its cycle 0, a write of ones into row 5, and on cycle 6, an idle
 cycle after another. The read is the costliest of the deck's three reads of
 ones while DOUT shows zeros. The energies at tt are given in the following
-table (whole macro with extracted columns, nominal, commit de8b770).
+table (whole macro with extracted columns, nominal, with each DOUT loaded by
+one sky130_fd_sc_hd__inv_1 and no wire, commit de8b770).
 
 .. list-table::
    :header-rows: 1

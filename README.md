@@ -72,7 +72,7 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 | read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.93 ns nominal | ss_cold, 8 samples | column_access | met |
 | read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 9.03 pJ, the costliest of three reads of ones while DOUT shows zeros | tt | read_energy | met |
+| read_energy | at most 10 pJ | 9.03 pJ, the costliest of three reads of ones while DOUT shows zeros, with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire | tt | read_energy | met |
 | refresh_ratio | 0.5 to 0.9 | 0.650 to 0.882, worst 0.882 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
 | model_agreement | at most 15% | 5.03% to 17.99%, worst at ss_cold sample 1 (two trials), 9.38% at ss_cold samples 2 and 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | missed at ss_cold sample 1 on the row read back after its write, pending |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
