@@ -22,7 +22,7 @@ bottom edge up, the blocks sit as given in the following table.
 =====================  ================  ==============================
 Block                  y (um)            Content
 =====================  ================  ==============================
-Write driver           0 to 10.55        NAND and inverter, M5 as two halves of W 3
+Write driver           0 to 10.55        NAND and inverter, M5 as two halves of W 1.5
 Output latch           10.55 to 27.95    SET and CLEAR inverters, NAND latch
 StrongARM              27.95 to 45.35    reset devices, M8 and M9, tail, pairs, M2
 Cells, rows 0 to 15    45.35 to 98.15    pitch 3.30 um, row 0 next to the sense amplifier
@@ -131,7 +131,7 @@ Check          What ran                                              Result
 =============  ====================================================  =========
 drc            the kit's KLayout deck and Magic's full rules         0 errors
 lvs            Magic extraction, Netgen against spice/column.sp      match
-pex            Magic, capacitance only                               156.3 fF
+pex            Magic, capacitance only                               155.7 fF
 spec           column_read on the extracted column                   met
 faults         wbl_open_row0, the WBL strap starting one row high    caught by LVS
 =============  ====================================================  =========
@@ -150,6 +150,8 @@ tt         1.43 ns         4 ns (2 ns)          met
 ss_cold    1.68 ns         4 ns (2 ns)          met
 ff_hot     1.47 ns         4 ns (2 ns)          met
 =========  ==============  ===================  ==============
+
+The picture below is written from the GDS by make layout-picture.
 
 .. image:: column_layout.png
    :alt: the drawn column, write driver at the bottom and precharge at the top

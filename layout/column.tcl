@@ -281,22 +281,22 @@ proc precharge {y} {
 # Write driver
 # ----------------------------------------------------------------------------
 # The NMOS row sits under the PMOS row with common gates between them, so
-# each inverter's gate is one li strap. M5 is two parallel halves of W 3.
+# each inverter's gate is one li strap. M5 is two parallel halves of W 1.5.
 # WEN crosses on metal2 between the rows, DIN leaves downward on metal2.
 proc write_driver {y} {
     global width vss_m3 vdd_m3 wbl_x
 
     # NMOS row, tops aligned at y + 3.9
-    fet wd_m6 nfet 3.0 0.15 0.30 [expr {$y + 0.9}] top
-    fet wd_m3 nfet 1.5 0.15 2.70 [expr {$y + 2.4}] top
-    fet wd_m4 nfet 1.5 0.15 3.70 [expr {$y + 2.4}] top
+    fet wd_m6 nfet 1.5  0.15 0.30 [expr {$y + 2.4}]  top
+    fet wd_m3 nfet 0.84 0.15 2.70 [expr {$y + 3.06}] top
+    fet wd_m4 nfet 0.84 0.15 3.70 [expr {$y + 3.06}] top
 
     # PMOS row, bottoms aligned at y + 6.6
     rect nwell 0 [expr {$y + 6.0}] $width [expr {$y + 10.55}]
-    fet wd_m5a pfet 3.0 0.15 0.30 [expr {$y + 6.6}] bottom
-    fet wd_m5b pfet 3.0 0.15 1.30 [expr {$y + 6.6}] bottom
-    fet wd_m1  pfet 1.5 0.15 2.70 [expr {$y + 6.6}] bottom
-    fet wd_m2  pfet 1.5 0.15 3.70 [expr {$y + 6.6}] bottom
+    fet wd_m5a pfet 1.5  0.15 0.30 [expr {$y + 6.6}] bottom
+    fet wd_m5b pfet 1.5  0.15 1.30 [expr {$y + 6.6}] bottom
+    fet wd_m1  pfet 0.84 0.15 2.70 [expr {$y + 6.6}] bottom
+    fet wd_m2  pfet 0.84 0.15 3.70 [expr {$y + 6.6}] bottom
 
     # rails
     m1 0 [expr {$y + 0.15}] $width [expr {$y + 0.45}]
@@ -312,9 +312,9 @@ proc write_driver {y} {
     li [expr {[dev wd_m5a cx] - 0.165}] [expr {$high - 0.085}] [expr {[dev wd_m5b cx] + 0.165}] [expr {$high + 0.085}]
 
     # sources to VSS and the substrate tap
-    strip [left wd_m6] [expr {$y + 0.2}] [expr {$y + 0.9}]
+    strip [left wd_m6] [expr {$y + 0.2}] [bottom wd_m6]
     mcon [left wd_m6] [expr {$y + 0.3}] x
-    strip [right wd_m4] [expr {$y + 0.2}] [expr {$y + 2.4}]
+    strip [right wd_m4] [expr {$y + 0.2}] [bottom wd_m4]
     mcon [right wd_m4] [expr {$y + 0.3}] x
     rect psd 4.6 [expr {$y + 0.155}] 5.2 [expr {$y + 0.445}]
     rect psc 4.815 [expr {$y + 0.215}] 4.985 [expr {$y + 0.385}]
@@ -323,8 +323,8 @@ proc write_driver {y} {
 
     # STACK between M3 and M4, under the row
     set stack [expr {$y + 2.085}]
-    strip [left wd_m3] [expr {$stack - 0.085}] [expr {$y + 2.4}]
-    strip [left wd_m4] [expr {$stack - 0.085}] [expr {$y + 2.4}]
+    strip [left wd_m3] [expr {$stack - 0.085}] [bottom wd_m3]
+    strip [left wd_m4] [expr {$stack - 0.085}] [bottom wd_m4]
     li [expr {[left wd_m3] - 0.085}] [expr {$stack - 0.085}] [expr {[left wd_m4] + 0.085}] [expr {$stack + 0.085}]
 
     # sources to VDD and the well tap
@@ -339,18 +339,18 @@ proc write_driver {y} {
     mcon 5.35 [expr {$y + 10.05}] x
 
     # WBL: both halves of M5 and M6 on one metal1 strap, then up on metal2
-    li [right wd_m5a] [expr {$y + 7.9}] [left wd_m5b] [expr {$y + 8.3}]
+    li [right wd_m5a] [expr {$y + 7.15}] [left wd_m5b] [expr {$y + 7.55}]
     set wbl [right wd_m6]
-    mcon $wbl [expr {$y + 2.4}]
-    mcon $wbl [expr {$y + 8.1}]
+    mcon $wbl [dev wd_m6 cy]
+    mcon $wbl [dev wd_m5a cy]
     m1 [expr {$wbl - 0.13}] [expr {$y + 2.25}] [expr {$wbl + 0.13}] [expr {$y + 9.16}]
     via1 $wbl [expr {$y + 9.0}] x
     m2 [expr {$wbl_x - 0.13}] [expr {$y + 8.87}] [expr {$wbl + 0.13}] [expr {$y + 9.13}]
 
     # DIN_B: NAND output to M3 and both inverter gates
     set dinb [right wd_m1]
-    mcon $dinb [expr {$y + 3.15}]
-    mcon $dinb [expr {$y + 7.35}]
+    mcon $dinb [dev wd_m3 cy]
+    mcon $dinb [dev wd_m1 cy]
     m1 [expr {$dinb - 0.115}] [expr {$y + 3.0}] [expr {$dinb + 0.115}] [expr {$y + 7.5}]
     li [right wd_m1] [expr {$y + 7.0}] [left wd_m2] [expr {$y + 7.4}]
     mcon 1.3 [gate_y wd_m5a] x

@@ -61,13 +61,16 @@ def read_energy():
     """Reads of a word of ones while DOUT shows zeros.
 
     Row 5 holds ones and row 6 zeros. Row 5 is read right after a read of
-    row 6 (cycle 3), after two idle cycles that follow one (cycle 7) and
-    after a write that follows one (cycle 10), so every DOUT bit rises in
-    each measured cycle. Cycle 0 writes ones and cycle 6 is idle, for the
-    write energy record."""
+    row 6 (cycle 3), after two idle cycles that follow one (cycle 7), after
+    a write of zeros that follows one (cycle 10) and after a write of ones
+    into row 7 that follows one (cycle 13), so every DOUT bit rises in each
+    measured cycle. DIN holds the ones of that write into cycle 13 and falls
+    at its CLK fall. Cycle 0 writes ones and cycle 6 is idle, for the write
+    energy record."""
     return [Cycle("W", 5, 0xFFFF), Cycle("W", 6, 0x0000), Cycle("R", 6), Cycle("R", 5),
             Cycle("R", 6), Cycle("I"), Cycle("I"), Cycle("R", 5),
-            Cycle("R", 6), Cycle("W", 6, 0x0000), Cycle("R", 5), Cycle("I")]
+            Cycle("R", 6), Cycle("W", 6, 0x0000), Cycle("R", 5),
+            Cycle("R", 6), Cycle("W", 7, 0xFFFF), Cycle("R", 5, 0xFFFF), Cycle("R", 6)]
 
 
 def column_access():

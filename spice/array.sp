@@ -2,7 +2,7 @@
 * array.sp : sixteen columns with their data flops
 * ============================================================================
 
-.subckt array VDD VSS CLKD WEN PRE_B SAE VREF
+.subckt array VDD VSS CLKD WE WEN PRE_B SAE VREF
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
@@ -11,22 +11,41 @@
 * ----------------------------------------------------------------------------
 * Data capture on CLK rise
 * ----------------------------------------------------------------------------
-Xflop_din0  VDD VSS CLKD DIN0  D0  DB0  input_flop
-Xflop_din1  VDD VSS CLKD DIN1  D1  DB1  input_flop
-Xflop_din2  VDD VSS CLKD DIN2  D2  DB2  input_flop
-Xflop_din3  VDD VSS CLKD DIN3  D3  DB3  input_flop
-Xflop_din4  VDD VSS CLKD DIN4  D4  DB4  input_flop
-Xflop_din5  VDD VSS CLKD DIN5  D5  DB5  input_flop
-Xflop_din6  VDD VSS CLKD DIN6  D6  DB6  input_flop
-Xflop_din7  VDD VSS CLKD DIN7  D7  DB7  input_flop
-Xflop_din8  VDD VSS CLKD DIN8  D8  DB8  input_flop
-Xflop_din9  VDD VSS CLKD DIN9  D9  DB9  input_flop
-Xflop_din10 VDD VSS CLKD DIN10 D10 DB10 input_flop
-Xflop_din11 VDD VSS CLKD DIN11 D11 DB11 input_flop
-Xflop_din12 VDD VSS CLKD DIN12 D12 DB12 input_flop
-Xflop_din13 VDD VSS CLKD DIN13 D13 DB13 input_flop
-Xflop_din14 VDD VSS CLKD DIN14 D14 DB14 input_flop
-Xflop_din15 VDD VSS CLKD DIN15 D15 DB15 input_flop
+* DIN reaches the flops only while WE is high. The flops keep DIN_B, so each
+* column takes its data from QB.
+Xgate_din0  VDD VSS DIN0  WE DG0  din_gate
+Xgate_din1  VDD VSS DIN1  WE DG1  din_gate
+Xgate_din2  VDD VSS DIN2  WE DG2  din_gate
+Xgate_din3  VDD VSS DIN3  WE DG3  din_gate
+Xgate_din4  VDD VSS DIN4  WE DG4  din_gate
+Xgate_din5  VDD VSS DIN5  WE DG5  din_gate
+Xgate_din6  VDD VSS DIN6  WE DG6  din_gate
+Xgate_din7  VDD VSS DIN7  WE DG7  din_gate
+Xgate_din8  VDD VSS DIN8  WE DG8  din_gate
+Xgate_din9  VDD VSS DIN9  WE DG9  din_gate
+Xgate_din10 VDD VSS DIN10 WE DG10 din_gate
+Xgate_din11 VDD VSS DIN11 WE DG11 din_gate
+Xgate_din12 VDD VSS DIN12 WE DG12 din_gate
+Xgate_din13 VDD VSS DIN13 WE DG13 din_gate
+Xgate_din14 VDD VSS DIN14 WE DG14 din_gate
+Xgate_din15 VDD VSS DIN15 WE DG15 din_gate
+
+Xflop_din0  VDD VSS CLKD DG0  DQ0  D0  input_flop
+Xflop_din1  VDD VSS CLKD DG1  DQ1  D1  input_flop
+Xflop_din2  VDD VSS CLKD DG2  DQ2  D2  input_flop
+Xflop_din3  VDD VSS CLKD DG3  DQ3  D3  input_flop
+Xflop_din4  VDD VSS CLKD DG4  DQ4  D4  input_flop
+Xflop_din5  VDD VSS CLKD DG5  DQ5  D5  input_flop
+Xflop_din6  VDD VSS CLKD DG6  DQ6  D6  input_flop
+Xflop_din7  VDD VSS CLKD DG7  DQ7  D7  input_flop
+Xflop_din8  VDD VSS CLKD DG8  DQ8  D8  input_flop
+Xflop_din9  VDD VSS CLKD DG9  DQ9  D9  input_flop
+Xflop_din10 VDD VSS CLKD DG10 DQ10 D10 input_flop
+Xflop_din11 VDD VSS CLKD DG11 DQ11 D11 input_flop
+Xflop_din12 VDD VSS CLKD DG12 DQ12 D12 input_flop
+Xflop_din13 VDD VSS CLKD DG13 DQ13 D13 input_flop
+Xflop_din14 VDD VSS CLKD DG14 DQ14 D14 input_flop
+Xflop_din15 VDD VSS CLKD DG15 DQ15 D15 input_flop
 
 * ----------------------------------------------------------------------------
 * Columns
@@ -86,6 +105,7 @@ Xcolumn15 VDD VSS WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 
 Cwire_pre_b PRE_B VSS 15f
 Cwire_sae   SAE   VSS 15f
 Cwire_wen   WEN   VSS 15f
+Cwire_we    WE    VSS 15f
 Cwire_clkd  CLKD  VSS 30f
 Cwire_vref  VREF  VSS 15f
 

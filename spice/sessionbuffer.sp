@@ -15,10 +15,11 @@ Xdecoder VDD VSS CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + CLKD WEN PRE_B SAE decoder
 
-* The data flops take a clock only in cycles that write, so reads and idle
-* cycles leave them and their clock wire still.
+* The data flops take a clock only in cycles that write, and DIN reaches
+* them only while WE is high, so reads and idle cycles leave them, their
+* clock wire and their masters still.
 Xdata_clock VDD VSS CLKD WE VSS VSS DATA_CLK clock_gate
-Xarray VDD VSS DATA_CLK WEN PRE_B SAE VREF
+Xarray VDD VSS DATA_CLK WE WEN PRE_B SAE VREF
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15

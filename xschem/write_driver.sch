@@ -7,16 +7,16 @@ E {}
 T {write_driver.sch : write bitline driver, DIN gated by WEN} -300 -320 0 0 0.3 0.3 {}
 T {M1: NAND pull-up, drives the M5 and M6 gates} -120 60 0 0 0.2 0.2 {}
 T {M2: matches M1} 160 60 0 0 0.2 0.2 {}
-T {M3: stacked, 1.5 for the M5 gate} -120 280 0 0 0.2 0.2 {}
+T {M3: stacked, 0.84 for the M5 and M6 gates} -120 280 0 0 0.2 0.2 {}
 T {M4: matches M3} -120 480 0 0 0.2 0.2 {}
-T {M5: W 6, WBL rise 0.2 ns at ss_cold into 56 fF} 440 60 0 0 0.2 0.2 {}
-T {M6: W 3, WBL fall 0.12 ns at ss_cold} 440 280 0 0 0.2 0.2 {}
+T {M5: W 3, WBL rise 0.23 ns at ss_cold, small gate to restore after a write} 440 60 0 0 0.2 0.2 {}
+T {M6: W 1.5, WBL fall 0.12 ns at ss_cold} 440 280 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -210 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -300 -180 0 0 {name=p3 lab=DIN}
 C {iopin.sym} -300 -150 0 0 {name=p4 lab=WEN}
 C {iopin.sym} -300 -120 0 0 {name=p5 lab=WBL}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=DIN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=DIN_B}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 0 {name=M2 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -32,7 +32,7 @@ C {lab_pin.sym} 300 -30 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 260 0 0 0 {name=l6 lab=WEN}
 C {lab_pin.sym} 300 30 0 1 {name=l7 lab=DIN_B}
 C {lab_pin.sym} 300 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M3 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=M3 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 190 0 1 {name=l9 lab=DIN_B}
 C {lab_pin.sym} -20 220 0 0 {name=l10 lab=DIN}
 C {lab_pin.sym} 20 250 0 1 {name=l11 lab=STACK}
 C {lab_pin.sym} 20 220 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 390 0 1 {name=l13 lab=STACK}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=WEN}
 C {lab_pin.sym} 20 450 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 420 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M5 L=0.15 W=6 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M5 L=0.15 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 580 -30 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 540 0 0 0 {name=l18 lab=DIN_B}
 C {lab_pin.sym} 580 30 0 1 {name=l19 lab=WBL}
 C {lab_pin.sym} 580 0 0 1 {name=l20 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M6 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 560 220 0 0 {name=M6 L=0.15 W=1.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
