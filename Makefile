@@ -379,10 +379,12 @@ record-temperatures: netlists build/layout/column.gds
 	  --out $(TEMPERATURE_RUN)/model > $(TEMPERATURE_RUN)/model.txt
 	cat $(TEMPERATURE_RUN)/model.txt
 
-# The read_energy deck at tt again, measuring the write of ones into row 5 in
-# cycle 0 and the idle cycle 6, for the energy of a refreshed row
+# The read_energy deck at tt again, measuring the write of ones into row 7 in
+# cycle 12, after a read, and the idle cycle 6, for the energy of a refreshed
+# row. Cycle 0 starts from the operating point, where the replica port's
+# clock gate may start enabled and clock the port once.
 WRITE_RUN      := build/record/write_energy
-WRITE_MEASURES := meas tran write_charge integ i(vdd) from=15n to=25n\nmeas tran idle_charge integ i(vdd) from=75n to=85n\nlet write_energy = -1e12*write_charge*v(vdd)[0]\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\necho "write_energy_pj = $$\&write_energy"\necho "idle_cycle_pj = $$\&idle_energy"
+WRITE_MEASURES := meas tran write_charge integ i(vdd) from=135n to=145n\nmeas tran idle_charge integ i(vdd) from=75n to=85n\nlet write_energy = -1e12*write_charge*v(vdd)[0]\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\necho "write_energy_pj = $$\&write_energy"\necho "idle_cycle_pj = $$\&idle_energy"
 
 .PHONY: record-write_energy
 

@@ -249,7 +249,7 @@ logic_bench, and refresh_ratio is the interval of the code over the
 array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
-clean-clone CI runs of commits de14027 and 7eba310, alike). Model and transistor retention are the
+clean-clone CI run of commit a6e464c). Model and transistor retention are the
 model's weakest row and the trial's bracket, for the sample with the
 largest error.
 
@@ -263,30 +263,33 @@ largest error.
      - refresh_ratio
    * - tt
      - 5.03% in all 3
-     - 107.8 ms, 102.7 to 113.2 ms
-     - 0.752, 0.787
+     - 107.4 ms, 102.3 to 112.8 ms
+     - 0.714, 0.782
    * - ss_cold
-     - 17.99% (missed, two trials), 9.38%, 9.38%
-     - 32.53 s, 30.97 to 39.66 s
-     - 0.803, 0.882
+     - 5.24%, 5.03%, 5.03%
+     - 41.08 s, 39.03 to 39.11 s
+     - 0.759, 0.868
    * - ff_hot
      - 5.03% in all 3
-     - 586.3 us, 558.2 to 615.5 us
-     - 0.683, 0.706
+     - 548.3 us, 522.0 to 575.6 us
+     - 0.669, 0.701
    * - sf_cold
-     - 9.38%, 5.03%, 5.03%
-     - 7.020 s, 6.683 to 7.747 s
-     - 0.809, 0.869
+     - 5.03% in all 3
+     - 7.993 s, 7.610 to 8.392 s
+     - 0.763, 0.852
    * - fs_hot
      - 5.03% in all 3
-     - 1,761 us, 1,677 to 1,849 us
-     - 0.650, 0.667
+     - 1,776 us, 1,691 to 1,865 us
+     - 0.641, 0.664
 
-At ss_cold sample 1 the model puts row 15, read back right after its write,
-weakest at 32.53 s, and the transistor trial reads it as one up to 37.73 s,
-so a second trial was needed and the error is 17.99%. The other rows agree
-with the model within the rungs. The same row moves the ss_cold tolerance
-record by -10.9%, so it stands in signoff/pending with that record.
+At ss_cold sample 1 the model puts row 1 weakest at 41.08 s, and the
+transistor trial reads it as one at 39.03 s and as zero at 39.11 s, so the
+model is 5.24% long. Row 15, read back right after its write, stands at
+54.10 s in the model. Before the write driver's output stage was halved
+(commit a6e464c) the model put it weakest at 32.53 s while the trial read it
+as one up to 37.73 s, and the error there was 17.99%. The same row moves the
+ss_cold tolerance record by -10.9%, a record that was not run again on the
+smaller driver, so it stands in signoff/pending with that record.
 
 Where the figure is 5.03%, the candidates failed on the rung just above the
 prediction and the lower end is the round of every row, so the model lies

@@ -597,8 +597,11 @@ across T3 of any cell whose node X is at ground.
 **Read energy at 1.98 V.** read_energy gives 10.82 pJ at ss_cold_hv,
 14.79 pJ at ff_hot_hv, 10.84 pJ at ff_cold_hv and 11.12 pJ at fs_cold, and
 12.94 pJ at the sign-off corner fs_hot, against 10 pJ specified at tt, where
-it is 9.03 pJ. The row binds at tt alone, so these are not misses of the row,
-but the datasheet must give the read energy over the supply range. The
+it was 9.03 pJ. These runs precede the DIN gate and the smaller write
+driver of commit a6e464c and the testbench's fourth read, which give
+9.43 pJ at tt and 13.46 pJ at fs_hot (datasheet Section 4.2). The row binds
+at tt alone, so these are not misses of the row, but the datasheet must
+give the read energy over the supply range. The
 energy follows the square of the supply: the 6.96 pJ of ss_cold at 1.62 V
 scales to 10.40 pJ at 1.98 V, against 10.82 pJ at ss_cold_hv. The hot excess
 was split on copies of the ff_hot_hv and ff_cold_hv decks with two more

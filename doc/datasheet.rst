@@ -21,7 +21,8 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit 4c6cee3.
+the sign-off rows come from the clean-clone CI run of commit a6e464c, whose
+checkerboard at sf_cold was run again alone with signoff sim on that commit.
 
 2 Function and ports
 --------------------
@@ -179,9 +180,9 @@ sense amplifier.
      - specified
      - every bench
    * - Read access
-     - 1.96 ns
+     - 1.97 ns
      - 4 ns (stretch 2 ns)
-     - ss_cold, worst of 8 mismatch samples (1.93 ns nominal), column_access
+     - ss_cold, worst of 8 mismatch samples (1.92 ns nominal), column_access
    * - Read access, slowest crossing
      - 2.54 ns
      - 4 ns
@@ -285,24 +286,24 @@ Section 9.
      - checkerboard, as above
    * - Read access, ns (4)
      - 1.62
-     - 1.93
-     - 1.91
+     - 1.92
+     - 1.90
      - 1.68
      - 1.72
-     - column_access, extracted column, nominal, CI run of commit 4c6cee3
+     - column_access, extracted column, nominal, CI run of commit a6e464c
    * - Write time, ns (3)
      - 0.66
      - 0.51
      - 0.84
-     - 0.68
+     - 0.67
      - 0.71
      - as above
    * - Zero-read margin, mV (78)
-     - 143
-     - 161
+     - 140
+     - 162
      - 160
      - 161
-     - 130
+     - 127
      - column_access, extracted column, nominal
    * - Device voltage, column, V (1.98)
      - 2.09 (missed)
@@ -313,20 +314,21 @@ Section 9.
      - column_access, extracted column, nominal
    * - Device voltage, macro, V (1.98)
      - 2.19 (missed)
-     - 2.04 (missed)
-     - 1.94
      - 2.03 (missed)
+     - 1.95
+     - 2.02 (missed)
      - 2.35 (missed)
      - checkerboard, whole macro, nominal
    * - Read energy, pJ (10 at tt)
-     - 9.03
-     - 6.96
-     - 8.75
-     - 6.78
-     - 12.94
+     - 9.43
+     - 7.27
+     - 9.07
+     - 7.08
+     - 13.46
      - read_energy, whole macro with extracted columns, nominal, with each
        DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire, the tt figure
-       from CI and the others from make record-crossings
+       from CI and the others from signoff sim read_energy at each corner on
+       commit a6e464c
    * - Nominal retention
      - 126.3 ms
      - 48.05 s
@@ -343,29 +345,30 @@ Section 9.
      - model of the corner's nominal table, Section 5.1
    * - Model against transistors, % (15)
      - 5.03
-     - 17.99 (missed)
+     - 5.24
      - 5.03
-     - 9.38
+     - 5.03
      - 5.03
      - model_agreement, worst of 3 samples, model against one trial on the
-       extracted column, two at ss_cold sample 1
+       extracted column
    * - Refresh ratio (0.5 to 0.9)
-     - 0.752, 0.787
-     - 0.803, 0.882
-     - 0.683, 0.706
-     - 0.809, 0.869
-     - 0.650, 0.667
+     - 0.714, 0.782
+     - 0.759, 0.868
+     - 0.669, 0.701
+     - 0.763, 0.852
+     - 0.641, 0.664
      - calibration, 2 samples, model with cells drawn from each sample's
        characterised extracted column
 
-The headline figure is the worst-sample retention at ff_hot, 540.1 us over 16
-mismatch samples (540.1 to 596.4 us, each bracketed by a fail less than 1%
+The headline figure is the worst-sample retention at ff_hot, 521.9 us over 16
+mismatch samples (521.9 to 605.6 us, each bracketed by a fail less than 1%
 above) against a limit of 1.5 us and a stretch of 10 us (retention, extracted
 column). The sense amplifier's offset on the drawn column is 48 to 77 mV as
 mean plus three sigma over 30 samples a corner, and the zero-read margin's
 limit of 78 mV holds all of it (make record-offset). The read energy at
-1.98 V is 10.8 to 14.8 pJ at the crossings, above the 10 pJ that binds at tt
-alone (crossings document, Section 6).
+1.98 V is 13.46 pJ at fs_hot, and was 10.8 to 14.8 pJ at the crossings on
+commit de8b770, before the DIN gate and the smaller write driver, above the
+10 pJ that binds at tt alone (crossings document, Section 6).
 
 5 Retention
 -----------
@@ -764,11 +767,12 @@ corner, is met.
 A refresh of one row is a read and a write of the same word in two cycles.
 The energy of a write was measured on the read_energy deck at tt by make
 record-write_energy, which runs the deck that signoff writes again with
-measures on its cycle 0, a write of ones into row 5, and on cycle 6, an idle
-cycle after another. The read is the costliest of the deck's three reads of
-ones while DOUT shows zeros. The energies at tt are given in the following
-table (whole macro with extracted columns, nominal, with each DOUT loaded by
-one sky130_fd_sc_hd__inv_1 and no wire, commit de8b770).
+measures on its cycle 12, a write of ones into row 7 after a read, and on
+cycle 6, an idle cycle after another. The read is the costliest of the
+deck's four reads of ones while DOUT shows zeros. The energies at tt are
+given in the following table (whole macro with extracted columns, nominal,
+with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire, commit
+a6e464c).
 
 .. list-table::
    :header-rows: 1
@@ -778,28 +782,29 @@ one sky130_fd_sc_hd__inv_1 and no wire, commit de8b770).
      - Energy
      - Run
    * - Read of a word of ones
-     - 9.03 pJ
-     - make record-write_energy, cycle 10, a read after a write
+     - 9.43 pJ
+     - make record-write_energy, cycle 13, a read after a write of ones
    * - Write of a word of ones
-     - 7.89 pJ
-     - make record-write_energy, cycle 0
+     - 7.40 pJ
+     - make record-write_energy, cycle 12
    * - Idle cycle
      - 1.14 pJ
      - make record-write_energy, cycle 6
    * - Refresh of one row
-     - 16.92 pJ
+     - 16.82 pJ
      - read and write
 
-The write in cycle 0 is the first cycle of the run, into cells that start
-from the deck's operating point. Charging the 16 storage nodes by about 1 V
-draws only about 0.2 pJ of it, so the cells' state before the write moves
-the figure little. While the clock runs, an idle cycle costs 1.14 pJ at tt,
-0.11 mW at 100 MHz, because the clock gates hold the data flip-flops and the
-replica port still.
+The write is measured away from the start of the run, because the replica
+port's clock gate can start from the operating point enabled and clock the
+port once in cycle 0. Charging the 16 storage nodes by about 1 V draws only
+about 0.2 pJ of a write, so the cells' state before it moves the figure
+little. While the clock runs, an idle cycle costs 1.14 pJ at tt, 0.11 mW at
+100 MHz, because the clock gates hold the data flip-flops and the replica
+port still.
 
 The refresh power, 16 times the row's energy per refresh interval, is given
 in the following table. It uses the tt energy at every corner. At fs_hot the
-read costs 12.94 pJ, 43% more than at tt, and the write was not measured
+read costs 13.46 pJ, 43% more than at tt, and the write was not measured
 there. The macro's leakage with the clock stopped is not included, and was
 measured only at two 1.98 V crossings (crossings document, Section 6).
 
@@ -825,11 +830,11 @@ measured only at two 1.98 V crossings (crossings document, Section 6).
      - code on the nominal table
    * - ff_hot
      - 389.1 us
-     - 0.70 uW
+     - 0.69 uW
      - code on the nominal table
    * - ff_hot, 1,000 dies
      - 297 to 389 us
-     - 0.70 to 0.91 uW
+     - 0.69 to 0.91 uW
      - record-dies
    * - fs_hot
      - 1.126 ms
@@ -837,7 +842,7 @@ measured only at two 1.98 V crossings (crossings document, Section 6).
      - code on the nominal table
    * - ss_cold, sf_cold
      - 28.86 s, 6.040 s
-     - 9.4 pW, 45 pW
+     - 9.3 pW, 45 pW
      - code on the nominal table
 
 8 Layout and area
@@ -901,14 +906,17 @@ The pending list holds every item below, with its cause.
   are not tried yet.
 * The ss_cold retention moves by -10.9% with gmin, abstol and chgtol 100
   times lower, against 2%, through the row read back right after its write
-  (retention document, Section 5.2). The same row holds 16% to 22% longer
-  in the transistor trial than in the model at ss_cold sample 1, so
-  model_agreement is missed there at 17.99%.
+  (retention document, Section 5.2).
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* CI took 256 and 302 CPU minutes against 190 in its last two clean-clone
-  runs, 196 in an earlier run on a faster machine, and the checkerboard,
+* A read of ones between two writes of ones costs 10.42 pJ at tt in a
+  longer copy of the read_energy deck, above the 10 pJ that the testbench's
+  four reads meet (design failure note, Read energy above 10 pJ after a
+  write of ones).
+* CI took 242, 256 and 302 CPU minutes against 190 in the clean-clone runs
+  of commits 5ceafa6, 9df55fc and 4c6cee3, 196 in an earlier run on a
+  faster machine, and the checkerboard,
   retention, calibration and read_energy runs each exceed their CPU budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its

@@ -163,9 +163,9 @@ with its state.
 
 The first landed macro was run on a clean clone and its waveforms were read.
 Five cases came out of that reading, a sixth came from the first
-clean-clone run after the repairs and a seventh from a later reading of the
-read_energy testbench. The table gives each with its repair and
-the run that now covers it.
+clean-clone run after the repairs and a seventh and an eighth from later
+readings of the read_energy testbench. The table gives each with its repair
+and the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +238,13 @@ the run that now covers it.
        cost 11.10 pJ.
      - Data flops and idle replica port clock-gated (design failure note,
        Read energy above 10 pJ when DOUT switches).
-     - read_energy, three such reads.
+     - read_energy, four such reads.
+   * - 8
+     - A read of ones right after a write of ones, DIN changing, cost
+       10.30 pJ.
+     - Write driver output stage halved, DIN gated by WE (design failure
+       note, Read energy above 10 pJ after a write of ones).
+     - read_energy, the fourth read.
 
 4 Review after the drawn column
 -------------------------------
@@ -264,11 +270,10 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        from 0.86 to 1.16 of the model's prediction on its two to four
        weakest rows, and one round of every row at 0.952 of the prediction
        (design failure note, Agreement round of every row at the top rung).
-     - model_agreement at the five corners with 3 samples, 14 runs
-       bracketed by their one trial and ss_cold sample 1 by a second one,
-       5.03% to 17.99%, the last missed on the row read back after its write
-       (clean-clone CI run of commit 7eba310, README Section 2). The CPU
-       minutes of every bench are recorded in each landing's closing note.
+     - model_agreement at the five corners with 3 samples, each bracketed
+       by its one trial, 5.03% to 5.24% (clean-clone CI run of commit
+       a6e464c, README Section 2). The CPU minutes of every bench are
+       recorded in each landing's closing note.
    * - 21
      - With the macro's clock held low while REP_CE is low, no CLK rise
        would capture REP_WE low after the last replica write, so the
@@ -361,9 +366,8 @@ run that covers it.
        and sample, with the retention deck's own lines for gmin, abstol
        and chgtol.
      - model_agreement at the five corners with 3 samples, bracketed by one
-       trial or, where it does not straddle the fail, two, 5.03% to 17.99%
-       (clean-clone CI run of commit 7eba310; ss_cold sample 1 missed and in
-       signoff/pending).
+       trial or, where it does not straddle the fail, two, 5.03% to 5.24%
+       (clean-clone CI run of commit a6e464c, one trial in every run).
    * - 2
      - The kit's mismatch draws follow the order in which instances are
        parsed, so a lone cell would draw other thresholds than the column

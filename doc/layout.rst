@@ -123,7 +123,7 @@ is not part of CI.
 --------------
 
 ``signoff run signoff/column.toml`` (signoff 1.6c, on the layout of commit
-0021f34) ends SIGNOFF PASS. The checks and their results are given in the
+a6e464c) ends SIGNOFF PASS. The checks and their results are given in the
 following table.
 
 =============  ====================================================  =========

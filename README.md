@@ -40,7 +40,8 @@ schematics in `xschem/`, the levels above are SPICE in `spice/`.
  +------------+ |            |        | with rows 8 to 15 tied to VSS      |
    | data clock v            v        +-------------------------------------+
  +-----------------------------------+                   | REP_Q
- | array: input_flop x16, column x16 |
+ | array: din_gate x16, input_flop   |
+ | x16, column x16                   |
  | column = bitcell x16, precharge,  |
  | write_driver, sense_amp           |
  +-----------------------------------+
@@ -56,25 +57,27 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit 4c6cee3 made on 2026-12-24, with an empty HOME and the shared
-documents beside it, which ended `SIGNOFF PASS` for the column and
-`SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-233 tests passed, 2,805 s of wall time on 8 cores, 302 CPU minutes). The
-commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+commit a6e464c made on 2026-12-25, with an empty HOME and the shared
+documents beside it (233 tests passed, `SIGNOFF PASS` for the column). That
+run lost the checkerboard at sf_cold to the machine's memory, because other
+simulations ran beside it, so the sf_cold checkerboard figures come from
+`signoff sim signoff/sessionbuffer.toml checkerboard --corner sf_cold` on the
+same commit. The commits after it change only documents and the write
+window of `make record-write_energy`. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
-| retention | at least 1.5 us | 540.1 us worst of 16 samples, 540.1 to 596.4 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
-| retention_stretch | at least 10 us | 541.7 us | ff_hot, 16 samples | retention | met |
-| read_access | at most 4 ns | 1.96 ns worst of 8 samples, 1.93 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_access_stretch | at most 2 ns | 1.96 ns | ss_cold, 8 samples | column_access | met |
+| retention | at least 1.5 us | 521.9 us worst of 16 samples, 521.9 to 605.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention_stretch | at least 10 us | 521.9 us | ff_hot, 16 samples | retention | met |
+| read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 9.03 pJ, the costliest of three reads of ones while DOUT shows zeros, with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire | tt | read_energy | met |
-| refresh_ratio | 0.5 to 0.9 | 0.650 to 0.882, worst 0.882 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
-| model_agreement | at most 15% | 5.03% to 17.99%, worst at ss_cold sample 1 (two trials), 9.38% at ss_cold samples 2 and 3 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | missed at ss_cold sample 1 on the row read back after its write, pending |
+| read_energy | at most 10 pJ | 9.43 pJ, the costliest of four reads of ones while DOUT shows zeros, with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire | tt | read_energy | met; a read between two writes of ones costs 10.42 pJ outside the testbench (pending read_energy_patterns) |
+| refresh_ratio | 0.5 to 0.9 | 0.641 to 0.868, worst 0.868 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
+| model_agreement | at most 15% | 5.03% to 5.24%, worst at ss_cold sample 1 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | met |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
 | logic_routing | 0 violations | 0 | sky130hd, ORFS | logic_flow | met |
@@ -85,12 +88,12 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.04 V ss_cold, 1.94 V ff_hot, 2.03 V sf_cold, 2.35 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
+| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.03 V ss_cold, 1.95 V ff_hot, 2.02 V sf_cold, 2.35 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
 | device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.93 V sf_cold, 2.25 V fs_hot | column_access, nominal | unmet after four recorded attempts, pending |
 | replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
 | dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
 | both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
-| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 143 mV tt, 161 mV ss_cold, 160 mV ff_hot, 161 mV sf_cold, 130 mV fs_hot | column_access, nominal | met |
+| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 140 mV tt, 162 mV ss_cold, 160 mV ff_hot, 161 mV sf_cold, 127 mV fs_hot | column_access, nominal | met |
 | column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
 The drawn column has a configuration of its own, `signoff/column.toml`, which
@@ -114,7 +117,7 @@ judged (logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at
 tt), and the precharge released from the SAE tap (read_energy). On patched
 copies signoff sim gave refresh_ratio 5.08 and 8.56 (calibration and design
 review documents), and in the CI run above the precharge fault gave
-read_energy 13.06 pJ.
+read_energy 13.46 pJ.
 
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
@@ -125,12 +128,19 @@ so they stand unmet with their best figures (design failure note, Stored
 zero pushed below ground).
 
 The read_energy testbench reads a word of ones while DOUT shows zeros, right
-after a read, after two idle cycles and after a write, and its figure is the
-costliest of the three (8.63, 8.91 and 9.03 pJ at tt). Every output latch
-and DOUT line switches in those reads. Two clock gates (leaf clock_gate)
-clock the data flops only in cycles with WE high and the replica port only
-in cycles that use it, which took 2.07 pJ off each read (design failure
-note, Read energy above 10 pJ when DOUT switches).
+after a read, after two idle cycles, after a write of zeros and after a
+write of ones with DIN falling at the read's CLK fall, and its figure is the
+costliest of the four (8.63, 8.91, 8.95 and 9.43 pJ at tt). Every output
+latch and DOUT line switches in those reads. Two clock gates (leaf
+clock_gate) clock the data flops only in cycles with WE high and the replica
+port only in cycles that use it, which took 2.07 pJ off each read (design
+failure note, Read energy above 10 pJ when DOUT switches). A DIN gate (leaf
+din_gate) holds each data flop's input while WE is low, and the write
+driver's output stage is half its former width, which took the read after a
+write of ones from 10.30 to 9.43 pJ (design failure note, Read energy above
+10 pJ after a write of ones). A read of ones between two writes of ones
+still costs 10.42 pJ in a longer copy of the deck (pending
+read_energy_patterns).
 
 The zero read has a static margin since PRE_B rises together with RWL
 (design failure note, Zero read drawn down by node X). The whole macro then
@@ -148,7 +158,7 @@ Each block's short bench was also run once outside CI at eight crossings of
 the supply, temperature and passive ranges (crossings document,
 `make record-crossings`). Nothing failed to read or write there, device
 voltage is missed at every 1.98 V crossing, and read access is slowest at
-slow and hot (2.54 ns at ss_hot against 1.93 ns at ss_cold).
+slow and hot (2.54 ns at ss_hot on commit de8b770, against 1.92 ns at ss_cold).
 
 The retention bench writes ones into the 16 rows in a fixed order, stops the
 clock for the hold and reads chosen rows through the real precharge, SAE
@@ -210,32 +220,23 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-In the CI run above the whole run took 18,125 CPU s (302 CPU minutes, user
-and system time of `.ci/run` and its children), with no other simulation on
-the machine. A second clean-clone run, of commit 9df55fc, which changes only
-documents, gave the same figures in 15,352 CPU s (256 CPU minutes, 2,345 s of
-wall time). Sampled per bench in that second run, the checkerboard took
-5,196 CPU s for five corners (1,039 s a corner against 480 budgeted), with
-the calibrator driving its replica port in d_cosim; retention 4,128 s (258 s
-a sample against 180); model_agreement 2,584 s for 15 runs (172 s a run
-against 210); calibration 982 s for its 10 runs and the planted T1 fault's
-run; read_energy 854 s for its own run and the planted precharge fault's run
-of the same deck; column_access 710 s; the tests, logic benches, flow and the
-tracking fault the rest. The first run gave checkerboard 5,764, retention
-4,621, model_agreement 3,481, calibration 1,139, read_energy 1,023 and
-column_access 989. calibration and model_agreement share one
-characterisation a corner and sample, the characterisation's hold transient
-no longer plays the write phase, and the model_agreement trial writes a
-stimulus whose rounds carry only the slots that they read. The earlier
-clean-clone run of commit 2893498 took 196 CPU minutes with the same decks
-but read_energy's, and retention, whose deck did not change, took 1.5 to 1.7
-times its CPU of that run here, so this machine ran slower than then. The
-checkerboard at tt took 937 CPU s before the clock gates and 944 s after
-them, run side by side on commits 690d3e1 and 4c6cee3. read_energy now plays
-twelve cycles rather than six (454 CPU s at tt in make record-write_energy).
-The whole is over the 190 CPU minutes of the architecture, and at the second
-run's CPU a 2-core machine would need about 128 minutes, over the 120 that
-CI may take (pending ci_cpu).
+The CPU time of the CI run above is not given, because other simulations ran
+beside it and it lost one corner. The clean-clone run of commit 5ceafa6, the
+design before the DIN gate (exit 0, 233 tests passed), took 14,503 CPU s
+(242 CPU minutes, user and system time of `.ci/run` and its children,
+sampled per bench) with other simulations on the machine: the checkerboard
+4,556 CPU s for five corners (911 s a corner against 480 budgeted), with the
+calibrator driving its replica port in d_cosim; retention 3,445 s (215 s a
+sample against 180); model_agreement 3,359 s for 15 runs (224 s a run
+against 210); calibration 1,151 s for its 10 runs and the planted T1
+fault's run; column_access 896 s; read_energy 894 s for its own run and the
+planted precharge fault's run of the same deck; the tests, logic benches,
+flow and the tracking fault the rest. The clean-clone runs of commits
+9df55fc and 4c6cee3, with no other simulation on the machine, took 256 and
+302 CPU minutes. read_energy now plays fifteen cycles rather than twelve
+(510 CPU s at tt in signoff sim on commit a6e464c). The whole is over the
+190 CPU minutes of the architecture, and a 2-core machine would need about
+121 to 151 minutes, over the 120 that CI may take (pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
