@@ -21,8 +21,8 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit a6e464c, whose
-checkerboard at sf_cold was run again alone with signoff sim on that commit.
+the sign-off rows come from the clean-clone CI run of commit a81805c, which
+gave the same figures as the run of a6e464c wherever both gave one.
 
 2 Function and ports
 --------------------
@@ -914,10 +914,10 @@ The pending list holds every item below, with its cause.
   longer copy of the read_energy deck, above the 10 pJ that the testbench's
   four reads meet (design failure note, Read energy above 10 pJ after a
   write of ones).
-* CI took 242, 256 and 302 CPU minutes against 190 in the clean-clone runs
-  of commits 5ceafa6, 9df55fc and 4c6cee3, 196 in an earlier run on a
-  faster machine, and the checkerboard,
-  retention, calibration and read_energy runs each exceed their CPU budget.
+* CI took 198 CPU minutes against 190 in the clean-clone run of commit
+  a81805c (242, 256 and 302 in the runs of 5ceafa6, 9df55fc and 4c6cee3),
+  and the checkerboard, retention, calibration and read_energy runs each
+  exceed their CPU budget.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -57,13 +57,11 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit a6e464c made on 2026-12-25, with an empty HOME and the shared
-documents beside it (233 tests passed, `SIGNOFF PASS` for the column). That
-run lost the checkerboard at sf_cold to the machine's memory, because other
-simulations ran beside it, so the sf_cold checkerboard figures come from
-`signoff sim signoff/sessionbuffer.toml checkerboard --corner sf_cold` on the
-same commit. The commits after it change only documents and the write
-window of `make record-write_energy`. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+commit a81805c made on 2026-12-25, with an empty HOME and the shared
+documents beside it, which ended `SIGNOFF PASS` for the column and
+`SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
+233 tests passed, 2,040 s of wall time on 8 cores, 198 CPU minutes). The
+commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
@@ -220,23 +218,20 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-The CPU time of the CI run above is not given, because other simulations ran
-beside it and it lost one corner. The clean-clone run of commit 5ceafa6, the
-design before the DIN gate (exit 0, 233 tests passed), took 14,503 CPU s
-(242 CPU minutes, user and system time of `.ci/run` and its children,
-sampled per bench) with other simulations on the machine: the checkerboard
-4,556 CPU s for five corners (911 s a corner against 480 budgeted), with the
-calibrator driving its replica port in d_cosim; retention 3,445 s (215 s a
-sample against 180); model_agreement 3,359 s for 15 runs (224 s a run
-against 210); calibration 1,151 s for its 10 runs and the planted T1
-fault's run; column_access 896 s; read_energy 894 s for its own run and the
-planted precharge fault's run of the same deck; the tests, logic benches,
-flow and the tracking fault the rest. The clean-clone runs of commits
-9df55fc and 4c6cee3, with no other simulation on the machine, took 256 and
-302 CPU minutes. read_energy now plays fifteen cycles rather than twelve
-(510 CPU s at tt in signoff sim on commit a6e464c). The whole is over the
-190 CPU minutes of the architecture, and a 2-core machine would need about
-121 to 151 minutes, over the 120 that CI may take (pending ci_cpu).
+In the CI run above the whole run took 11,851 CPU s (198 CPU minutes, user
+and system time of `.ci/run` and its children, sampled per bench), with no
+other simulation on the machine: the checkerboard 3,982 CPU s for five
+corners (796 s a corner against 480 budgeted), with the calibrator driving
+its replica port in d_cosim; retention 2,895 s (181 s a sample against 180);
+model_agreement 2,316 s for 15 runs (154 s a run against 210); read_energy
+999 s for its own run and the planted precharge fault's run of the same deck
+(fifteen cycles); calibration 844 s for its 10 runs and the planted T1
+fault's run; column_access 665 s; the tests, logic benches, flow, column
+configuration and the tracking fault the rest. The clean-clone runs of
+commits 5ceafa6 (with other simulations on the machine), 9df55fc and
+4c6cee3 took 242, 256 and 302 CPU minutes. The whole is over the 190 CPU
+minutes of the architecture, and a 2-core machine would need about 99 of
+the 120 minutes that CI may take (pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
