@@ -914,10 +914,11 @@ The pending list holds every item below, with its cause.
   longer copy of the read_energy deck, above the 10 pJ that the testbench's
   four reads meet (design failure note, Read energy above 10 pJ after a
   write of ones).
-* CI took 198 CPU minutes against 190 in the clean-clone run of commit
-  a81805c (242, 256 and 302 in the runs of 5ceafa6, 9df55fc and 4c6cee3),
-  and the checkerboard, retention, calibration and read_energy runs each
-  exceed their CPU budget.
+* CI took 191 CPU minutes against 190 in the clean-clone run of commit
+  02736bd (198, 242, 256 and 302 in the runs of a81805c, 5ceafa6, 9df55fc
+  and 4c6cee3), and the checkerboard, calibration and read_energy runs each
+  exceed their CPU budget. Retention took 174 CPU s a sample in that run
+  against 180, and 181 s in the run of a81805c.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -65,7 +65,7 @@ def read_energy():
     a write of zeros that follows one (cycle 10) and after a write of ones
     into row 7 that follows one (cycle 13), so every DOUT bit rises in each
     measured cycle. DIN holds the ones of that write into cycle 13 and falls
-    at its CLK fall. Cycle 0 writes ones and cycle 6 is idle, for the write
+    at its CLK fall. Cycle 12 and the idle cycle 6 also serve the write
     energy record."""
     return [Cycle("W", 5, 0xFFFF), Cycle("W", 6, 0x0000), Cycle("R", 6), Cycle("R", 5),
             Cycle("R", 6), Cycle("I"), Cycle("I"), Cycle("R", 5),

@@ -218,20 +218,22 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-In the CI run above the whole run took 11,851 CPU s (198 CPU minutes, user
+In the clean-clone CI run of commit 02736bd, which changes only documents
+after the run above, the whole run took 11,466 CPU s (191 CPU minutes, user
 and system time of `.ci/run` and its children, sampled per bench), with no
-other simulation on the machine: the checkerboard 3,982 CPU s for five
-corners (796 s a corner against 480 budgeted), with the calibrator driving
-its replica port in d_cosim; retention 2,895 s (181 s a sample against 180);
-model_agreement 2,316 s for 15 runs (154 s a run against 210); read_energy
-999 s for its own run and the planted precharge fault's run of the same deck
-(fifteen cycles); calibration 844 s for its 10 runs and the planted T1
-fault's run; column_access 665 s; the tests, logic benches, flow, column
-configuration and the tracking fault the rest. The clean-clone runs of
-commits 5ceafa6 (with other simulations on the machine), 9df55fc and
-4c6cee3 took 242, 256 and 302 CPU minutes. The whole is over the 190 CPU
-minutes of the architecture, and a 2-core machine would need about 99 of
-the 120 minutes that CI may take (pending ci_cpu).
+other simulation on the machine: the checkerboard 3,989 CPU s for five
+corners (798 s a corner against 480 budgeted), with the calibrator driving
+its replica port in d_cosim; retention 2,786 s (174 s a sample against 180,
+181 s in the run above); model_agreement 2,175 s for 15 runs (145 s a run
+against 210); read_energy 955 s for its own run and the planted precharge
+fault's run of the same deck (fifteen cycles); calibration 767 s for its 10
+runs and the planted T1 fault's run; column_access 651 s; the tests, logic
+benches, flow, column configuration and the tracking fault the rest. The
+run above took 198 CPU minutes, and the clean-clone runs of commits 5ceafa6
+(with other simulations on the machine), 9df55fc and 4c6cee3 took 242, 256
+and 302. The whole is over the 190 CPU minutes of the architecture, and a
+2-core machine would need about 96 of the 120 minutes that CI may take
+(pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
 column with its largest step at 1 ns (4,281 CPU s for five corners in the CI
