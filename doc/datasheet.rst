@@ -918,7 +918,7 @@ The pending list holds every item below, with its cause.
   02736bd (198, 242, 256 and 302 in the runs of a81805c, 5ceafa6, 9df55fc
   and 4c6cee3), and the checkerboard, calibration and read_energy runs each
   exceed their CPU budget. Retention took 174 CPU s a sample in that run
-  against 180, and 181 s in the run of a81805c.
+  against 180, 181 s in the run of a81805c and 190 s in that of 55a17e4.
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.
