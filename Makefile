@@ -8,7 +8,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON    ?= python3
 CONFIG    := signoff/sessionbuffer.toml
 
-LEAVES    := bitcell input_flop din_gate precharge write_driver sense_amp predecoder row_driver timing clock_gate
+LEAVES    := bitcell input_flop din_gate wen_gate precharge write_driver sense_amp predecoder row_driver timing clock_gate
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists stimulus demo test check clean record-step record-levels record-offset
@@ -252,9 +252,9 @@ $(CROSSING_RUNS): build/record/crossings/%.log:
 
 # The read energy at 1.98 V is split on copies of two crossing decks with two
 # more measures: the supply energy of the idle cycle 6 (75 to 85 ns), and the
-# supply current with the clock stopped (166 to 170 ns) over a 10 ns window.
+# supply current with the clock stopped (236 to 240 ns) over a 10 ns window.
 IDLE_CORNERS  := ff_hot_hv ff_cold_hv
-IDLE_MEASURES := meas tran idle_charge integ i(vdd) from=75n to=85n\nmeas tran quiet_current avg i(vdd) from=166n to=170n\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\nlet quiet_energy = -1e12*quiet_current*10e-9*v(vdd)[0]\necho "idle_cycle_pj = $$\&idle_energy"\necho "leakage_10ns_pj = $$\&quiet_energy"
+IDLE_MEASURES := meas tran idle_charge integ i(vdd) from=75n to=85n\nmeas tran quiet_current avg i(vdd) from=236n to=240n\nlet idle_energy = -1e12*idle_charge*v(vdd)[0]\nlet quiet_energy = -1e12*quiet_current*10e-9*v(vdd)[0]\necho "idle_cycle_pj = $$\&idle_energy"\necho "leakage_10ns_pj = $$\&quiet_energy"
 
 .PHONY: record-crossings-idle
 

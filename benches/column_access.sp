@@ -28,7 +28,7 @@ Xdecouple_vref vref 0 sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
 Xdecoder VDD 0 clk addr0 addr1 addr2 addr3 we re
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ clkd wen pre_b sae decoder
++ clkd wen_in pre_b sae clk_sae decoder
 * the DIN gate inverts, so the column takes the flop's QB
 Xflop_din VDD 0 data_clk din0_gated datab data input_flop
 Xcolumn VDD 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
@@ -36,9 +36,10 @@ Xcolumn VDD 0 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl1
 + pre_b wen sae vref data dout0 column
 
 * After the column, so that the column keeps the mismatch draws of the
-* decks that have no clock gate or DIN gate
+* decks that have no clock gate, DIN gate or WEN gate
 Xdata_clock VDD 0 clkd we 0 0 data_clk clock_gate
 Xgate_din VDD 0 din0 we din0_gated din_gate
+Xwrite_enable VDD 0 wen_in data_clk clk_sae wen wen_gate
 Xload_dout dout0 0 0 VBUF VBUF doutb sky130_fd_sc_hd__inv_1
 
 * ----------------------------------------------------------------------------

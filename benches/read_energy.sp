@@ -63,28 +63,36 @@ Xload_rep_q  rep_q  0 0 VBUF VBUF rep_qb  sky130_fd_sc_hd__inv_1
 * Run: row 5 of ones read while DOUT shows row 6 of zeros
 * ----------------------------------------------------------------------------
 * Each window runs from CLK rise to the next rise, so it holds one whole
-* access and its restore, precharge and input flops included. Every DOUT bit
-* and output latch switches in the measured reads. The figure is the
-* costliest of the four.
+* access and its restore, precharge and input flops included, and the
+* inputs of the next cycle, launched at its CLK fall. Every DOUT bit and
+* output latch switches in the measured reads. The figure is the costliest
+* of the six.
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vdd) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-tran 20p 170n
+tran 20p 240n
 
-* after a read, two idle cycles, a write of zeros and a write of ones
+* after a read, two idle cycles, a write of zeros and a write of ones, then
+* between two writes of ones and between a write of ones and one of zeros
 meas tran charge_after_read   integ i(vdd) from=45n  to=55n
 meas tran charge_after_idle   integ i(vdd) from=85n  to=95n
 meas tran charge_after_zeros  integ i(vdd) from=115n to=125n
 meas tran charge_after_ones   integ i(vdd) from=145n to=155n
-let after_read  = -1e12*charge_after_read*v(vdd)[0]
-let after_idle  = -1e12*charge_after_idle*v(vdd)[0]
-let after_zeros = -1e12*charge_after_zeros*v(vdd)[0]
-let after_ones  = -1e12*charge_after_ones*v(vdd)[0]
+meas tran charge_between_ones integ i(vdd) from=175n to=185n
+meas tran charge_before_zeros integ i(vdd) from=215n to=225n
+let after_read   = -1e12*charge_after_read*v(vdd)[0]
+let after_idle   = -1e12*charge_after_idle*v(vdd)[0]
+let after_zeros  = -1e12*charge_after_zeros*v(vdd)[0]
+let after_ones   = -1e12*charge_after_ones*v(vdd)[0]
+let between_ones = -1e12*charge_between_ones*v(vdd)[0]
+let before_zeros = -1e12*charge_before_zeros*v(vdd)[0]
 echo "read_after_read_pj = $&after_read"
 echo "read_after_idle_pj = $&after_idle"
 echo "read_after_write_zeros_pj = $&after_zeros"
 echo "read_after_write_ones_pj = $&after_ones"
+echo "read_between_writes_ones_pj = $&between_ones"
+echo "read_before_write_zeros_pj = $&before_zeros"
 
 let energy = after_read
 if after_idle > energy
@@ -95,6 +103,12 @@ if after_zeros > energy
 end
 if after_ones > energy
   let energy = after_ones
+end
+if between_ones > energy
+  let energy = between_ones
+end
+if before_zeros > energy
+  let energy = before_zeros
 end
 echo "read_energy_pj = $&energy"
 wrdata waves.txt v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

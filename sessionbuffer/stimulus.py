@@ -62,15 +62,20 @@ def read_energy():
 
     Row 5 holds ones and row 6 zeros. Row 5 is read right after a read of
     row 6 (cycle 3), after two idle cycles that follow one (cycle 7), after
-    a write of zeros that follows one (cycle 10) and after a write of ones
-    into row 7 that follows one (cycle 13), so every DOUT bit rises in each
-    measured cycle. DIN holds the ones of that write into cycle 13 and falls
-    at its CLK fall. Cycle 12 and the idle cycle 6 also serve the write
-    energy record."""
+    a write of zeros that follows one (cycle 10), after a write of ones into
+    row 7 that follows one (cycle 13), between writes of ones into rows 10
+    and 11 with DIN held at ones (cycle 16), and after a write of ones into
+    row 12 and before a write of zeros into row 13 (cycle 20), so every DOUT
+    bit rises in each measured cycle. In cycles 13 and 20 DIN holds the ones
+    of the write before and falls at the read's CLK fall. Cycle 12 and the
+    idle cycle 6 also serve the write energy record, and the inputs stay still
+    after the last CLK fall."""
     return [Cycle("W", 5, 0xFFFF), Cycle("W", 6, 0x0000), Cycle("R", 6), Cycle("R", 5),
             Cycle("R", 6), Cycle("I"), Cycle("I"), Cycle("R", 5),
             Cycle("R", 6), Cycle("W", 6, 0x0000), Cycle("R", 5),
-            Cycle("R", 6), Cycle("W", 7, 0xFFFF), Cycle("R", 5, 0xFFFF), Cycle("R", 6)]
+            Cycle("R", 6), Cycle("W", 7, 0xFFFF), Cycle("R", 5, 0xFFFF), Cycle("R", 6),
+            Cycle("W", 10, 0xFFFF), Cycle("R", 5, 0xFFFF), Cycle("W", 11, 0xFFFF),
+            Cycle("R", 6), Cycle("W", 12, 0xFFFF), Cycle("R", 5, 0xFFFF), Cycle("W", 13, 0x0000)]
 
 
 def column_access():

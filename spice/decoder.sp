@@ -5,7 +5,7 @@
 .subckt decoder VDD VSS CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ CLKD WEN PRE_B SAE
++ CLKD WEN PRE_B SAE CLK_SAE
 
 * ----------------------------------------------------------------------------
 * Input capture on CLK rise
@@ -20,7 +20,7 @@ Xflop_re    VDD VSS CLKD RE RE_Q RE_QB input_flop
 * ----------------------------------------------------------------------------
 * Strobes
 * ----------------------------------------------------------------------------
-Xtiming VDD VSS CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE timing
+Xtiming VDD VSS CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE CLK_SAE timing
 
 * ----------------------------------------------------------------------------
 * Predecode, low pair selects the row within a group of four

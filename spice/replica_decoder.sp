@@ -29,7 +29,7 @@ Xflop_re    VDD VSS CLKD REP_RE RE_Q RE_QB input_flop
 * ----------------------------------------------------------------------------
 * A timing instance of its own, so array traffic never strobes the replica
 * and replica reads never fire the array's sense amplifiers.
-Xtiming VDD VSS GATED_CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE timing
+Xtiming VDD VSS GATED_CLK WE_Q RE_Q CLKD WEN WWLEN RWLEN PRE_B SAE CLK_SAE timing
 
 * ----------------------------------------------------------------------------
 * Predecode, A2 selects the group

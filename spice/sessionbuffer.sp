@@ -13,12 +13,17 @@
 Xdecoder VDD VSS CLK ADDR0 ADDR1 ADDR2 ADDR3 WE RE
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ CLKD WEN PRE_B SAE decoder
++ CLKD WEN_IN PRE_B SAE CLK_SAE decoder
 
 * The data flops take a clock only in cycles that write, and DIN reaches
 * them only while WE is high, so reads and idle cycles leave them, their
 * clock wire and their masters still.
 Xdata_clock VDD VSS CLKD WE VSS VSS DATA_CLK clock_gate
+
+* WEN ends when CLK_SAE falls, after the write wordline is off, so WBL is
+* low again within the write's own cycle
+Xwrite_enable VDD VSS WEN_IN DATA_CLK CLK_SAE WEN wen_gate
+
 Xarray VDD VSS DATA_CLK WE WEN PRE_B SAE VREF
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
 + RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
