@@ -249,7 +249,7 @@ logic_bench, and refresh_ratio is the interval of the code over the
 array's worst retention in the model.
 
 The following table gives both rows at every corner (extracted column,
-clean-clone CI run of commit a6e464c). Model and transistor retention are the
+clean-clone CI run of commit 21376bf). Model and transistor retention are the
 model's weakest row and the trial's bracket, for the sample with the
 largest error.
 
@@ -263,29 +263,29 @@ largest error.
      - refresh_ratio
    * - tt
      - 5.03% in all 3
-     - 107.4 ms, 102.3 to 112.8 ms
-     - 0.714, 0.782
+     - 107.5 ms, 102.4 to 112.9 ms
+     - 0.715, 0.782
    * - ss_cold
      - 5.24%, 5.03%, 5.03%
-     - 41.08 s, 39.03 to 39.11 s
-     - 0.759, 0.868
+     - 40.88 s, 38.84 to 38.92 s
+     - 0.757, 0.847
    * - ff_hot
      - 5.03% in all 3
-     - 548.3 us, 522.0 to 575.6 us
-     - 0.669, 0.701
+     - 587.2 us, 559.1 to 586.5 us
+     - 0.671, 0.700
    * - sf_cold
      - 5.03% in all 3
-     - 7.993 s, 7.610 to 8.392 s
-     - 0.763, 0.852
+     - 7.983 s, 7.600 to 8.381 s
+     - 0.766, 0.850
    * - fs_hot
      - 5.03% in all 3
-     - 1,776 us, 1,691 to 1,865 us
-     - 0.641, 0.664
+     - 1,728 us, 1,645 to 1,814 us
+     - 0.637, 0.664
 
-At ss_cold sample 1 the model puts row 1 weakest at 41.08 s, and the
-transistor trial reads it as one at 39.03 s and as zero at 39.11 s, so the
+At ss_cold sample 1 the model puts row 1 weakest at 40.88 s, and the
+transistor trial reads it as one at 38.84 s and as zero at 38.92 s, so the
 model is 5.24% long. Row 15, read back right after its write, stands at
-54.10 s in the model. Before the write driver's output stage was halved
+54.26 s in the model. Before the write driver's output stage was halved
 (commit a6e464c) the model put it weakest at 32.53 s while the trial read it
 as one up to 37.73 s, and the error there was 17.99%. The same row moves the
 ss_cold tolerance record by -10.9%, a record that was not run again on the

@@ -598,8 +598,9 @@ across T3 of any cell whose node X is at ground.
 14.79 pJ at ff_hot_hv, 10.84 pJ at ff_cold_hv and 11.12 pJ at fs_cold, and
 12.94 pJ at the sign-off corner fs_hot, against 10 pJ specified at tt, where
 it was 9.03 pJ. These runs precede the DIN gate and the smaller write
-driver of commit a6e464c and the testbench's fourth read, which give
-9.43 pJ at tt and 13.46 pJ at fs_hot (datasheet Section 4.2). The row binds
+driver of commit a6e464c, the input flip-flops with clocked feedback and the
+WEN gate of commit 21376bf, and the testbench's fourth to sixth reads, which
+give 9.25 pJ at tt and 13.20 pJ at fs_hot (datasheet Section 4.2). The row binds
 at tt alone, so these are not misses of the row, but the datasheet must
 give the read energy over the supply range. The
 energy follows the square of the supply: the 6.96 pJ of ss_cold at 1.62 V

@@ -21,8 +21,7 @@ Every figure below names the run that gave it and the netlist it comes from.
 every other block from its schematic. "Model" means the real-number model of
 the macro, whose tables come from a characterisation of the extracted column
 (calibration document, Section 5). Unless a table says otherwise, figures of
-the sign-off rows come from the clean-clone CI run of commit a81805c, which
-gave the same figures as the run of a6e464c wherever both gave one.
+the sign-off rows come from the clean-clone CI run of commit 21376bf.
 
 2 Function and ports
 --------------------
@@ -37,7 +36,10 @@ still. The DIN flip-flops take a clock only in cycles with WE high, and the
 replica port only in cycles with REP_WE or REP_RE high and in the cycle after
 a replica write. In the high half of the cycle the selected row is written
 or read, and in the low half the wordlines fall, RBL precharges and the sense
-amplifiers reset. DOUT holds the last read. The replica column is the array's column block with
+amplifiers reset. After a write, WBL returns low once the write wordline is
+off, when CLK_SAE of the timing block falls (WEN falls 3.2 ns after CLK fall
+at ff_hot and 3.7 ns at ss_cold, column_access, nominal). DOUT holds the
+last read. The replica column is the array's column block with
 rows 8 to 15 tied off, strobed only by its own port, so array traffic never
 disturbs a replica hold. The macro's ports are given in the following table.
 
@@ -180,9 +182,9 @@ sense amplifier.
      - specified
      - every bench
    * - Read access
-     - 1.97 ns
+     - 1.98 ns
      - 4 ns (stretch 2 ns)
-     - ss_cold, worst of 8 mismatch samples (1.92 ns nominal), column_access
+     - ss_cold, worst of 8 mismatch samples (1.93 ns nominal), column_access
    * - Read access, slowest crossing
      - 2.54 ns
      - 4 ns
@@ -285,50 +287,50 @@ Section 9.
      - 0
      - checkerboard, as above
    * - Read access, ns (4)
-     - 1.62
-     - 1.92
-     - 1.90
-     - 1.68
-     - 1.72
-     - column_access, extracted column, nominal, CI run of commit a6e464c
+     - 1.61
+     - 1.93
+     - 1.91
+     - 1.69
+     - 1.71
+     - column_access, extracted column, nominal, CI run of commit 21376bf
    * - Write time, ns (3)
      - 0.66
      - 0.51
      - 0.84
-     - 0.67
+     - 0.68
      - 0.71
      - as above
    * - Zero-read margin, mV (78)
      - 140
      - 162
-     - 160
+     - 156
      - 161
-     - 127
+     - 126
      - column_access, extracted column, nominal
    * - Device voltage, column, V (1.98)
-     - 2.09 (missed)
+     - 2.10 (missed)
      - 1.87
      - 1.87
-     - 1.93
+     - 1.95
      - 2.25 (missed)
      - column_access, extracted column, nominal
    * - Device voltage, macro, V (1.98)
      - 2.19 (missed)
-     - 2.03 (missed)
-     - 1.95
      - 2.02 (missed)
+     - 1.94
+     - 2.01 (missed)
      - 2.35 (missed)
      - checkerboard, whole macro, nominal
    * - Read energy, pJ (10 at tt)
-     - 9.43
-     - 7.27
-     - 9.07
-     - 7.08
-     - 13.46
+     - 9.25
+     - 7.13
+     - 8.86
+     - 6.93
+     - 13.20
      - read_energy, whole macro with extracted columns, nominal, with each
        DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire, the tt figure
        from CI and the others from signoff sim read_energy at each corner on
-       commit a6e464c
+       commit 21376bf
    * - Nominal retention
      - 126.3 ms
      - 48.05 s
@@ -352,22 +354,23 @@ Section 9.
      - model_agreement, worst of 3 samples, model against one trial on the
        extracted column
    * - Refresh ratio (0.5 to 0.9)
-     - 0.714, 0.782
-     - 0.759, 0.868
-     - 0.669, 0.701
-     - 0.763, 0.852
-     - 0.641, 0.664
+     - 0.715, 0.782
+     - 0.757, 0.847
+     - 0.671, 0.700
+     - 0.766, 0.850
+     - 0.637, 0.664
      - calibration, 2 samples, model with cells drawn from each sample's
        characterised extracted column
 
-The headline figure is the worst-sample retention at ff_hot, 521.9 us over 16
-mismatch samples (521.9 to 605.6 us, each bracketed by a fail less than 1%
+The headline figure is the worst-sample retention at ff_hot, 523.3 us over 16
+mismatch samples (523.3 to 605.8 us, each bracketed by a fail less than 1%
 above) against a limit of 1.5 us and a stretch of 10 us (retention, extracted
 column). The sense amplifier's offset on the drawn column is 48 to 77 mV as
 mean plus three sigma over 30 samples a corner, and the zero-read margin's
 limit of 78 mV holds all of it (make record-offset). The read energy at
-1.98 V is 13.46 pJ at fs_hot, and was 10.8 to 14.8 pJ at the crossings on
-commit de8b770, before the DIN gate and the smaller write driver, above the
+1.98 V is 13.20 pJ at fs_hot, and was 10.8 to 14.8 pJ at the crossings on
+commit de8b770, before the DIN gate, the smaller write driver, the input
+flip-flops with clocked feedback and the WEN gate, above the
 10 pJ that binds at tt alone (crossings document, Section 6).
 
 5 Retention
@@ -769,10 +772,10 @@ The energy of a write was measured on the read_energy deck at tt by make
 record-write_energy, which runs the deck that signoff writes again with
 measures on its cycle 12, a write of ones into row 7 after a read, and on
 cycle 6, an idle cycle after another. The read is the costliest of the
-deck's four reads of ones while DOUT shows zeros. The energies at tt are
+deck's six reads of ones while DOUT shows zeros. The energies at tt are
 given in the following table (whole macro with extracted columns, nominal,
 with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire, commit
-a6e464c).
+21376bf).
 
 .. list-table::
    :header-rows: 1
@@ -782,29 +785,29 @@ a6e464c).
      - Energy
      - Run
    * - Read of a word of ones
-     - 9.43 pJ
-     - make record-write_energy, cycle 13, a read after a write of ones
+     - 9.25 pJ
+     - make record-write_energy, cycle 16, a read between two writes of ones
    * - Write of a word of ones
-     - 7.40 pJ
-     - make record-write_energy, cycle 12
+     - 7.17 pJ
+     - make record-write_energy, cycle 12, WBL's return to low included
    * - Idle cycle
-     - 1.14 pJ
+     - 0.99 pJ
      - make record-write_energy, cycle 6
    * - Refresh of one row
-     - 16.82 pJ
+     - 16.42 pJ
      - read and write
 
 The write is measured away from the start of the run, because the replica
 port's clock gate can start from the operating point enabled and clock the
 port once in cycle 0. Charging the 16 storage nodes by about 1 V draws only
 about 0.2 pJ of a write, so the cells' state before it moves the figure
-little. While the clock runs, an idle cycle costs 1.14 pJ at tt, 0.11 mW at
+little. While the clock runs, an idle cycle costs 0.99 pJ at tt, 0.10 mW at
 100 MHz, because the clock gates hold the data flip-flops and the replica
 port still.
 
 The refresh power, 16 times the row's energy per refresh interval, is given
 in the following table. It uses the tt energy at every corner. At fs_hot the
-read costs 13.46 pJ, 43% more than at tt, and the write was not measured
+read costs 13.20 pJ, 43% more than at tt, and the write was not measured
 there. The macro's leakage with the clock stopped is not included, and was
 measured only at two 1.98 V crossings (crossings document, Section 6).
 
@@ -818,31 +821,31 @@ measured only at two 1.98 V crossings (crossings document, Section 6).
      - Source of the interval
    * - tt, 27 C
      - 78.64 ms
-     - 3.4 nW
+     - 3.3 nW
      - code on the nominal table
    * - tt, 27 C, 1,000 dies
      - 45.9 to 78.6 ms
-     - 3.4 to 5.9 nW
+     - 3.3 to 5.7 nW
      - record-dies
    * - tt, 100 C
      - 675.8 us
-     - 0.40 uW
+     - 0.39 uW
      - code on the nominal table
    * - ff_hot
      - 389.1 us
-     - 0.69 uW
+     - 0.68 uW
      - code on the nominal table
    * - ff_hot, 1,000 dies
      - 297 to 389 us
-     - 0.69 to 0.91 uW
+     - 0.68 to 0.88 uW
      - record-dies
    * - fs_hot
      - 1.126 ms
-     - 0.24 uW
+     - 0.23 uW
      - code on the nominal table
    * - ss_cold, sf_cold
      - 28.86 s, 6.040 s
-     - 9.3 pW, 45 pW
+     - 9.1 pW, 44 pW
      - code on the nominal table
 
 8 Layout and area
@@ -910,15 +913,11 @@ The pending list holds every item below, with its cause.
 * The calibrator routes to 908 cells against a budget of 400.
 * The sense amplifier's offset is 29 to 37 mV at three sigma against a
   budget of 30 mV. The zero-read margin holds it at every corner.
-* A read of ones between two writes of ones costs 10.42 pJ at tt in a
-  longer copy of the read_energy deck, above the 10 pJ that the testbench's
-  four reads meet (design failure note, Read energy above 10 pJ after a
-  write of ones).
-* CI took 191 CPU minutes against 190 in the clean-clone run of commit
-  02736bd (198, 242, 256 and 302 in the runs of a81805c, 5ceafa6, 9df55fc
-  and 4c6cee3), and the checkerboard, calibration and read_energy runs each
-  exceed their CPU budget. Retention took 174 CPU s a sample in that run
-  against 180, 181 s in the run of a81805c and 190 s in that of 55a17e4.
+* CI took 294 CPU minutes against 190 in the clean-clone run of commit
+  21376bf, on a machine that took 42% to 63% more CPU time for the same
+  decks than the machine of the run of 02736bd (191 CPU minutes). The
+  checkerboard, retention, model_agreement, calibration and read_energy runs
+  each exceed their CPU budget there (README Section 2).
 * The characterisation can't resolve a minimum-area T1 at ss_cold, so the
   planted fault of that T1 is judged at tt alone, and the settling of its
   staircase currents is printed but not judged.

@@ -163,7 +163,7 @@ with its state.
 
 The first landed macro was run on a clean clone and its waveforms were read.
 Five cases came out of that reading, a sixth came from the first
-clean-clone run after the repairs and a seventh and an eighth from later
+clean-clone run after the repairs and the seventh to ninth from later
 readings of the read_energy testbench. The table gives each with its repair
 and the run that now covers it.
 
@@ -238,13 +238,19 @@ and the run that now covers it.
        cost 11.10 pJ.
      - Data flops and idle replica port clock-gated (design failure note,
        Read energy above 10 pJ when DOUT switches).
-     - read_energy, four such reads.
+     - read_energy, its reads of ones after zeros.
    * - 8
      - A read of ones right after a write of ones, DIN changing, cost
        10.30 pJ.
      - Write driver output stage halved, DIN gated by WE (design failure
        note, Read energy above 10 pJ after a write of ones).
      - read_energy, the fourth read.
+   * - 9
+     - A read of ones between two writes of ones cost 10.42 pJ.
+     - Input flops with clocked feedback and a small master, and WEN ended
+       once the write wordline is off (design failure note, Read energy
+       above 10 pJ between writes of ones).
+     - read_energy, the fifth and sixth reads.
 
 4 Review after the drawn column
 -------------------------------
@@ -272,7 +278,7 @@ Cases whose part is not built yet stand in signoff/pending with that part.
        (design failure note, Agreement round of every row at the top rung).
      - model_agreement at the five corners with 3 samples, each bracketed
        by its one trial, 5.03% to 5.24% (clean-clone CI run of commit
-       a6e464c, README Section 2). The CPU minutes of every bench are
+       21376bf, README Section 2). The CPU minutes of every bench are
        recorded in each landing's closing note.
    * - 21
      - With the macro's clock held low while REP_CE is low, no CLK rise
@@ -367,7 +373,7 @@ run that covers it.
        and chgtol.
      - model_agreement at the five corners with 3 samples, bracketed by one
        trial or, where it does not straddle the fail, two, 5.03% to 5.24%
-       (clean-clone CI run of commit a6e464c, one trial in every run).
+       (clean-clone CI run of commit 21376bf, one trial in every run).
    * - 2
      - The kit's mismatch draws follow the order in which instances are
        parsed, so a lone cell would draw other thresholds than the column

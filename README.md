@@ -37,9 +37,11 @@ schematics in `xschem/`, the levels above are SPICE in `spice/`.
    v            |            |          v             v                  v
  +------------+ |            |        +-------------------------------------+
  | clock_gate | | strobes, WWL/RWL    | replica: input_flop, one column    |
- +------------+ |            |        | with rows 8 to 15 tied to VSS      |
-   | data clock v            v        +-------------------------------------+
- +-----------------------------------+                   | REP_Q
+ | wen_gate   | |            |        | with rows 8 to 15 tied to VSS      |
+ +------------+ |            |        +-------------------------------------+
+   | DATA_CLK,  |            |                           | REP_Q
+   | WEN        v            v                           |
+ +-----------------------------------+
  | array: din_gate x16, input_flop   |
  | x16, column x16                   |
  | column = bitcell x16, precharge,  |
@@ -57,10 +59,10 @@ other block from its schematic. A row whose bench is not built yet has no
 figure and stands in `signoff/pending`.
 
 The figures come from the `signoff run` of `.ci/run` on a clean clone of
-commit a81805c made on 2026-12-25, with an empty HOME and the shared
+commit 21376bf made on 2026-12-25, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
-233 tests passed, 2,040 s of wall time on 8 cores, 198 CPU minutes). The
+233 tests passed, 3,121 s of wall time on 8 cores, 294 CPU minutes). The
 commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
@@ -68,13 +70,13 @@ ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 |---|---|---|---|---|---|
 | checkerboard_typical | 0 bit errors of 512 | 0 | tt | checkerboard | met |
 | checkerboard | 0 bit errors of 512 | 0 at every corner | all | checkerboard | met |
-| retention | at least 1.5 us | 521.9 us worst of 16 samples, 521.9 to 605.6 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
-| retention_stretch | at least 10 us | 521.9 us | ff_hot, 16 samples | retention | met |
-| read_access | at most 4 ns | 1.97 ns worst of 8 samples, 1.92 ns nominal | ss_cold, 8 samples | column_access | met |
-| read_access_stretch | at most 2 ns | 1.97 ns | ss_cold, 8 samples | column_access | met |
+| retention | at least 1.5 us | 523.3 us worst of 16 samples, 523.3 to 605.8 us, each bracketed by a fail less than 1% above | ff_hot, 16 samples | retention | met |
+| retention_stretch | at least 10 us | 523.3 us | ff_hot, 16 samples | retention | met |
+| read_access | at most 4 ns | 1.98 ns worst of 8 samples, 1.93 ns nominal | ss_cold, 8 samples | column_access | met |
+| read_access_stretch | at most 2 ns | 1.98 ns | ss_cold, 8 samples | column_access | met |
 | write_time | at most 3 ns | 0.51 ns worst of 8 samples | ss_cold, 8 samples | column_access | met |
-| read_energy | at most 10 pJ | 9.43 pJ, the costliest of four reads of ones while DOUT shows zeros, with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire | tt | read_energy | met; a read between two writes of ones costs 10.42 pJ outside the testbench (pending read_energy_patterns) |
-| refresh_ratio | 0.5 to 0.9 | 0.641 to 0.868, worst 0.868 at ss_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
+| read_energy | at most 10 pJ | 9.25 pJ, the costliest of six reads of ones while DOUT shows zeros, with each DOUT loaded by one sky130_fd_sc_hd__inv_1 and no wire | tt | read_energy | met |
+| refresh_ratio | 0.5 to 0.9 | 0.637 to 0.850, worst 0.850 at sf_cold sample 2 | all, 2 samples | calibration (model, cells drawn from the sample's characterised extracted column) | met; 14% to 17% of 1,000 model dies at the cold corners lie outside (pending refresh_ratio_dies) |
 | model_agreement | at most 15% | 5.03% to 5.24%, worst at ss_cold sample 1 | all, 3 samples | model_agreement (model against one transistor trial on the extracted column, two where the first does not straddle the fail) | met |
 | logic_bench | 0 failures | 0 | calibrator and model, Verilator | logic_bench | met |
 | logic_reset | 0 unknown outputs | 0 | calibrator, Icarus | logic_reset | met |
@@ -86,12 +88,12 @@ The project adds rows of its own, given in the next table.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.03 V ss_cold, 1.95 V ff_hot, 2.02 V sf_cold, 2.35 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
-| device_voltage_column | at most 1.98 V | 2.09 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.93 V sf_cold, 2.25 V fs_hot | column_access, nominal | unmet after four recorded attempts, pending |
+| device_voltage_macro | at most 1.98 V | 2.19 V tt, 2.02 V ss_cold, 1.94 V ff_hot, 2.01 V sf_cold, 2.35 V fs_hot | checkerboard | unmet after four recorded attempts, pending |
+| device_voltage_column | at most 1.98 V | 2.10 V tt, 1.87 V ss_cold, 1.87 V ff_hot, 1.95 V sf_cold, 2.25 V fs_hot | column_access, nominal | unmet after four recorded attempts, pending |
 | replica_reads | 0 replica read errors with the array busy | 0 at every corner | checkerboard | met |
 | dout_hold | 0 DOUT bits changed outside a read | 0 at every corner | checkerboard | met |
 | both_enables | 0 read errors after cycles with WE and RE high | 0 at every corner | column_access | met |
-| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 140 mV tt, 162 mV ss_cold, 160 mV ff_hot, 161 mV sf_cold, 127 mV fs_hot | column_access, nominal | met |
+| zero_read_margin | RBL above VREF at SAE by at least 78 mV | 140 mV tt, 162 mV ss_cold, 156 mV ff_hot, 161 mV sf_cold, 126 mV fs_hot | column_access, nominal | met |
 | column_reads_fs_hot | 0 read errors | 0 in 8 samples | column_access | met |
 
 The drawn column has a configuration of its own, `signoff/column.toml`, which
@@ -112,10 +114,10 @@ retention, against 0.61 in the model (calibration document, Section 8, run
 of commit 44e2cb6, 715 CPU s). The macro's configuration carries three
 planted faults, each caught in the CI run above: a tracking poll never
 judged (logic_bench), T1 drawn at the kit's minimum area (refresh_ratio at
-tt), and the precharge released from the SAE tap (read_energy). On patched
-copies signoff sim gave refresh_ratio 5.08 and 8.56 (calibration and design
-review documents), and in the CI run above the precharge fault gave
-read_energy 13.46 pJ.
+tt), and the precharge released from the SAE tap (read_energy). In the CI
+run above the T1 fault gave refresh_ratio 3.30 and 9.11 at tt, and the
+precharge fault read_energy 13.30 pJ. Earlier patched copies gave 5.08 and
+8.56 (calibration and design review documents).
 
 The device voltage rows are missed because a stored zero is pushed below
 ground when its WWL falls, which puts VDD plus that undershoot across T1 and
@@ -126,19 +128,22 @@ so they stand unmet with their best figures (design failure note, Stored
 zero pushed below ground).
 
 The read_energy testbench reads a word of ones while DOUT shows zeros, right
-after a read, after two idle cycles, after a write of zeros and after a
-write of ones with DIN falling at the read's CLK fall, and its figure is the
-costliest of the four (8.63, 8.91, 8.95 and 9.43 pJ at tt). Every output
-latch and DOUT line switches in those reads. Two clock gates (leaf
-clock_gate) clock the data flops only in cycles with WE high and the replica
-port only in cycles that use it, which took 2.07 pJ off each read (design
-failure note, Read energy above 10 pJ when DOUT switches). A DIN gate (leaf
+after a read, after two idle cycles, after a write of zeros, after a write
+of ones with DIN falling at the read's CLK fall, between two writes of ones
+with DIN held at ones, and between a write of ones and a write of zeros, and
+its figure is the costliest of the six (8.46, 8.68, 8.67, 8.66, 9.25 and
+8.89 pJ at tt). Every output latch and DOUT line switches in those reads.
+Two clock gates (leaf clock_gate) clock the data flops only in cycles with
+WE high and the replica port only in cycles that use it (design failure
+note, Read energy above 10 pJ when DOUT switches). A DIN gate (leaf
 din_gate) holds each data flop's input while WE is low, and the write
-driver's output stage is half its former width, which took the read after a
-write of ones from 10.30 to 9.43 pJ (design failure note, Read energy above
-10 pJ after a write of ones). A read of ones between two writes of ones
-still costs 10.42 pJ in a longer copy of the deck (pending
-read_energy_patterns).
+driver's output stage is half its former width (design failure note, Read
+energy above 10 pJ after a write of ones). The input flip-flops hold both
+latches through clocked feedback, so a change of D moves only a small master,
+and a WEN gate (leaf wen_gate) ends each write's WEN once its wordline is
+off, so WBL returns low within the write's own cycle. These took the read
+between two writes of ones from 10.42 to 9.25 pJ (design failure note, Read
+energy above 10 pJ between writes of ones).
 
 The zero read has a static margin since PRE_B rises together with RWL
 (design failure note, Zero read drawn down by node X). The whole macro then
@@ -156,7 +161,7 @@ Each block's short bench was also run once outside CI at eight crossings of
 the supply, temperature and passive ranges (crossings document,
 `make record-crossings`). Nothing failed to read or write there, device
 voltage is missed at every 1.98 V crossing, and read access is slowest at
-slow and hot (2.54 ns at ss_hot on commit de8b770, against 1.92 ns at ss_cold).
+slow and hot (2.54 ns at ss_hot on commit de8b770, against 1.93 ns at ss_cold).
 
 The retention bench writes ones into the 16 rows in a fixed order, stops the
 clock for the hold and reads chosen rows through the real precharge, SAE
@@ -218,21 +223,25 @@ A minimum-area T1 of the same W/L (0.42 um by 0.42 um) gave 213.8, 152.0,
 (`make record-spread_t1_min`). Every figure is bracketed to 1%, and samples
 whose fails fall in the same 1% step print the same figure.
 
-In the clean-clone CI run of commit 02736bd, which changes only documents
-after the run above, the whole run took 11,466 CPU s (191 CPU minutes, user
-and system time of `.ci/run` and its children, sampled per bench), with no
-other simulation on the machine: the checkerboard 3,989 CPU s for five
-corners (798 s a corner against 480 budgeted), with the calibrator driving
-its replica port in d_cosim; retention 2,786 s (174 s a sample against 180,
-181 s in the run above); model_agreement 2,175 s for 15 runs (145 s a run
-against 210); read_energy 955 s for its own run and the planted precharge
-fault's run of the same deck (fifteen cycles); calibration 767 s for its 10
-runs and the planted T1 fault's run; column_access 651 s; the tests, logic
-benches, flow, column configuration and the tracking fault the rest. The
-run above took 198 CPU minutes, and the clean-clone runs of commits 5ceafa6
-(with other simulations on the machine), 9df55fc and 4c6cee3 took 242, 256
-and 302. The whole is over the 190 CPU minutes of the architecture, and a
-2-core machine would need about 96 of the 120 minutes that CI may take
+In the clean-clone CI run of commit 21376bf the whole run took 17,641 CPU s
+(294 CPU minutes, user and system time of `.ci/run` and its children, sampled
+per bench), with no other simulation on the machine: the checkerboard 5,673
+CPU s for five corners (1,135 s a corner against 480 budgeted), with the
+calibrator driving its replica port in d_cosim; retention 4,533 s (283 s a
+sample against 180); model_agreement 3,355 s for 15 runs (224 s a run against
+210); read_energy 1,712 s for its own run and the planted precharge fault's
+run of the same deck (22 cycles); calibration 1,153 s for its 10 runs and the
+planted T1 fault's run; column_access 1,005 s; the tests, logic benches,
+flow, column configuration and the tracking fault the rest. This session's
+machine took 42% (checkerboard) to 63% (retention) more CPU time for the
+decks that did not change in length than the machine of the run of commit
+02736bd, which took 191 CPU minutes in all (checkerboard 3,989, retention
+2,786, model_agreement 2,175, read_energy 955 with fifteen cycles,
+calibration 767, column_access 651). The change of design does not account
+for it: column_access at ss_cold took 59.7 CPU s on the design of commit
+53b9716 and 59.0 s on that of 21376bf, run side by side on this machine. The
+whole is over the 190 CPU minutes of the architecture, and a 2-core machine
+as slow as this one would need about 147 of the 120 minutes that CI may take
 (pending ci_cpu).
 
 The checkerboard cost 14.3 CPU minutes a corner on average on the extracted
