@@ -9,8 +9,8 @@ T {M1, M2: WEN_IN sees about 3 fF} 0 260 0 0 0.2 0.2 {}
 T {M3, M4: DATA_CLK opens the write with CLK} 300 260 0 0 0.2 0.2 {}
 T {M5, M6: minimum, least load on the SAE chain} 600 260 0 0 0.2 0.2 {}
 T {M7, M8: 50 fF of write drivers and wire} 900 260 0 0 0.2 0.2 {}
-T {WEN follows WEN_IN from the rise of the data flops' clock until CLK_SAE falls, about 3 ns} -300 760 0 0 0.2 0.2 {}
-T {after CLK, when the write wordline is off. WBL is then low before the next cycle begins.} -300 790 0 0 0.2 0.2 {}
+T {WEN follows WEN_IN from the rise of the data flops' clock until CLK_SAE falls, 3 to 4 ns} -300 760 0 0 0.2 0.2 {}
+T {after CLK falls, when the write wordline is off. WBL is then low before the next cycle begins.} -300 790 0 0 0.2 0.2 {}
 T {DATA_CLK stays low in a read, so a read after a write sees no WEN pulse while WEN_IN falls.} -300 820 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -340 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -300 -310 0 0 {name=p2 lab=VSS}

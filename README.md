@@ -63,7 +63,7 @@ commit 21376bf made on 2026-12-25, with an empty HOME and the shared
 documents beside it, which ended `SIGNOFF PASS` for the column and
 `SIGNOFF OPEN` for the macro, every failing item on the pending list (exit 0,
 233 tests passed, 3,121 s of wall time on 8 cores, 294 CPU minutes). The
-commits after it change only documents. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
+commits after it change only documents and one schematic comment. Corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C),
 ff_hot (1.62 V, 100 C), sf_cold (1.62 V, -40 C) and fs_hot (1.98 V, 100 C).
 
 | Row | Limit | Figure | Where | Run | State |
